@@ -1,0 +1,31 @@
+tafnotch ringing after a current kick
+.include $ROOT/benches/harness.sp
+vdd vdd 0 {vdd}
+rsrc rfin 0 50
+
+* 10 fC kicks into node D and into each trap's inductor port
+ikick_d 0 xdut.d pulse(0 100u 1n 20p 20p 80p)
+ikick_24 0 xdut.xtrap24.a pulse(0 100u 1n 20p 20p 80p)
+ikick_52 0 xdut.xtrap52.a pulse(0 100u 1n 20p 20p 80p)
+
+.control
+set num_threads=1
+set filetype=ascii
+
+* sweep each DAC with the other at both ends
+foreach fixed 0 15
+  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    alterparam code24=$code
+    alterparam code52=$fixed
+    reset
+    tran 5p 15n 13n 10p
+    write kick_{$code}_{$fixed}.raw
+    alterparam code24=$fixed
+    alterparam code52=$code
+    reset
+    tran 5p 15n 13n 10p
+    write kick_{$fixed}_{$code}.raw
+  end
+end
+.endc
+.end

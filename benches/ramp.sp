@@ -1,0 +1,23 @@
+tafnotch supply ramp
+.include $ROOT/benches/harness.sp
+rsrc rfin 0 50
+
+* The operating point takes the DC value and the transient the ramp, so both
+* come from this one source.
+vdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
+
+.control
+set num_threads=1
+set filetype=ascii
+
+foreach code 0 15
+  alterparam code24=$code
+  alterparam code52=$code
+  reset
+  op
+  write ramp_op_{$code}_{$code}.raw
+  tran 10p 200n 180n 10p
+  write ramp_{$code}_{$code}.raw
+end
+.endc
+.end

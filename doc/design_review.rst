@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit existed, and
+again by a second reading that found cases 13 to 16. Every case below was worked by
+hand in the plan's terms. The last column names the bench or test that covers the
+case in this project, or says that it is not covered yet and why. Cases that are not
+covered yet stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The reference's active inductor needs about 1.5 V of stack at ss_cold. At
+       1.08 V its loop settles with the gm device off, no notch forms, and a quiet
+       ramp still passes.
+     - fails every rejection row
+     - An active inductor whose DC stack fits 1.08 V with every device at least
+       100 mV above vdsat (see ``ip/ai24.sp``).
+     - ``trap`` bench: current and vds - vdsat of each device, smallest margin;
+       the ``rej_*`` rows; the ``startup_state`` row.
+   * - 2
+     - At -23 dBm and 4 GHz the trap ports swing 230 to 350 mV, far past a plain
+       gyrator's linear range, so L grows and the notch moves into the band.
+     - fails compression
+     - Active inductor linear to 0.4 V peak; blockers at -40 dBm in ``func``.
+     - ``compress`` bench: gain and port swing at -29, -26 and -23 dBm. The notch
+       depth against blocker level (``make sweep``) is not built yet.
+   * - 3
+     - One series resonator cannot give 6 dB of extra rejection at 2.44 GHz within
+       the NF budget, because the stage's gain rises as fT/f below the band.
+     - NF at ss_hot
+     - One series resonator, 0 dB net at 2.44 GHz; the traps carry the rejection.
+     - ``stage`` bench: match loss at 4 GHz and gain at 2.44 GHz relative to
+       4 GHz; ``ac`` and ``noise`` benches.
+   * - 4
+     - Small active inductors load the band edges (5 nH costs 9 to 12 dB).
+     - gain row
+     - X0 of trap52 at least 4.5 R_D, X0 of trap24 0.535 of that.
+     - ``trap`` bench: L, C and port capacitance; ``ac`` bench ``gain_min_db``.
+   * - 5
+     - 5.15 to 5.35 GHz rejection against 4.8 GHz gain with the notch off centre.
+     - gain or rej_wlan52_mc
+     - Total notch offset within 2 %; gain at 4 GHz at least 18 dB (tt).
+     - ``gain``, ``rej_wlan52`` and ``rej_wlan52_mc`` rows.
+   * - 6
+     - A 4-bit DAC cannot cover 25 % of spread with 3.5 % steps.
+     - trim range
+     - Spread before trim at most 15 %; range at least 17 % with steps of at most
+       2.4 %.
+     - ``trap`` bench: f0 at all 16 codes, largest step and range.
+   * - 7
+     - The active inductors add 0.6 to 1.1 dB of NF.
+     - 0.3 dB line
+     - NF budget of 0.8 dB for the notch; the 0.3 dB stretch row stays.
+     - ``noise`` bench ``notch_nf_db``.
+   * - 8
+     - Rollett K cannot see an oscillation inside a trap.
+     - stability bench blind
+     - Current kicks into node D and each trap at all 64 code states.
+     - ``kick`` bench, ``stability_kick`` row.
+   * - 9
+     - A trim search on separate block decks draws other mismatch than the whole
+       circuit.
+     - mismatch rows
+     - Codes are picked on nominal models; each sample keeps the corner's codes.
+     - ``ac`` bench prints the codes it used. The pick is not built yet: benches use
+       code 8.
+   * - 10
+     - An .sp port at 0 V on OUT pulls 9 mA through the follower.
+     - stab bench
+     - Port 2 is set to OUT's own DC level.
+     - ``stab`` bench prints its supply current and port current beside the ``ac``
+       bench's supply current.
+   * - 11
+     - ngspice takes the source resistor's noise at the corner temperature.
+     - NF bench
+     - The source resistor is held at 16.85 C.
+     - ``tests/test_measure.py``: a 3 dB pad at 85 C reads 3.49 dB.
+   * - 12
+     - Long ramp transients over four code sets take about 80 CPU-minutes.
+     - CI time
+     - Ramp at codes 0/0 and 15/15 only, TMAX 10 ps.
+     - ``.ci/run`` prints its wall time.
+   * - 13
+     - The 4-bit trim steps are too coarse: a die between two codes is 1.5 % off,
+       plus 0.9 % mismatch, which leaves trap52 near 13 dB.
+     - rejection on dies between codes
+     - Not fixed yet. A coarse range pin per trap changes the IP's pins and needs its
+       own review.
+     - Not covered yet: rejection with the target midway between codes needs the
+       trim pick. Listed as ``trim_midcode``.
+   * - 14
+     - A plain mirror of a fixed IREF lets f0 follow mobility and cap_cmim, a
+       spread of 1.53 across the corners against the DAC's 1.41.
+     - notch outside the trim range
+     - Not fixed yet. A constant-gm or temperature-shaped trap reference is the
+       candidate.
+     - ``trap`` bench f0 at each corner (run once, see the notes). Listed as
+       ``bias_spread``.
+   * - 15
+     - Wires between blocks lose their load once the leaves are drawn, so the notch
+       is signed off too high.
+     - notch position
+     - The level cells carry their own ``cparasitic`` loads (node D, G, OUT, the
+       trap references, each trap's cap-to-inductor net and IT).
+     - ``ac`` bench on the netlists that carry them.
+   * - 16
+     - The ramp bench passes a circuit that powers up dead, because a flat node
+       does not ring.
+     - start-up
+     - The ramp bench also compares every node's mean in the last 20 ns with the
+       operating point.
+     - ``startup_state`` row: ``ramp.op_dev_mv`` at most 10 mV.

@@ -1,0 +1,54 @@
+* tafnotch trap tuning DAC
+
+* one steered unit of 2 uA: mirror, switch pair, cascode
+.subckt tdac_unit iout gate bit bitn vdd vss
+xmu src gate vss vss sg13_lv_nmos w=0.5u l=2u      $ long for matching between units
+xon cas bit src vss sg13_lv_nmos w=0.5u l=0.13u    $ minimum length, little drop when closed
+xoff vdd bitn src vss sg13_lv_nmos w=0.5u l=0.13u  $ dump side, same as xon
+xmc iout gate cas vss sg13_lv_nmos w=0.5u l=0.5u    $ four times the mirror's w/l, so it stays saturated
+.ends tdac_unit
+
+.subckt tdac iout irefd b0 b1 b2 b3 vdd vss
+* reference stack, twenty-five units wide
+* The cascode shares the mirror gate (self-cascode), so no second bias current is
+* needed and the output keeps about 0.3 V of compliance.
+xmr rs irefd vss vss sg13_lv_nmos w=12.5u l=2u ng=5       $ 25 units of xmu
+xrs rc vdd rs vss sg13_lv_nmos w=12.5u l=0.13u ng=5      $ closed switch replica
+xrc irefd irefd rc vss sg13_lv_nmos w=12.5u l=0.5u ng=5   $ 25 units of xmc
+
+* base current, twenty-seven units, always on
+xbm bsrc irefd vss vss sg13_lv_nmos w=13.5u l=2u ng=9      $ 27 units, code 8 centres f0 and every step stays under 2.4 %
+xbs bcas vdd bsrc vss sg13_lv_nmos w=13.5u l=0.13u ng=9
+xbc iout irefd bcas vss sg13_lv_nmos w=13.5u l=0.5u ng=9
+
+* code inverters
+xi0p b0n b0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xi0n b0n b0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi1p b1n b1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xi1n b1n b1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi2p b2n b2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xi2n b2n b2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi3p b3n b3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xi3n b3n b3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* binary-weighted units 1, 2, 4, 8
+xu0_0 iout irefd b0 b0n vdd vss tdac_unit
+xu1_0 iout irefd b1 b1n vdd vss tdac_unit
+xu1_1 iout irefd b1 b1n vdd vss tdac_unit
+xu2_0 iout irefd b2 b2n vdd vss tdac_unit
+xu2_1 iout irefd b2 b2n vdd vss tdac_unit
+xu2_2 iout irefd b2 b2n vdd vss tdac_unit
+xu2_3 iout irefd b2 b2n vdd vss tdac_unit
+xu3_0 iout irefd b3 b3n vdd vss tdac_unit
+xu3_1 iout irefd b3 b3n vdd vss tdac_unit
+xu3_2 iout irefd b3 b3n vdd vss tdac_unit
+xu3_3 iout irefd b3 b3n vdd vss tdac_unit
+xu3_4 iout irefd b3 b3n vdd vss tdac_unit
+xu3_5 iout irefd b3 b3n vdd vss tdac_unit
+xu3_6 iout irefd b3 b3n vdd vss tdac_unit
+xu3_7 iout irefd b3 b3n vdd vss tdac_unit
+
+* wire load
+xwi iout vss cparasitic c=3f
+xwr irefd vss cparasitic c=2f
+.ends tdac

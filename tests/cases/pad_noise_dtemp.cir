@@ -1,0 +1,19 @@
+* 3 dB pad at 85 C, source resistor at 290 K through dtemp
+.include pad3db.lib
+vsrc src 0 dc 0 ac 1
+* Hold the source resistor at 290 K (16.85 C less the circuit's 85 C)
+rsrc src in 50 dtemp=-68.15
+xpad in out pad3db
+* Keep the load silent, so that only the pad adds noise
+rload out 0 50 noisy=0
+.temp 85
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+noise v(out) vsrc lin 3 1g 5g
+setplot noise1
+wrdata pad_noise_dtemp.txt inoise_spectrum onoise_spectrum
+.endc
+.end
