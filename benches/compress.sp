@@ -17,16 +17,16 @@ ac lin 11 3.95e9 4.05e9
 wrdata compress_ac.txt v(out)
 
 * one transient a level, 40 whole cycles after 10 ns of settling
-save v(out) v(src)
+save v(out) v(src) v(xdut.d) v(xdut.xtrap24.a) v(xdut.xtrap52.a)
 tran 5p 20n 10n 5p
-wrdata compress_m29.txt v(out) v(src)
+wrdata compress_m29.txt v(out) v(src) v(xdut.d) v(xdut.xtrap24.a) v(xdut.xtrap52.a)
 alterparam p_in=-26
 reset
 tran 5p 20n 10n 5p
-wrdata compress_m26.txt v(out) v(src)
+wrdata compress_m26.txt v(out) v(src) v(xdut.d) v(xdut.xtrap24.a) v(xdut.xtrap52.a)
 alterparam p_in=-23
 reset
 tran 5p 20n 10n 5p
-wrdata compress_m23.txt v(out) v(src)
+wrdata compress_m23.txt v(out) v(src) v(xdut.d) v(xdut.xtrap24.a) v(xdut.xtrap52.a)
 .endc
 .end

@@ -18,12 +18,12 @@ foreach fixed 0 15
     alterparam code24=$code
     alterparam code52=$fixed
     reset
-    tran 5p 15n 13n 10p
+    tran 5p 15n 12.5n 10p
     write kick_{$code}_{$fixed}.raw
     alterparam code24=$fixed
     alterparam code52=$code
     reset
-    tran 5p 15n 13n 10p
+    tran 5p 15n 12.5n 10p
     write kick_{$fixed}_{$code}.raw
   end
 end

@@ -16,7 +16,7 @@ foreach code 0 15
   reset
   op
   write ramp_op_{$code}_{$code}.raw
-  tran 10p 200n 180n 10p
+  tran 10p 200n 175n 10p
   write ramp_{$code}_{$code}.raw
 end
 .endc

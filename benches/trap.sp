@@ -46,7 +46,7 @@ let f52 = vector(16)
 let k = 0
 * headroom at code 8: vds - vdsat, vdsat as PSP's vdss at the operating point
 echo "trap bench: operating point at code 8"
-save all @n.xt24.xai.xp0.nsg13_lv_pmos[ids] @n.xt24.xai.xp0.nsg13_lv_pmos[vds] @n.xt24.xai.xp0.nsg13_lv_pmos[vdss] @n.xt24.xai.xp4.nsg13_lv_pmos[ids] @n.xt24.xai.xp4.nsg13_lv_pmos[vds] @n.xt24.xai.xp4.nsg13_lv_pmos[vdss] @n.xt24.xai.xpa.nsg13_lv_pmos[ids] @n.xt24.xai.xpa.nsg13_lv_pmos[vds] @n.xt24.xai.xpa.nsg13_lv_pmos[vdss] @n.xt24.xai.xm4.nsg13_lv_nmos[ids] @n.xt24.xai.xm4.nsg13_lv_nmos[vds] @n.xt24.xai.xm4.nsg13_lv_nmos[vdss] @n.xt24.xai.xm5.nsg13_lv_pmos[ids] @n.xt24.xai.xm5.nsg13_lv_pmos[vds] @n.xt24.xai.xm5.nsg13_lv_pmos[vdss] @n.xt24.xai.xmd.nsg13_lv_nmos[ids] @n.xt24.xai.xmd.nsg13_lv_nmos[vds] @n.xt24.xai.xmd.nsg13_lv_nmos[vdss] @n.xt24.xai.xm7.nsg13_lv_nmos[ids] @n.xt24.xai.xm7.nsg13_lv_nmos[vds] @n.xt24.xai.xm7.nsg13_lv_nmos[vdss] @n.xt52.xai.xp0.nsg13_lv_pmos[ids] @n.xt52.xai.xp0.nsg13_lv_pmos[vds] @n.xt52.xai.xp0.nsg13_lv_pmos[vdss] @n.xt52.xai.xp4.nsg13_lv_pmos[ids] @n.xt52.xai.xp4.nsg13_lv_pmos[vds] @n.xt52.xai.xp4.nsg13_lv_pmos[vdss] @n.xt52.xai.xpa.nsg13_lv_pmos[ids] @n.xt52.xai.xpa.nsg13_lv_pmos[vds] @n.xt52.xai.xpa.nsg13_lv_pmos[vdss] @n.xt52.xai.xm4.nsg13_lv_nmos[ids] @n.xt52.xai.xm4.nsg13_lv_nmos[vds] @n.xt52.xai.xm4.nsg13_lv_nmos[vdss] @n.xt52.xai.xm5.nsg13_lv_pmos[ids] @n.xt52.xai.xm5.nsg13_lv_pmos[vds] @n.xt52.xai.xm5.nsg13_lv_pmos[vdss] @n.xt52.xai.xmd.nsg13_lv_nmos[ids] @n.xt52.xai.xmd.nsg13_lv_nmos[vds] @n.xt52.xai.xmd.nsg13_lv_nmos[vdss] @n.xt52.xai.xm7.nsg13_lv_nmos[ids] @n.xt52.xai.xm7.nsg13_lv_nmos[vds] @n.xt52.xai.xm7.nsg13_lv_nmos[vdss]
+save all @n.xt24.xai.xp0.nsg13_lv_pmos[ids] @n.xt24.xai.xp0.nsg13_lv_pmos[vds] @n.xt24.xai.xp0.nsg13_lv_pmos[vdss] @n.xt24.xai.xp4.nsg13_lv_pmos[ids] @n.xt24.xai.xp4.nsg13_lv_pmos[vds] @n.xt24.xai.xp4.nsg13_lv_pmos[vdss] @n.xt24.xai.xpa.nsg13_lv_pmos[ids] @n.xt24.xai.xpa.nsg13_lv_pmos[vds] @n.xt24.xai.xpa.nsg13_lv_pmos[vdss] @n.xt24.xai.xpc.nsg13_lv_pmos[ids] @n.xt24.xai.xpc.nsg13_lv_pmos[vds] @n.xt24.xai.xpc.nsg13_lv_pmos[vdss] @n.xt24.xai.xmc.nsg13_lv_nmos[ids] @n.xt24.xai.xmc.nsg13_lv_nmos[vds] @n.xt24.xai.xmc.nsg13_lv_nmos[vdss] @n.xt24.xai.xms.nsg13_lv_nmos[ids] @n.xt24.xai.xms.nsg13_lv_nmos[vds] @n.xt24.xai.xms.nsg13_lv_nmos[vdss] @n.xt24.xai.xm4.nsg13_lv_nmos[ids] @n.xt24.xai.xm4.nsg13_lv_nmos[vds] @n.xt24.xai.xm4.nsg13_lv_nmos[vdss] @n.xt24.xai.xm6.nsg13_lv_nmos[ids] @n.xt24.xai.xm6.nsg13_lv_nmos[vds] @n.xt24.xai.xm6.nsg13_lv_nmos[vdss] @n.xt24.xai.xm5.nsg13_lv_pmos[ids] @n.xt24.xai.xm5.nsg13_lv_pmos[vds] @n.xt24.xai.xm5.nsg13_lv_pmos[vdss] @n.xt24.xai.xmd.nsg13_lv_nmos[ids] @n.xt24.xai.xmd.nsg13_lv_nmos[vds] @n.xt24.xai.xmd.nsg13_lv_nmos[vdss] @n.xt24.xai.xm7.nsg13_lv_nmos[ids] @n.xt24.xai.xm7.nsg13_lv_nmos[vds] @n.xt24.xai.xm7.nsg13_lv_nmos[vdss] @n.xt52.xai.xp0.nsg13_lv_pmos[ids] @n.xt52.xai.xp0.nsg13_lv_pmos[vds] @n.xt52.xai.xp0.nsg13_lv_pmos[vdss] @n.xt52.xai.xp4.nsg13_lv_pmos[ids] @n.xt52.xai.xp4.nsg13_lv_pmos[vds] @n.xt52.xai.xp4.nsg13_lv_pmos[vdss] @n.xt52.xai.xpa.nsg13_lv_pmos[ids] @n.xt52.xai.xpa.nsg13_lv_pmos[vds] @n.xt52.xai.xpa.nsg13_lv_pmos[vdss] @n.xt52.xai.xpc.nsg13_lv_pmos[ids] @n.xt52.xai.xpc.nsg13_lv_pmos[vds] @n.xt52.xai.xpc.nsg13_lv_pmos[vdss] @n.xt52.xai.xmc.nsg13_lv_nmos[ids] @n.xt52.xai.xmc.nsg13_lv_nmos[vds] @n.xt52.xai.xmc.nsg13_lv_nmos[vdss] @n.xt52.xai.xms.nsg13_lv_nmos[ids] @n.xt52.xai.xms.nsg13_lv_nmos[vds] @n.xt52.xai.xms.nsg13_lv_nmos[vdss] @n.xt52.xai.xm4.nsg13_lv_nmos[ids] @n.xt52.xai.xm4.nsg13_lv_nmos[vds] @n.xt52.xai.xm4.nsg13_lv_nmos[vdss] @n.xt52.xai.xm6.nsg13_lv_nmos[ids] @n.xt52.xai.xm6.nsg13_lv_nmos[vds] @n.xt52.xai.xm6.nsg13_lv_nmos[vdss] @n.xt52.xai.xm5.nsg13_lv_pmos[ids] @n.xt52.xai.xm5.nsg13_lv_pmos[vds] @n.xt52.xai.xm5.nsg13_lv_pmos[vdss] @n.xt52.xai.xmd.nsg13_lv_nmos[ids] @n.xt52.xai.xmd.nsg13_lv_nmos[vds] @n.xt52.xai.xmd.nsg13_lv_nmos[vdss] @n.xt52.xai.xm7.nsg13_lv_nmos[ids] @n.xt52.xai.xm7.nsg13_lv_nmos[vds] @n.xt52.xai.xm7.nsg13_lv_nmos[vdss]
 op
 let vmin = 1000
 let id = 1e6 * abs(@n.xt24.xai.xp0.nsg13_lv_pmos[ids])
@@ -70,10 +70,38 @@ echo "vmargin_24_pa_mv = $&mg"
 if mg < vmin
   let vmin = mg
 end
+let id = 1e6 * abs(@n.xt24.xai.xpc.nsg13_lv_pmos[ids])
+let mg = 1e3 * (abs(@n.xt24.xai.xpc.nsg13_lv_pmos[vds]) - abs(@n.xt24.xai.xpc.nsg13_lv_pmos[vdss]))
+echo "id_24_pc_ua = $&id"
+echo "vmargin_24_pc_mv = $&mg"
+if mg < vmin
+  let vmin = mg
+end
+let id = 1e6 * abs(@n.xt24.xai.xmc.nsg13_lv_nmos[ids])
+let mg = 1e3 * (abs(@n.xt24.xai.xmc.nsg13_lv_nmos[vds]) - abs(@n.xt24.xai.xmc.nsg13_lv_nmos[vdss]))
+echo "id_24_mc_ua = $&id"
+echo "vmargin_24_mc_mv = $&mg"
+if mg < vmin
+  let vmin = mg
+end
+let id = 1e6 * abs(@n.xt24.xai.xms.nsg13_lv_nmos[ids])
+let mg = 1e3 * (abs(@n.xt24.xai.xms.nsg13_lv_nmos[vds]) - abs(@n.xt24.xai.xms.nsg13_lv_nmos[vdss]))
+echo "id_24_ms_ua = $&id"
+echo "vmargin_24_ms_mv = $&mg"
+if mg < vmin
+  let vmin = mg
+end
 let id = 1e6 * abs(@n.xt24.xai.xm4.nsg13_lv_nmos[ids])
 let mg = 1e3 * (abs(@n.xt24.xai.xm4.nsg13_lv_nmos[vds]) - abs(@n.xt24.xai.xm4.nsg13_lv_nmos[vdss]))
 echo "id_24_m4_ua = $&id"
 echo "vmargin_24_m4_mv = $&mg"
+if mg < vmin
+  let vmin = mg
+end
+let id = 1e6 * abs(@n.xt24.xai.xm6.nsg13_lv_nmos[ids])
+let mg = 1e3 * (abs(@n.xt24.xai.xm6.nsg13_lv_nmos[vds]) - abs(@n.xt24.xai.xm6.nsg13_lv_nmos[vdss]))
+echo "id_24_m6_ua = $&id"
+echo "vmargin_24_m6_mv = $&mg"
 if mg < vmin
   let vmin = mg
 end
@@ -119,10 +147,38 @@ echo "vmargin_52_pa_mv = $&mg"
 if mg < vmin
   let vmin = mg
 end
+let id = 1e6 * abs(@n.xt52.xai.xpc.nsg13_lv_pmos[ids])
+let mg = 1e3 * (abs(@n.xt52.xai.xpc.nsg13_lv_pmos[vds]) - abs(@n.xt52.xai.xpc.nsg13_lv_pmos[vdss]))
+echo "id_52_pc_ua = $&id"
+echo "vmargin_52_pc_mv = $&mg"
+if mg < vmin
+  let vmin = mg
+end
+let id = 1e6 * abs(@n.xt52.xai.xmc.nsg13_lv_nmos[ids])
+let mg = 1e3 * (abs(@n.xt52.xai.xmc.nsg13_lv_nmos[vds]) - abs(@n.xt52.xai.xmc.nsg13_lv_nmos[vdss]))
+echo "id_52_mc_ua = $&id"
+echo "vmargin_52_mc_mv = $&mg"
+if mg < vmin
+  let vmin = mg
+end
+let id = 1e6 * abs(@n.xt52.xai.xms.nsg13_lv_nmos[ids])
+let mg = 1e3 * (abs(@n.xt52.xai.xms.nsg13_lv_nmos[vds]) - abs(@n.xt52.xai.xms.nsg13_lv_nmos[vdss]))
+echo "id_52_ms_ua = $&id"
+echo "vmargin_52_ms_mv = $&mg"
+if mg < vmin
+  let vmin = mg
+end
 let id = 1e6 * abs(@n.xt52.xai.xm4.nsg13_lv_nmos[ids])
 let mg = 1e3 * (abs(@n.xt52.xai.xm4.nsg13_lv_nmos[vds]) - abs(@n.xt52.xai.xm4.nsg13_lv_nmos[vdss]))
 echo "id_52_m4_ua = $&id"
 echo "vmargin_52_m4_mv = $&mg"
+if mg < vmin
+  let vmin = mg
+end
+let id = 1e6 * abs(@n.xt52.xai.xm6.nsg13_lv_nmos[ids])
+let mg = 1e3 * (abs(@n.xt52.xai.xm6.nsg13_lv_nmos[vds]) - abs(@n.xt52.xai.xm6.nsg13_lv_nmos[vdss]))
+echo "id_52_m6_ua = $&id"
+echo "vmargin_52_m6_mv = $&mg"
 if mg < vmin
   let vmin = mg
 end

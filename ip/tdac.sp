@@ -1,11 +1,13 @@
 * tafnotch trap tuning DAC
 
-* one steered unit of 2 uA: mirror, switch pair, cascode
+* one steered unit of 2 uA: mirror, cascode, switch pair
+* The switches sit above the cascode so that an off unit dumps its current to
+* vdd and no node of it floats.
 .subckt tdac_unit iout gate bit bitn vdd vss
 xmu src gate vss vss sg13_lv_nmos w=0.5u l=2u      $ long for matching between units
-xon cas bit src vss sg13_lv_nmos w=0.5u l=0.13u    $ minimum length, little drop when closed
-xoff vdd bitn src vss sg13_lv_nmos w=0.5u l=0.13u  $ dump side, same as xon
-xmc iout gate cas vss sg13_lv_nmos w=0.5u l=0.5u    $ four times the mirror's w/l, so it stays saturated
+xmc cas gate src vss sg13_lv_nmos w=0.5u l=0.5u    $ four times the mirror's w/l, so it stays saturated
+xon iout bit cas vss sg13_lv_nmos w=0.5u l=0.13u   $ minimum length, little drop when closed
+xoff vdd bitn cas vss sg13_lv_nmos w=0.5u l=0.13u  $ dump side, same as xon
 .ends tdac_unit
 
 .subckt tdac iout irefd b0 b1 b2 b3 vdd vss
@@ -13,13 +15,13 @@ xmc iout gate cas vss sg13_lv_nmos w=0.5u l=0.5u    $ four times the mirror's w/
 * The cascode shares the mirror gate (self-cascode), so no second bias current is
 * needed and the output keeps about 0.3 V of compliance.
 xmr rs irefd vss vss sg13_lv_nmos w=12.5u l=2u ng=5       $ 25 units of xmu
-xrs rc vdd rs vss sg13_lv_nmos w=12.5u l=0.13u ng=5      $ closed switch replica
-xrc irefd irefd rc vss sg13_lv_nmos w=12.5u l=0.5u ng=5   $ 25 units of xmc
+xrc rc irefd rs vss sg13_lv_nmos w=12.5u l=0.5u ng=5      $ 25 units of xmc
+xrs irefd vdd rc vss sg13_lv_nmos w=12.5u l=0.13u ng=5   $ closed switch replica
 
 * base current, twenty-seven units, always on
 xbm bsrc irefd vss vss sg13_lv_nmos w=13.5u l=2u ng=9      $ 27 units, code 8 centres f0 and every step stays under 2.4 %
-xbs bcas vdd bsrc vss sg13_lv_nmos w=13.5u l=0.13u ng=9
-xbc iout irefd bcas vss sg13_lv_nmos w=13.5u l=0.5u ng=9
+xbc bcas irefd bsrc vss sg13_lv_nmos w=13.5u l=0.5u ng=9
+xbs iout vdd bcas vss sg13_lv_nmos w=13.5u l=0.13u ng=9
 
 * code inverters
 xi0p b0n b0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u

@@ -1,6 +1,6 @@
 * tafnotch series trap, 5.25 GHz
 .subckt trap52 d c0 c1 c2 c3 iref vdd vss
-xc d a cap_cmim w=5.4u l=5.4u    $ 45 fF, centres code 8 at 5.25 GHz
+xc d a cap_cmim w=5.1u l=5.1u    $ centres code 8 at 5.25 GHz
 xai a it vdd vss ai52
 xdac it iref c0 c1 c2 c3 vdd vss tdac
 
