@@ -7,9 +7,9 @@ Vdrv vdd_drv 0 {vdd}
 Vbias vdd_bias 0 {vdd}
 Vsupply_sp vdd_sp 0 {vdd}
 
-* 50 ohm source held at 290 K for the noise figure
+* noiseless 50 ohm source; its 290 K noise is added in the NF below
 Vsrc src 0 dc 0 ac 1
-Rsrc src rfin 50 temp=16.85
+Rsrc src rfin 50 noisy=0
 
 * gain path for ac, noise and the operating point
 Xmatch rfin g 0 inmatch
@@ -93,7 +93,7 @@ wrdata stage_ac.txt v(out)
 noise v(out) vsrc lin 1001 1e9 11e9
 setplot noise1
 wrdata stage_noise.txt inoise_spectrum
-let nf_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 
 * meas takes no noise plot, so read NF on the ac plot's identical grid
 setplot ac1

@@ -135,3 +135,34 @@ def test_kick_with_a_missing_state_fails(tmp_path, monkeypatch):
     (tmp_path / "kick_7_15.raw").unlink()
     with pytest.raises(MeasureError):
         post.post_kick()
+
+
+# least Rollett K over the code states
+def stab_records(folder, coupled_states):
+    freq = np.linspace(0.5e9, 15e9, 30)
+    for code in range(16):
+        for end in (0, 15):
+            for state in ((code, end), (end, code)):
+                x = coupled_states.get(state, 0.1)
+                rows = ["frequency s_1_1 s_1_1 s_1_2 s_1_2 s_2_1 s_2_1 s_2_2 s_2_2"]
+                rows += [f"{f:.6e} 0 0 {x} 0 {x} 0 0 0" for f in freq]
+                (folder / f"stab_{state[0]}_{state[1]}.txt").write_text("\n".join(rows) + "\n")
+
+
+def rollett_k_of_matched_pair(x):
+    # S11 = S22 = 0 and S12 = S21 = x give K = (1 + x^4) / (2 x^2)
+    return (1 + x ** 4) / (2 * x ** 2)
+
+
+@pytest.mark.parametrize("coupled", [{(2, 15): 0.9, (0, 11): 0.5}, {(2, 15): 0.5, (0, 11): 0.9}])
+def test_stab_reports_the_least_k_state(tmp_path, monkeypatch, capsys, coupled):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    stab_records(tmp_path, coupled)
+    post.post_stab()
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    worst = max(coupled, key=coupled.get)
+    assert figures["k_min"] == pytest.approx(rollett_k_of_matched_pair(0.9), rel=1e-4)
+    assert (figures["k_min_code24"], figures["k_min_code52"]) == worst

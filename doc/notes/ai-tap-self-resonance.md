@@ -1,5 +1,7 @@
 # Active inductor resonates at 3.6 GHz
 
+This note concerns the plain gyrator that came before the gain-boosted form now in ip/.
+
 ## Seen
 In the first active inductor, M4's gate was fed through a capacitive tap (24 fF over 24 fF plus Cgs4) for linear range. With 1 mA in the cell, L was 30 to 50 nH and the inductor self-resonated at 3.6 GHz. The scratch testbench for the inductor alone (tt, schematic) measured 57 fF on the integrating node X and 29 fF at the port.
 

@@ -1,5 +1,7 @@
 # ai24 has Q of 3 at 2.44 GHz
 
+This note concerns the plain gyrator that came before the gain-boosted form now in ip/.
+
 ## Seen
 With 0.13 um devices throughout, the inductor alone read 50 to 90 ohm of series resistance at 2.44 GHz against 200 ohm of reactance (scratch testbench, tt, schematic).
 

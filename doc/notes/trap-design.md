@@ -1,47 +1,46 @@
-# Trap design, first cut
+# Trap design
 
-Each trap is a cap_cmim from node D to port A of an active inductor, with the inductor from A to ground. A 4-bit tdac sets the inductor's bias current through IT. All figures below come from the trap testbench (benches/trap.sp) at the typical corner, schematic.
+Each trap is a cap_cmim from node D to port A of an active inductor, with the inductor from A to ground. A 4-bit tdac sets the inductor's bias current through IT. The figures below come from the trap testbench (benches/trap.sp) at the typical corner, schematic, where node D is a 2 nH coil and 80 ohm. In the whole circuit (ac bench, tt, schematic) code 8 puts the notches at 2.45 and 5.26 GHz.
 
 ## Active inductor
 
-The inductor is a gyrator built from two transconductors and the capacitance of the node between them:
+The inductor is a gain-boosted gyrator in the sense of "Analysis and Design of Two Low-Power Ultra-Wideband CMOS Low-Noise Amplifiers With Out-Band Rejection" (Sec. III-C): a cascode transconductor, a feedback resistor and a second transconductor that returns the current to the port.
 
-- M4 (NMOS, gate on A) integrates its drain current on node X, which is loaded by the PMOS mirror output xp4.
-- M5 (PMOS, gate on X) drives the NMOS mirror xmd/xm7, and xm7's drain returns the current to A.
+- xm4 (NMOS, gate on A) and its cascode xm6 integrate the drain current on node X. xm6 raises the output resistance at X, so the loss of the integrator is small, and it keeps xm4's Miller capacitance off the port.
+- R_F (xrf, rppd) joins X to the gate of xm5. It carries the level-shift current of xms, so X sits 0.17 V (ai24) or 0.3 V (ai52) above xm5's gate. xcf carries the signal across R_F.
+- xm5 (PMOS, gate at g5) drives the NMOS mirror xmd/xm7, and xm7's drain returns the current to A. The mirror gives the non-inverting stage that a source follower gives in the reference.
 
-The NMOS mirror provides the inversion that a source follower provides in the reference design, so L = C_X/(gm4 · gm5 · gm7/gmd). No device sits on top of another, and the DC loop sets A at VGS4 and X at VDD − VSG5. The reference form from "Analysis and Design of Two Low-Power Ultra-Wideband CMOS Low-Noise Amplifiers With Out-Band Rejection" (Sec. III-C) needs the follower gate at VGS4 + VGS7 above ground. That is above the 1.08 V supply at ss_cold, so it was not simulated.
+The level shift is what makes the cascode fit. Without it, X sits at VDD − VSG5 and xm4 falls into triode (see the note "Cascoded active inductor puts xm4 in triode"). The reference's own form needs its follower gate at VGS4 + VGS7 above ground, which is above the 1.08 V supply at ss_cold.
 
-The first cut has no cascode, booster or feedback resistor. The output resistance at X sets the series loss (about 1/(G · R_X)). The delay of the NMOS mirror sets a negative loss that grows with frequency. Depth therefore comes from balancing the two. ai24 uses 0.5 um PMOS loads and a 0.26 um M4 for R_X. ai52 uses dense 0.13/0.26 um devices for a low port capacitance, and a 2.4 kohm rppd shunt, AC-coupled at A, to cancel the negative loss.
+With the loss at X nearly gone, the mirror's lag sets a negative series loss that grows as f squared. A shunt rppd at A, AC-coupled through a cap_cmim, adds a loss that grows the same way and sets the Q (see the note "Gain-boosted inductor has negative loss").
 
 | device | ai24 | ai52 | current at code 8 |
 |---|---|---|---|
-| xp0 reference diode | 4u/0.5u, 2 fingers | 4u/0.26u, 2 fingers | 69 uA (DAC) |
-| xp4 load at X | 14u/0.5u | 14u/0.26u | 236 / 244 uA |
-| xpa port source | 12u/0.5u | 12u/0.26u | 203 / 204 uA |
-| xm4 | 12u/0.26u | 8u/0.13u | 236 / 244 uA |
-| xm5 | 12u/0.13u | 8u/0.13u | 216 / 206 uA |
-| xmd, xm7 | 8u/0.13u each | 5u/0.13u each | 216, 203 uA |
-
-## DAC
-
-The tdac mirrors the 50 uA at IREFD into 2 uA units (reference 25 units wide). A self-cascode reference (mirror, closed switch replica and cascode share one gate) gives the cascode bias without a second current. Each unit steers its current to IOUT or to VDD with a switch pair driven by the pin and by its inverter. The base current is 24 units (48 uA) and is always on. Code 8 gives 64 uA. f0 follows roughly the square root of the current, so a base of at least 21 units is needed to keep every step under 2.4 %, and that limits the range to about −13.5 % / +10 %.
+| xp0 reference diode | 6u/0.5u, 3 fingers | 3u/0.26u, 3 fingers | 67 uA (DAC) |
+| xp4 cascode load | 28u/0.5u | 21u/0.26u | 302 / 428 uA |
+| xpa port feed | 24u/0.5u | 18u/0.26u | 264 / 370 uA |
+| xm4, xm6 | 12u/0.13u each | 10u/0.13u each | 285 / 408 uA |
+| xm5 | 12u/0.13u | 8u/0.13u | 268 / 375 uA |
+| xmd, xm7 | 8u/0.13u each | 6u/0.13u each | 268 / 375 uA |
+| R_F | 9.5 kohm | 15 kohm | 18 / 20 uA |
+| port shunt | 1.1 kohm | 1.2 kohm | ac only |
 
 ## Figures at tt, schematic
 
 | figure | trap24 | trap52 |
 |---|---|---|
-| f0 at code 8 | 2.441 GHz | 5.247 GHz |
-| Re Z at f0, code 8 | 4.0 ohm | 9.4 ohm |
-| L at f0 (Im Z_ai / w0) | 14.4 nH | 20.6 nH |
-| X0 = w0 L | 220 ohm | 680 ohm |
-| Q at f0 | 56 | 73 |
-| trap cap | 296 fF | 44.6 fF |
-| port capacitance (from Z_ai at 19 GHz) | 48 fF | 30 fF |
-| f0 range, code 0 / 15 | −13.5 % / +9.9 % | −13.6 % / +9.9 % |
-| largest step | 2.13 % | 2.16 % |
-| supply current, code 0 / 8 / 15 | 0.61 / 0.75 / 0.86 mA | 0.61 / 0.75 / 0.87 mA |
-| least vds − vdsat | 267 mV (xp4) | 261 mV (xpa) |
+| f0 at code 8 | 2.415 GHz | 5.209 GHz |
+| Re Z at f0, code 8 | 5.5 ohm | 12.8 ohm |
+| L at f0 | 15.3 nH | 23.4 nH |
+| X0 = w0 L | 232 ohm | 767 ohm |
+| Q at f0 | 42 | 60 |
+| trap cap | 284 fF | 40 fF |
+| port capacitance (from Z_ai at 19 GHz) | 52 fF | 44 fF |
+| f0 range, code 0 / 15 | −13.4 % / +9.9 % | −10.4 % / +6.2 % |
+| largest step | 2.11 % | 1.68 % |
+| supply current, code 0 / 8 / 15 | 0.77 / 0.95 / 1.11 mA | 1.03 / 1.28 / 1.49 mA |
+| least vds − vdsat, signal devices | 128 mV (xm4) | 83 mV (xm4) |
 
-The real part of the node impedance at D (80 ohm network plus the trap) stays positive from 0.5 to 15 GHz at all 16 codes. The trap's own real part goes strongly negative near the inductor's self-resonance (about 5 GHz for ai24 and 7 GHz for ai52). The node network loads that resonance at tt, but the kick bench must confirm it.
+The cascode-bias feed xpc runs in triode at tt (vds 0.2 V against a vdss of 0.3 V). It only sets the current into the bias diode, so the cascode gate then follows VDD more than it would with a saturated feed. The real part of the node impedance at D stays positive from 0.5 to 15 GHz at all 16 codes. The trap's own real part goes strongly negative near the inductor's self-resonance (about 5 GHz for ai24 and 7 GHz for ai52), where the trap's impedance is large and node D loads it.
 
-X0_52 is 680 ohm against the plan's 360 ohm, because the port capacitance brings the self-resonance of ai52 close to 5.25 GHz and L rises steeply there. Linearity against port swing has not been measured.
+The range falls short of the plan's ±17 %. A linear DAC under square-root tuning cannot give both that range and steps of at most 2.4 % (see the note "DAC steps of 3.4 % near code 0").

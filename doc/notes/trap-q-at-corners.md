@@ -1,5 +1,7 @@
 # Trap depth and f0 do not hold over corners
 
+This note concerns the plain gyrator that came before the gain-boosted form now in ip/.
+
 ## Seen
 The trap testbench was run once at each corner with the first-cut sizes (schematic, code 8).
 
