@@ -4,24 +4,32 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_BENCHES := func ac noise sp compress power
 
-.PHONY: test pytest signoff demo clean
+.PHONY: deps test pytest signoff demo clean
+
+# Python packages that the measurements import
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy scikit-rf matplotlib pytest
 
 test: pytest signoff
 
-pytest:
-	$(PYTHON) -m pytest -v tests
+pytest: deps
+	@start=$$(date +%s); status=0; \
+	$(PYTHON) -m pytest -v tests || status=$$?; \
+	echo "pytest time: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # run every configuration whole; the last line of each is its verdict
-signoff:
+signoff: deps
 	@mkdir -p build
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	  log=build/signoff-$$(basename $$config .toml).log; start=$$(date +%s); \
+	  signoff run $$config | tee $$log; \
+	  echo "signoff time, $$config: $$(( $$(date +%s) - start )) s"; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
 # the whole circuit at the typical corner
-demo:
+demo: deps
 	@for bench in $(DEMO_BENCHES); do \
 	  signoff sim signoff/tafnotch.toml $$bench --corner tt | grep -v '^Not a sign-off' || exit 1; \
 	done

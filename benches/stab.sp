@@ -12,21 +12,36 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* find OUT's own level by a secant step between two port levels
-alterparam vport2_dc=0.4
+* find OUT's own level: secant steps on the port's DC value until the port
+* carries no DC current. One step is not enough at ss_cold, where the
+* follower's sink leaves saturation above OUT's level.
+* Each op starts a new plot, so the values are carried in variables.
+set v_a = 0.2
+alterparam vport2_dc=$v_a
 reset
 op
-set v_low = "$&v(out)"
-alterparam vport2_dc=0.6
+let probe = i(vport2)
+set i_a = "$&probe"
+set v_b = 0.6
+alterparam vport2_dc=$v_b
 reset
 op
-set v_high = "$&v(out)"
-let slope = ($v_high - $v_low)/0.2
-let v_own = ($v_low - slope*0.4)/(1 - slope)
-set v_own = "$&v_own"
-alterparam vport2_dc=$v_own
-reset
-op
+let probe = i(vport2)
+set i_b = "$&probe"
+foreach pass 1 2 3 4 5 6
+  let di = ($i_b) - ($i_a)
+  if abs(di) > 1e-12
+    let v_c = ($v_b) - ($i_b)*(($v_b) - ($v_a))/di
+    set v_a = "$v_b"
+    set i_a = "$i_b"
+    set v_b = "$&v_c"
+    alterparam vport2_dc=$v_b
+    reset
+    op
+    let probe = i(vport2)
+    set i_b = "$&probe"
+  end
+end
 let port2_dc_ua = 1e6*i(vport2)
 let supply_ma = -i(vdd)*1000
 print v(out) port2_dc_ua supply_ma

@@ -12,7 +12,7 @@ xdc it vdd cap_cmim w=10u l=10u                     $ holds the mirror gate quie
 xmc vcd vcd vss vss sg13_lv_nmos w=2u l=0.5u        $ reference of the two sinks below
 xmcs vc vcd vss vss sg13_lv_nmos w=2u l=0.5u        $ pulls the cascode gate below vdd
 xrc vdd vc vss rppd w=0.5u l=4u                     $ about 2.2 kohm, 0.11 V at 50 uA
-xcc vc vdd cap_cmim w=6u l=6u                       $ ac ground for the cascode gate
+xcc vc vdd cap_cmim w=15u l=15u                     $ ac ground for the cascode gate; smaller lets the gate move and costs Q
 
 * gain-boosted transconductor: xm4 with cascode xm6 integrating into x
 xm4 s6 a vss vss sg13_lv_nmos w=12u l=0.13u ng=4    $ minimum length, its output resistance is boosted by xm6

@@ -7,40 +7,39 @@ Each trap is a cap_cmim from node D to port A of an active inductor, with the in
 The inductor is a gain-boosted gyrator in the sense of "Analysis and Design of Two Low-Power Ultra-Wideband CMOS Low-Noise Amplifiers With Out-Band Rejection" (Sec. III-C): a cascode transconductor, a feedback resistor and a second transconductor that returns the current to the port.
 
 - xm4 (NMOS, gate on A) and its cascode xm6 integrate the drain current on node X. xm6 raises the output resistance at X, so the loss of the integrator is small, and it keeps xm4's Miller capacitance off the port.
-- R_F (xrf, rppd) joins X to the gate of xm5. It carries the level-shift current of xms, so X sits 0.17 V (ai24) or 0.3 V (ai52) above xm5's gate. xcf carries the signal across R_F.
+- R_F (xrf, rppd) joins X to the gate of xm5. It carries the level-shift current of xms, so X sits 0.24 V (ai24) or 0.3 V (ai52) above xm5's gate. xcf carries the signal across R_F.
 - xm5 (PMOS, gate at g5) drives the NMOS mirror xmd/xm7, and xm7's drain returns the current to A. The mirror gives the non-inverting stage that a source follower gives in the reference.
 
 The level shift is what makes the cascode fit. Without it, X sits at VDD − VSG5 and xm4 falls into triode (see the note "Cascoded active inductor puts xm4 in triode"). The reference's own form needs its follower gate at VGS4 + VGS7 above ground, which is above the 1.08 V supply at ss_cold.
+
+The two cells differ in their cascode bias. In ai24 the cascode gate sits a fixed rppd drop below VDD, so xm6 and the load above it move with the supply together. In ai52 it is a diode plus an rppd drop above ground, fed from a PMOS copy that runs in triode at tt. ai52 loses its headroom at ss_cold (see the note "ai52 has no headroom at ss_cold").
 
 With the loss at X nearly gone, the mirror's lag sets a negative series loss that grows as f squared. A shunt rppd at A, AC-coupled through a cap_cmim, adds a loss that grows the same way and sets the Q (see the note "Gain-boosted inductor has negative loss").
 
 | device | ai24 | ai52 | current at code 8 |
 |---|---|---|---|
 | xp0 reference diode | 6u/0.5u, 3 fingers | 3u/0.26u, 3 fingers | 67 uA (DAC) |
-| xp4 cascode load | 28u/0.5u | 21u/0.26u | 302 / 428 uA |
+| xp4 cascode load | 28u/0.5u | 21u/0.26u | 300 / 428 uA |
 | xpa port feed | 24u/0.5u | 18u/0.26u | 264 / 370 uA |
-| xm4, xm6 | 12u/0.13u each | 10u/0.13u each | 285 / 408 uA |
-| xm5 | 12u/0.13u | 8u/0.13u | 268 / 375 uA |
-| xmd, xm7 | 8u/0.13u each | 6u/0.13u each | 268 / 375 uA |
-| R_F | 9.5 kohm | 15 kohm | 18 / 20 uA |
+| xm4 | 12u/0.13u | 10u/0.13u | 278 / 408 uA |
+| xm6 | 20u/0.13u | 10u/0.13u | as xm4 |
+| xm5 | 12u/0.13u | 8u/0.13u | 270 / 375 uA |
+| xmd, xm7 | 8u/0.13u each | 6u/0.13u each | 270 / 375 uA |
+| R_F | 11 kohm | 15 kohm | 21 / 20 uA |
 | port shunt | 1.1 kohm | 1.2 kohm | ac only |
 
 ## Figures at tt, schematic
 
 | figure | trap24 | trap52 |
 |---|---|---|
-| f0 at code 8 | 2.415 GHz | 5.209 GHz |
-| Re Z at f0, code 8 | 5.5 ohm | 12.8 ohm |
-| L at f0 | 15.3 nH | 23.4 nH |
-| X0 = w0 L | 232 ohm | 767 ohm |
-| Q at f0 | 42 | 60 |
-| trap cap | 284 fF | 40 fF |
-| port capacitance (from Z_ai at 19 GHz) | 52 fF | 44 fF |
-| f0 range, code 0 / 15 | −13.4 % / +9.9 % | −10.4 % / +6.2 % |
-| largest step | 2.11 % | 1.68 % |
-| supply current, code 0 / 8 / 15 | 0.77 / 0.95 / 1.11 mA | 1.03 / 1.28 / 1.49 mA |
-| least vds − vdsat, signal devices | 128 mV (xm4) | 83 mV (xm4) |
+| f0 at code 8 | 2.407 GHz | 5.209 GHz |
+| Re Z at f0, code 8 | 12.6 ohm | 12.8 ohm |
+| L at f0 | 17.9 nH | 23.4 nH |
+| Q at f0 | 22 | 60 |
+| f0 range, code 0 / 15 | −12.8 % / +8.7 % | −10.4 % / +6.2 % |
+| least vds − vdsat, signal devices, tt | 123 mV (xp4) | 83 mV (xm4) |
+| least vds − vdsat, signal devices, ss_cold | 80 mV (xm6) | −45 mV (xm4 in triode) |
 
-The cascode-bias feed xpc runs in triode at tt (vds 0.2 V against a vdss of 0.3 V). It only sets the current into the bias diode, so the cascode gate then follows VDD more than it would with a saturated feed. The real part of the node impedance at D stays positive from 0.5 to 15 GHz at all 16 codes. The trap's own real part goes strongly negative near the inductor's self-resonance (about 5 GHz for ai24 and 7 GHz for ai52), where the trap's impedance is large and node D loads it.
+The cascode-bias feed xpc of ai52 runs in triode at tt (vds 0.2 V against a vdss of 0.3 V). It only sets the current into the bias diode, so the cascode gate then follows VDD more than it would with a saturated feed. The real part of the node impedance at D stays positive from 0.5 to 15 GHz at all 16 codes at tt. The trap's own real part goes strongly negative near the inductor's self-resonance (about 5 GHz for ai24 and 7 GHz for ai52), where the trap's impedance is large and node D loads it.
 
 The range falls short of the plan's ±17 %. A linear DAC under square-root tuning cannot give both that range and steps of at most 2.4 % (see the note "DAC steps of 3.4 % near code 0").
