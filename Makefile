@@ -2,20 +2,30 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DEMO_BENCHES := func ac noise sp compress power
+DEMO_BENCHES := func ac noise sp compress stab kick ramp power
 
-.PHONY: deps test pytest signoff demo clean
+.PHONY: deps test pytest blocks signoff demo clean
 
 # Python packages that the measurements import
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy scikit-rf matplotlib pytest
 
-test: pytest signoff
+test: pytest blocks signoff
 
 pytest: deps
 	@start=$$(date +%s); status=0; \
 	$(PYTHON) -m pytest -v tests || status=$$?; \
 	echo "pytest time: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# block benches that no row uses, at the typical corner
+blocks: deps
+	@mkdir -p build
+	@set -e; for run in "stage tt" "trap tt"; do \
+	  set -- $$run; \
+	  echo "== signoff sim $$1 --corner $$2"; \
+	  signoff sim signoff/tafnotch.toml $$1 --corner $$2 > build/block-$$1-$$2.log 2>&1 || { cat build/block-$$1-$$2.log; exit 1; }; \
+	  head -n 1 build/block-$$1-$$2.log | cut -c 1-400; \
+	done
 
 # run every configuration whole; the last line of each is its verdict
 signoff: deps

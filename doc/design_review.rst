@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed against the specification before any circuit existed, and
-again by a second reading that found cases 13 to 16. Every case below was worked by
-hand in the plan's terms. The last column names the bench or test that covers the
+again by a second reading that found cases 13 to 16. Every case below was worked on
+paper in the plan's terms, without simulation. The last column names the bench or test that covers the
 case in this project, or says that it is not covered yet and why. Cases that are not
 covered yet stand in ``signoff/pending``.
 
@@ -21,17 +21,26 @@ covered yet stand in ``signoff/pending``.
        1.08 V its loop settles with the gm device off, no notch forms, and a quiet
        ramp still passes.
      - fails every rejection row
-     - An active inductor whose DC stack fits 1.08 V with every device at least
-       100 mV above vdsat (see ``ip/ai24.sp``).
-     - ``trap`` bench: current and vds - vdsat of each device, smallest margin;
-       the ``rej_*`` rows; the ``startup_state`` row.
+     - A complementary gyrator: a cascoded NMOS transconductor, a feedback
+       resistor that carries a level-shift current so the cascode fits, and a PMOS
+       transconductor whose NMOS mirror returns the current to the port. At tt every
+       signal device has at least 83 mV above vdsat. At ss_cold ai24 keeps 80 mV
+       and ai52 does not (xm4 falls into triode), so the case stays open for ai52.
+     - ``trap`` bench: current and vds - vdsat of each device, smallest margin,
+       run at tt (``make test``) and at ss_cold outside CI; the ``rej_*`` rows; the
+       ``startup_state`` row.
+       ``ai_headroom`` on the pending list.
    * - 2
      - At -23 dBm and 4 GHz the trap ports swing 230 to 350 mV, far past a plain
        gyrator's linear range, so L grows and the notch moves into the band.
      - fails compression
-     - Active inductor linear to 0.4 V peak; blockers at -40 dBm in ``func``.
-     - ``compress`` bench: gain and port swing at -29, -26 and -23 dBm. The notch
-       depth against blocker level (``make sweep``) is not built yet.
+     - Active inductor linear to 0.4 V peak; blockers at -40 dBm in ``func``. Not
+       met yet: at tt the ports swing 120 to 210 mV from -29 to -23 dBm, gain falls
+       by 2.6 dB, and the 5.25 GHz tone in ``func`` is not suppressed.
+     - ``compress`` bench: gain and port swing at -29, -26 and -23 dBm; ``func``
+       bench ``sup_2g44_db`` and ``sup_5g25_db``. The notch depth against blocker
+       level (``make sweep``) is not built yet. ``trap_linearity`` on the pending
+       list.
    * - 3
      - One series resonator cannot give 6 dB of extra rejection at 2.44 GHz within
        the NF budget, because the stage's gain rises as fT/f below the band.
@@ -76,18 +85,22 @@ covered yet stand in ``signoff/pending``.
      - An .sp port at 0 V on OUT pulls 9 mA through the follower.
      - stab bench
      - Port 2 is set to OUT's own DC level.
-     - ``stab`` bench prints its supply current and port current beside the ``ac``
-       bench's supply current.
+     - ``stab`` bench prints its supply current and port 2's DC current beside the
+       ``ac`` bench's supply current; both agree at all four corners.
    * - 11
      - ngspice takes the source resistor's noise at the corner temperature.
      - NF bench
-     - The source resistor is held at 16.85 C.
-     - ``tests/test_measure.py``: a 3 dB pad at 85 C reads 3.49 dB.
+     - The source resistor is noiseless in every bench, and its 290 K noise is
+       added in the measurement. A resistor's own temp= cannot be used, because
+       ngspice 45 takes it relative to TNOM.
+     - ``tests/test_measure.py``: a 3 dB pad at 85 C reads 3.49 dB; the temp= case
+       stays in as a listed miss.
    * - 12
      - Long ramp transients over four code sets take about 80 CPU-minutes.
      - CI time
      - Ramp at codes 0/0 and 15/15 only, TMAX 10 ps.
-     - ``.ci/run`` prints its wall time.
+     - ``.ci/run`` prints its wall time, and ``make test`` the time of pytest and
+       of each ``signoff run``.
    * - 13
      - The 4-bit trim steps are too coarse: a die between two codes is 1.5 % off,
        plus 0.9 % mismatch, which leaves trap52 near 13 dB.
@@ -118,3 +131,57 @@ covered yet stand in ``signoff/pending``.
      - The ramp bench also compares every node's mean in the last 20 ns with the
        operating point.
      - ``startup_state`` row: ``ramp.op_dev_mv`` at most 10 mV.
+
+Runs that cover the cases
+-------------------------
+
+The figures below come from the schematic (transistors and kit passives, no
+extracted layout) at the typical corner unless a corner is named, from
+``signoff run signoff/tafnotch.toml`` or from ``signoff sim`` of the named block
+bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 50
+
+   * - #
+     - Run
+     - Result
+   * - 1
+     - ``trap`` bench at tt in ``make test``; at ss_cold outside CI
+     - Least vds - vdsat of a signal device: ai24 123 mV (tt) and 80 mV (ss_cold,
+       xm6); ai52 83 mV (tt, xm4) and -45 mV (ss_cold, xm4 in triode). The
+       cascode-bias feed xpc of ai52 is in triode at tt. At ss_cold trap52 has no
+       reactance zero at code 15, so that run ends without its tuning figures.
+   * - 2
+     - ``compress`` bench
+     - Gain 17.39, 16.47 and 16.58 dB at -29, -26 and -23 dBm against 19.36 dB small
+       signal. Trap ports swing 196 mV (trap24) and 214 mV (trap52) at -23 dBm.
+       ``func``: the 5.25 GHz tone is suppressed by -0.59 dB, the 2.44 GHz tone by
+       12.7 dB.
+   * - 3
+     - ``stage`` bench
+     - Match loss 0.91 dB at 4 GHz; gain at 2.44 GHz 3.8 dB below 4 GHz without the
+       traps.
+   * - 4
+     - ``trap`` bench
+     - L 17.6 / 23.4 nH, X0 266 / 767 ohm, trap cap 248 / 40 fF, port capacitance
+       50 / 44 fF (trap24 / trap52). ``ac``: least gain 14.1 dB from 3.1 to 4.8 GHz.
+   * - 6
+     - ``trap`` bench, all 16 codes
+     - Range -12.8 / +8.7 % (trap24) and -10.4 / +6.2 % (trap52); largest step 2.04
+       and 1.68 %.
+   * - 7
+     - ``noise`` bench
+     - notch_nf_db 1.68 dB, NF 3.71 dB.
+   * - 8
+     - ``kick`` bench
+     - 0.0009 mV at tt, 174 mV at ff_cold: the traps oscillate there.
+   * - 10
+     - ``stab`` and ``ac`` benches
+     - Supply current 9.081 mA in both; port 2 carries 0.005 uA of DC. The four
+       corners agree the same way.
+   * - 16
+     - ``ramp`` bench
+     - op_dev_mv 1.1 mV at tt, at most 2.0 mV over the four corners.
+

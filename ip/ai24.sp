@@ -32,7 +32,7 @@ xm7 a y vss vss sg13_lv_nmos w=8u l=0.13u ng=4      $ 1:1 output, drain is the p
 
 * port damping
 * The mirror's lag makes the series loss negative, growing as f squared; a port
-* shunt adds loss that grows the same way and sets Q near 20 at the notch.
+* shunt adds loss that grows the same way and sets Q near 50 at the notch.
 xrs a sh vss rppd w=1u l=4.2u                       $ about 1.1 kohm
 xcs sh vss cap_cmim w=15u l=15u                     $ ac ground for the shunt above 1 GHz
 

@@ -264,7 +264,7 @@ def test_nf_added_rejects_unusable_noise_density(density):
 
 @pytest.mark.xfail(strict=True, reason=(
     "ngspice 45 evaluates the noise of an R instance given temp=T at T + TNOM "
-    "(317 K for temp=16.85 with TNOM at 27 C), so the NF bench must use dtemp"))
+    "(317 K for temp=16.85 with TNOM at 27 C), so the NF benches use a noiseless source"))
 def test_pad_nf_with_source_resistor_temp_parameter(run_deck):
     nf = pad_nf_db(run_deck, "temp_param")
     assert abs(nf - 3.49) < 0.02, f"pad NF with temp=16.85 reads {nf:.4f} dB, expected 3.49 dB"

@@ -33,30 +33,30 @@ The table gives every row of the specification's locked limits at the typical co
 
 | row | limit | tt | bench | source |
 |---|---|---|---|---|
-| function_tt | ≥ 11 dB | 17.6 dB | func, tt | schematic |
-| function | ≥ 11 dB | 17.6 dB | func, tt | schematic |
-| gain | ≥ 11 dB | 13.95 dB | ac, tt | schematic |
-| nf | ≤ 5 dB | 3.87 dB | noise, tt | schematic |
-| s11 | ≤ −7 dB | −9.15 dB | sp, tt | schematic |
-| rej_2g44 | ≥ 20 dB | 23.1 dB | ac, tt | schematic |
-| rej_wlan24 | ≥ 10 dB | 20.3 dB | ac, tt | schematic |
-| rej_5g25 | ≥ 15 dB | 25.5 dB | ac, tt | schematic |
-| rej_wlan52 | ≥ 8 dB | 12.4 dB | ac, tt | schematic |
-| compression | ≤ 1 dB | 2.6 dB | compress, tt | schematic |
-| stability | K ≥ 1 | 2.7 | stab, tt | schematic |
-| stability_kick | ≤ 1 mV | 0.0006 mV | kick, tt | schematic |
+| function_tt | ≥ 11 dB | 17.4 dB | func, tt | schematic |
+| function | ≥ 11 dB | 17.4 dB | func, tt | schematic |
+| gain | ≥ 11 dB | 14.1 dB | ac, tt | schematic |
+| nf | ≤ 5 dB | 3.71 dB | noise, tt | schematic |
+| s11 | ≤ −7 dB | −9.26 dB | sp, tt | schematic |
+| rej_2g44 | ≥ 20 dB | 29.5 dB | ac, tt | schematic |
+| rej_wlan24 | ≥ 10 dB | 22.3 dB | ac, tt | schematic |
+| rej_5g25 | ≥ 15 dB | 25.7 dB | ac, tt | schematic |
+| rej_wlan52 | ≥ 8 dB | 12.6 dB | ac, tt | schematic |
+| compression | ≤ 1 dB | 2.78 dB | compress, tt | schematic |
+| stability | K ≥ 1 | 3.44 | stab, tt | schematic |
+| stability_kick | ≤ 1 mV | 0.0009 mV | kick, tt | schematic |
 | startup | ≤ 1 mV | 0.28 mV | ramp, tt | schematic |
-| power | ≤ 13 mW | 11.3 mW | power, tt | schematic |
+| power | ≤ 13 mW | 11.36 mW | power, tt | schematic |
 | model_gain | ≤ 1 dB | not built | model | model |
-| rej_2g44_mc | ≥ 20 dB | 14.0 dB | ac, tt, 10 samples | schematic |
-| rej_wlan24_mc | ≥ 10 dB | 11.8 dB | ac, tt, 10 samples | schematic |
-| rej_5g25_mc | ≥ 15 dB | 7.2 dB | ac, tt, 10 samples | schematic |
-| rej_wlan52_mc | ≥ 8 dB | 2.6 dB | ac, tt, 10 samples | schematic |
-| rej_5g25_stretch (stretch) | ≥ 40 dB | 25.5 dB | ac, tt | schematic |
-| notch_nf_cost (stretch) | ≤ 0.3 dB | 1.84 dB | noise, tt | schematic |
+| rej_2g44_mc | ≥ 20 dB | 8.2 dB | ac, tt, 10 samples | schematic |
+| rej_wlan24_mc | ≥ 10 dB | 7.6 dB | ac, tt, 10 samples | schematic |
+| rej_5g25_mc | ≥ 15 dB | −1.6 dB | ac, tt, 10 samples | schematic |
+| rej_wlan52_mc | ≥ 8 dB | −1.6 dB | ac, tt, 10 samples | schematic |
+| rej_5g25_stretch (stretch) | ≥ 40 dB | 25.7 dB | ac, tt | schematic |
+| notch_nf_cost (stretch) | ≤ 0.3 dB | 1.68 dB | noise, tt | schematic |
 | startup_state (project) | ≤ 10 mV | 1.1 mV | ramp, tt | schematic |
 
-The mismatch rows give the worst of ten fixed-seed samples. The corners are not closed yet: the notches move with process and temperature beyond the DAC's range, and at ff_cold the traps oscillate. `signoff/pending` lists each open item with its reason.
+The mismatch rows give the worst of ten fixed-seed samples, in which the bias block's mismatch moves both notches while the codes stay at 8. Of the rows judged at every corner, function, s11 and startup_state hold at all four corners. The others are not closed yet: the notches move with process and temperature beyond the DAC's range, and at ff_cold the traps oscillate. `signoff/pending` lists each open item with its worst figure and reason.
 
 ## Setting up and running
 

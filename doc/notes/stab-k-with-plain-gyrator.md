@@ -7,4 +7,4 @@ With the plain gyrator inductors, the stab bench at tt (schematic) gave k_min = 
 Not isolated. The run came just before the inductors were rebuilt as gain-boosted cascodes, and the frequency of the minimum was not recorded.
 
 ## Fix
-With the gain-boosted inductors the same bench gives k_min = 2.47 (codes 15 and 9). The stability row holds the circuit to this at every corner.
+With the gain-boosted inductors the same bench gives k_min = 3.44 at tt (codes 15 and 9). At ff_cold K is −2.1, because the traps oscillate there (see the pending list). The stability row holds the circuit to this at every corner.

@@ -12,14 +12,14 @@ The inductor is a gain-boosted gyrator in the sense of "Analysis and Design of T
 
 The level shift is what makes the cascode fit. Without it, X sits at VDD − VSG5 and xm4 falls into triode (see the note "Cascoded active inductor puts xm4 in triode"). The reference's own form needs its follower gate at VGS4 + VGS7 above ground, which is above the 1.08 V supply at ss_cold.
 
-The two cells differ in their cascode bias. In ai24 the cascode gate sits a fixed rppd drop below VDD, so xm6 and the load above it move with the supply together. In ai52 it is a diode plus an rppd drop above ground, fed from a PMOS copy that runs in triode at tt. ai52 loses its headroom at ss_cold (see the note "ai52 has no headroom at ss_cold").
+The two cells differ in their cascode bias. In ai24 the cascode gate sits a fixed rppd drop below VDD, so xm6 and the load above it move with the supply together. Its bypass cap_cmim must be large (340 fF): with 54 fF the gate moved at 2.4 GHz and Q fell from 49 to 22. In ai52 it is a diode plus an rppd drop above ground, fed from a PMOS copy that runs in triode at tt. ai52 loses its headroom at ss_cold (see the note "ai52 has no headroom at ss_cold").
 
 With the loss at X nearly gone, the mirror's lag sets a negative series loss that grows as f squared. A shunt rppd at A, AC-coupled through a cap_cmim, adds a loss that grows the same way and sets the Q (see the note "Gain-boosted inductor has negative loss").
 
 | device | ai24 | ai52 | current at code 8 |
 |---|---|---|---|
 | xp0 reference diode | 6u/0.5u, 3 fingers | 3u/0.26u, 3 fingers | 67 uA (DAC) |
-| xp4 cascode load | 28u/0.5u | 21u/0.26u | 300 / 428 uA |
+| xp4 cascode load | 28u/0.5u | 21u/0.26u | 299 / 428 uA |
 | xpa port feed | 24u/0.5u | 18u/0.26u | 264 / 370 uA |
 | xm4 | 12u/0.13u | 10u/0.13u | 278 / 408 uA |
 | xm6 | 20u/0.13u | 10u/0.13u | as xm4 |
@@ -32,11 +32,16 @@ With the loss at X nearly gone, the mirror's lag sets a negative series loss tha
 
 | figure | trap24 | trap52 |
 |---|---|---|
-| f0 at code 8 | 2.407 GHz | 5.209 GHz |
-| Re Z at f0, code 8 | 12.6 ohm | 12.8 ohm |
-| L at f0 | 17.9 nH | 23.4 nH |
-| Q at f0 | 22 | 60 |
+| f0 at code 8 | 2.411 GHz | 5.209 GHz |
+| Re Z at f0, code 8 | 5.5 ohm | 12.8 ohm |
+| L at f0 | 17.6 nH | 23.4 nH |
+| X0 = w0 L | 266 ohm | 767 ohm |
+| Q at f0 | 49 | 60 |
+| trap cap | 248 fF | 40 fF |
+| port capacitance (from Z_ai at 19 GHz) | 50 fF | 44 fF |
 | f0 range, code 0 / 15 | −12.8 % / +8.7 % | −10.4 % / +6.2 % |
+| largest step | 2.04 % | 1.68 % |
+| supply current at code 8 | 1.01 mA | 1.28 mA |
 | least vds − vdsat, signal devices, tt | 123 mV (xp4) | 83 mV (xm4) |
 | least vds − vdsat, signal devices, ss_cold | 80 mV (xm6) | −45 mV (xm4 in triode) |
 
