@@ -205,15 +205,22 @@ def value_at(freq, y, f):
     return _interpolate(freq, y, f)
 
 
+def _interval(kind, low, high, unit, scale, scale_name):
+    """Check that low..high is a forward interval that lies within the scale."""
+    low = _scalar(f"{kind} start", low)
+    high = _scalar(f"{kind} stop", high)
+    if not low < high:
+        raise MeasureError(f"{kind} {low:g} to {high:g} {unit} is empty or reversed")
+    if low < scale[0] or high > scale[-1]:
+        raise MeasureError(
+            f"{kind} {low:g} to {high:g} {unit} outside the {scale_name} "
+            f"{scale[0]:g} to {scale[-1]:g} {unit}")
+    return low, high
+
+
 def _band(freq, y, f_lo, f_hi):
     freq, y = _sweep("freq", freq, y, allow_complex=False)
-    f_lo = _scalar("f_lo", f_lo)
-    f_hi = _scalar("f_hi", f_hi)
-    if not f_lo < f_hi:
-        raise MeasureError(f"band {f_lo:g} to {f_hi:g} Hz is empty or reversed")
-    if f_lo < freq[0] or f_hi > freq[-1]:
-        raise MeasureError(
-            f"band {f_lo:g} to {f_hi:g} Hz outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    f_lo, f_hi = _interval("band", f_lo, f_hi, "Hz", freq, "sweep")
     inside = (freq > f_lo) & (freq < f_hi)
     edges = _interpolate(freq, y, np.array([f_lo, f_hi]))
     return np.concatenate(([edges[0]], y[inside], [edges[1]]))
@@ -229,28 +236,26 @@ def band_max(freq, y, f_lo, f_hi):
 
 # Noise
 
-def nf_db(inoise_emf, rs=50.0, t0=290.0):
-    """Noise figure from the input-referred noise density referred to the source EMF."""
-    inoise = _array("inoise_emf", inoise_emf)
+def _noise_ratio(name, inoise, rs, t0):
+    """Input-referred noise power over the source resistor's noise power at t0."""
+    inoise = _array(name, inoise)
     rs = _scalar("rs", rs)
     t0 = _scalar("t0", t0)
     if np.any(inoise <= 0):
-        raise MeasureError("inoise_emf: non-positive noise density")
+        raise MeasureError(f"{name}: non-positive noise density")
     if rs <= 0 or t0 <= 0:
-        raise MeasureError(f"nf_db: rs = {rs} and t0 = {t0} must be positive")
-    return 10 * np.log10(inoise ** 2 / (4 * BOLTZMANN * t0 * rs))
+        raise MeasureError(f"{name}: rs = {rs} and t0 = {t0} must be positive")
+    return inoise ** 2 / (4 * BOLTZMANN * t0 * rs)
+
+
+def nf_db(inoise_emf, rs=50.0, t0=290.0):
+    """Noise figure from the input-referred noise density referred to the source EMF."""
+    return 10 * np.log10(_noise_ratio("inoise_emf", inoise_emf, rs, t0))
 
 
 def nf_added_db(inoise_added, rs=50.0, t0=290.0):
     """Noise figure from the added noise alone, referred to the source EMF (source resistor noiseless)."""
-    inoise = _array("inoise_added", inoise_added)
-    rs = _scalar("rs", rs)
-    t0 = _scalar("t0", t0)
-    if np.any(inoise <= 0):
-        raise MeasureError("inoise_added: non-positive noise density")
-    if rs <= 0 or t0 <= 0:
-        raise MeasureError(f"nf_added_db: rs = {rs} and t0 = {t0} must be positive")
-    return 10 * np.log10(1 + inoise ** 2 / (4 * BOLTZMANN * t0 * rs))
+    return 10 * np.log10(1 + _noise_ratio("inoise_added", inoise_added, rs, t0))
 
 
 # Transients
@@ -267,14 +272,7 @@ def _record(t, v):
 
 
 def _window(t, t_start, t_stop):
-    t_start = _scalar("t_start", t_start)
-    t_stop = _scalar("t_stop", t_stop)
-    if not t_start < t_stop:
-        raise MeasureError(f"window {t_start:g} to {t_stop:g} s is empty or reversed")
-    if t_start < t[0] or t_stop > t[-1]:
-        raise MeasureError(
-            f"window {t_start:g} to {t_stop:g} s outside the record {t[0]:g} to {t[-1]:g} s")
-    return t_start, t_stop
+    return _interval("window", t_start, t_stop, "s", t, "record")
 
 
 def tone_amplitudes(t, v, freqs, t_start, t_stop):
