@@ -20,18 +20,18 @@ xrs irefd vdd rc vss sg13_lv_nmos w=12.5u l=0.13u ng=5   $ closed switch replica
 
 * base current, twenty-seven units, always on
 xbm bsrc irefd vss vss sg13_lv_nmos w=13.5u l=2u ng=9      $ 27 units, code 8 centres f0 and every step stays under 2.4 %
-xbc bcas irefd bsrc vss sg13_lv_nmos w=13.5u l=0.5u ng=9
-xbs iout vdd bcas vss sg13_lv_nmos w=13.5u l=0.13u ng=9
+xbc bcas irefd bsrc vss sg13_lv_nmos w=13.5u l=0.5u ng=9   $ 27 units of xmc
+xbs iout vdd bcas vss sg13_lv_nmos w=13.5u l=0.13u ng=9   $ always-closed switch, matches the units' drop
 
 * code inverters
-xi0p b0n b0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xi0n b0n b0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xi1p b1n b1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xi1n b1n b1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xi2p b2n b2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xi2n b2n b2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xi3p b3n b3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xi3n b3n b3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi0p b0n b0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u      $ twice the nmos for a balanced threshold
+xi0n b0n b0 vss vss sg13_lv_nmos w=0.3u l=0.13u      $ minimum, drives only switch gates
+xi1p b1n b1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u      $ twice the nmos for a balanced threshold
+xi1n b1n b1 vss vss sg13_lv_nmos w=0.3u l=0.13u      $ minimum, drives only switch gates
+xi2p b2n b2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u      $ twice the nmos for a balanced threshold
+xi2n b2n b2 vss vss sg13_lv_nmos w=0.3u l=0.13u      $ minimum, drives only switch gates
+xi3p b3n b3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u      $ twice the nmos for a balanced threshold
+xi3n b3n b3 vss vss sg13_lv_nmos w=0.3u l=0.13u      $ minimum, drives only switch gates
 
 * binary-weighted units 1, 2, 4, 8
 xu0_0 iout irefd b0 b0n vdd vss tdac_unit
