@@ -46,162 +46,36 @@ let f52 = vector(16)
 let k = 0
 * headroom at code 8: vds - vdsat, vdsat as PSP's vdss at the operating point
 echo "trap bench: operating point at code 8"
-save all @n.xt24.xai.xp0.nsg13_lv_pmos[ids] @n.xt24.xai.xp0.nsg13_lv_pmos[vds] @n.xt24.xai.xp0.nsg13_lv_pmos[vdss] @n.xt24.xai.xp4.nsg13_lv_pmos[ids] @n.xt24.xai.xp4.nsg13_lv_pmos[vds] @n.xt24.xai.xp4.nsg13_lv_pmos[vdss] @n.xt24.xai.xpa.nsg13_lv_pmos[ids] @n.xt24.xai.xpa.nsg13_lv_pmos[vds] @n.xt24.xai.xpa.nsg13_lv_pmos[vdss] @n.xt24.xai.xpc.nsg13_lv_pmos[ids] @n.xt24.xai.xpc.nsg13_lv_pmos[vds] @n.xt24.xai.xpc.nsg13_lv_pmos[vdss] @n.xt24.xai.xmc.nsg13_lv_nmos[ids] @n.xt24.xai.xmc.nsg13_lv_nmos[vds] @n.xt24.xai.xmc.nsg13_lv_nmos[vdss] @n.xt24.xai.xms.nsg13_lv_nmos[ids] @n.xt24.xai.xms.nsg13_lv_nmos[vds] @n.xt24.xai.xms.nsg13_lv_nmos[vdss] @n.xt24.xai.xm4.nsg13_lv_nmos[ids] @n.xt24.xai.xm4.nsg13_lv_nmos[vds] @n.xt24.xai.xm4.nsg13_lv_nmos[vdss] @n.xt24.xai.xm6.nsg13_lv_nmos[ids] @n.xt24.xai.xm6.nsg13_lv_nmos[vds] @n.xt24.xai.xm6.nsg13_lv_nmos[vdss] @n.xt24.xai.xm5.nsg13_lv_pmos[ids] @n.xt24.xai.xm5.nsg13_lv_pmos[vds] @n.xt24.xai.xm5.nsg13_lv_pmos[vdss] @n.xt24.xai.xmd.nsg13_lv_nmos[ids] @n.xt24.xai.xmd.nsg13_lv_nmos[vds] @n.xt24.xai.xmd.nsg13_lv_nmos[vdss] @n.xt24.xai.xm7.nsg13_lv_nmos[ids] @n.xt24.xai.xm7.nsg13_lv_nmos[vds] @n.xt24.xai.xm7.nsg13_lv_nmos[vdss] @n.xt52.xai.xp0.nsg13_lv_pmos[ids] @n.xt52.xai.xp0.nsg13_lv_pmos[vds] @n.xt52.xai.xp0.nsg13_lv_pmos[vdss] @n.xt52.xai.xp4.nsg13_lv_pmos[ids] @n.xt52.xai.xp4.nsg13_lv_pmos[vds] @n.xt52.xai.xp4.nsg13_lv_pmos[vdss] @n.xt52.xai.xpa.nsg13_lv_pmos[ids] @n.xt52.xai.xpa.nsg13_lv_pmos[vds] @n.xt52.xai.xpa.nsg13_lv_pmos[vdss] @n.xt52.xai.xpc.nsg13_lv_pmos[ids] @n.xt52.xai.xpc.nsg13_lv_pmos[vds] @n.xt52.xai.xpc.nsg13_lv_pmos[vdss] @n.xt52.xai.xmc.nsg13_lv_nmos[ids] @n.xt52.xai.xmc.nsg13_lv_nmos[vds] @n.xt52.xai.xmc.nsg13_lv_nmos[vdss] @n.xt52.xai.xms.nsg13_lv_nmos[ids] @n.xt52.xai.xms.nsg13_lv_nmos[vds] @n.xt52.xai.xms.nsg13_lv_nmos[vdss] @n.xt52.xai.xm4.nsg13_lv_nmos[ids] @n.xt52.xai.xm4.nsg13_lv_nmos[vds] @n.xt52.xai.xm4.nsg13_lv_nmos[vdss] @n.xt52.xai.xm6.nsg13_lv_nmos[ids] @n.xt52.xai.xm6.nsg13_lv_nmos[vds] @n.xt52.xai.xm6.nsg13_lv_nmos[vdss] @n.xt52.xai.xm5.nsg13_lv_pmos[ids] @n.xt52.xai.xm5.nsg13_lv_pmos[vds] @n.xt52.xai.xm5.nsg13_lv_pmos[vdss] @n.xt52.xai.xmd.nsg13_lv_nmos[ids] @n.xt52.xai.xmd.nsg13_lv_nmos[vds] @n.xt52.xai.xmd.nsg13_lv_nmos[vdss] @n.xt52.xai.xm7.nsg13_lv_nmos[ids] @n.xt52.xai.xm7.nsg13_lv_nmos[vds] @n.xt52.xai.xm7.nsg13_lv_nmos[vdss]
+save all
+foreach t 24 52
+  foreach d p0 p4 pa pc m5
+    save @n.xt{$t}.xai.x{$d}.nsg13_lv_pmos[ids] @n.xt{$t}.xai.x{$d}.nsg13_lv_pmos[vds] @n.xt{$t}.xai.x{$d}.nsg13_lv_pmos[vdss]
+  end
+  foreach d mc ms m4 m6 md m7
+    save @n.xt{$t}.xai.x{$d}.nsg13_lv_nmos[ids] @n.xt{$t}.xai.x{$d}.nsg13_lv_nmos[vds] @n.xt{$t}.xai.x{$d}.nsg13_lv_nmos[vdss]
+  end
+end
 op
 let vmin = 1000
-let id = 1e6 * abs(@n.xt24.xai.xp0.nsg13_lv_pmos[ids])
-let mg = 1e3 * (abs(@n.xt24.xai.xp0.nsg13_lv_pmos[vds]) - abs(@n.xt24.xai.xp0.nsg13_lv_pmos[vdss]))
-echo "id_24_p0_ua = $&id"
-echo "vmargin_24_p0_mv = $&mg"
-if mg < vmin
-  let vmin = mg
-end
-let id = 1e6 * abs(@n.xt24.xai.xp4.nsg13_lv_pmos[ids])
-let mg = 1e3 * (abs(@n.xt24.xai.xp4.nsg13_lv_pmos[vds]) - abs(@n.xt24.xai.xp4.nsg13_lv_pmos[vdss]))
-echo "id_24_p4_ua = $&id"
-echo "vmargin_24_p4_mv = $&mg"
-if mg < vmin
-  let vmin = mg
-end
-let id = 1e6 * abs(@n.xt24.xai.xpa.nsg13_lv_pmos[ids])
-let mg = 1e3 * (abs(@n.xt24.xai.xpa.nsg13_lv_pmos[vds]) - abs(@n.xt24.xai.xpa.nsg13_lv_pmos[vdss]))
-echo "id_24_pa_ua = $&id"
-echo "vmargin_24_pa_mv = $&mg"
-if mg < vmin
-  let vmin = mg
-end
-let id = 1e6 * abs(@n.xt24.xai.xpc.nsg13_lv_pmos[ids])
-let mg = 1e3 * (abs(@n.xt24.xai.xpc.nsg13_lv_pmos[vds]) - abs(@n.xt24.xai.xpc.nsg13_lv_pmos[vdss]))
-echo "id_24_pc_ua = $&id"
-echo "vmargin_24_pc_mv = $&mg"
-if mg < vmin
-  let vmin = mg
-end
-let id = 1e6 * abs(@n.xt24.xai.xmc.nsg13_lv_nmos[ids])
-let mg = 1e3 * (abs(@n.xt24.xai.xmc.nsg13_lv_nmos[vds]) - abs(@n.xt24.xai.xmc.nsg13_lv_nmos[vdss]))
-echo "id_24_mc_ua = $&id"
-echo "vmargin_24_mc_mv = $&mg"
-if mg < vmin
-  let vmin = mg
-end
-let id = 1e6 * abs(@n.xt24.xai.xms.nsg13_lv_nmos[ids])
-let mg = 1e3 * (abs(@n.xt24.xai.xms.nsg13_lv_nmos[vds]) - abs(@n.xt24.xai.xms.nsg13_lv_nmos[vdss]))
-echo "id_24_ms_ua = $&id"
-echo "vmargin_24_ms_mv = $&mg"
-if mg < vmin
-  let vmin = mg
-end
-let id = 1e6 * abs(@n.xt24.xai.xm4.nsg13_lv_nmos[ids])
-let mg = 1e3 * (abs(@n.xt24.xai.xm4.nsg13_lv_nmos[vds]) - abs(@n.xt24.xai.xm4.nsg13_lv_nmos[vdss]))
-echo "id_24_m4_ua = $&id"
-echo "vmargin_24_m4_mv = $&mg"
-if mg < vmin
-  let vmin = mg
-end
-let id = 1e6 * abs(@n.xt24.xai.xm6.nsg13_lv_nmos[ids])
-let mg = 1e3 * (abs(@n.xt24.xai.xm6.nsg13_lv_nmos[vds]) - abs(@n.xt24.xai.xm6.nsg13_lv_nmos[vdss]))
-echo "id_24_m6_ua = $&id"
-echo "vmargin_24_m6_mv = $&mg"
-if mg < vmin
-  let vmin = mg
-end
-let id = 1e6 * abs(@n.xt24.xai.xm5.nsg13_lv_pmos[ids])
-let mg = 1e3 * (abs(@n.xt24.xai.xm5.nsg13_lv_pmos[vds]) - abs(@n.xt24.xai.xm5.nsg13_lv_pmos[vdss]))
-echo "id_24_m5_ua = $&id"
-echo "vmargin_24_m5_mv = $&mg"
-if mg < vmin
-  let vmin = mg
-end
-let id = 1e6 * abs(@n.xt24.xai.xmd.nsg13_lv_nmos[ids])
-let mg = 1e3 * (abs(@n.xt24.xai.xmd.nsg13_lv_nmos[vds]) - abs(@n.xt24.xai.xmd.nsg13_lv_nmos[vdss]))
-echo "id_24_md_ua = $&id"
-echo "vmargin_24_md_mv = $&mg"
-if mg < vmin
-  let vmin = mg
-end
-let id = 1e6 * abs(@n.xt24.xai.xm7.nsg13_lv_nmos[ids])
-let mg = 1e3 * (abs(@n.xt24.xai.xm7.nsg13_lv_nmos[vds]) - abs(@n.xt24.xai.xm7.nsg13_lv_nmos[vdss]))
-echo "id_24_m7_ua = $&id"
-echo "vmargin_24_m7_mv = $&mg"
-if mg < vmin
-  let vmin = mg
-end
-let id = 1e6 * abs(@n.xt52.xai.xp0.nsg13_lv_pmos[ids])
-let mg = 1e3 * (abs(@n.xt52.xai.xp0.nsg13_lv_pmos[vds]) - abs(@n.xt52.xai.xp0.nsg13_lv_pmos[vdss]))
-echo "id_52_p0_ua = $&id"
-echo "vmargin_52_p0_mv = $&mg"
-if mg < vmin
-  let vmin = mg
-end
-let id = 1e6 * abs(@n.xt52.xai.xp4.nsg13_lv_pmos[ids])
-let mg = 1e3 * (abs(@n.xt52.xai.xp4.nsg13_lv_pmos[vds]) - abs(@n.xt52.xai.xp4.nsg13_lv_pmos[vdss]))
-echo "id_52_p4_ua = $&id"
-echo "vmargin_52_p4_mv = $&mg"
-if mg < vmin
-  let vmin = mg
-end
-let id = 1e6 * abs(@n.xt52.xai.xpa.nsg13_lv_pmos[ids])
-let mg = 1e3 * (abs(@n.xt52.xai.xpa.nsg13_lv_pmos[vds]) - abs(@n.xt52.xai.xpa.nsg13_lv_pmos[vdss]))
-echo "id_52_pa_ua = $&id"
-echo "vmargin_52_pa_mv = $&mg"
-if mg < vmin
-  let vmin = mg
-end
-let id = 1e6 * abs(@n.xt52.xai.xpc.nsg13_lv_pmos[ids])
-let mg = 1e3 * (abs(@n.xt52.xai.xpc.nsg13_lv_pmos[vds]) - abs(@n.xt52.xai.xpc.nsg13_lv_pmos[vdss]))
-echo "id_52_pc_ua = $&id"
-echo "vmargin_52_pc_mv = $&mg"
-if mg < vmin
-  let vmin = mg
-end
-let id = 1e6 * abs(@n.xt52.xai.xmc.nsg13_lv_nmos[ids])
-let mg = 1e3 * (abs(@n.xt52.xai.xmc.nsg13_lv_nmos[vds]) - abs(@n.xt52.xai.xmc.nsg13_lv_nmos[vdss]))
-echo "id_52_mc_ua = $&id"
-echo "vmargin_52_mc_mv = $&mg"
-if mg < vmin
-  let vmin = mg
-end
-let id = 1e6 * abs(@n.xt52.xai.xms.nsg13_lv_nmos[ids])
-let mg = 1e3 * (abs(@n.xt52.xai.xms.nsg13_lv_nmos[vds]) - abs(@n.xt52.xai.xms.nsg13_lv_nmos[vdss]))
-echo "id_52_ms_ua = $&id"
-echo "vmargin_52_ms_mv = $&mg"
-if mg < vmin
-  let vmin = mg
-end
-let id = 1e6 * abs(@n.xt52.xai.xm4.nsg13_lv_nmos[ids])
-let mg = 1e3 * (abs(@n.xt52.xai.xm4.nsg13_lv_nmos[vds]) - abs(@n.xt52.xai.xm4.nsg13_lv_nmos[vdss]))
-echo "id_52_m4_ua = $&id"
-echo "vmargin_52_m4_mv = $&mg"
-if mg < vmin
-  let vmin = mg
-end
-let id = 1e6 * abs(@n.xt52.xai.xm6.nsg13_lv_nmos[ids])
-let mg = 1e3 * (abs(@n.xt52.xai.xm6.nsg13_lv_nmos[vds]) - abs(@n.xt52.xai.xm6.nsg13_lv_nmos[vdss]))
-echo "id_52_m6_ua = $&id"
-echo "vmargin_52_m6_mv = $&mg"
-if mg < vmin
-  let vmin = mg
-end
-let id = 1e6 * abs(@n.xt52.xai.xm5.nsg13_lv_pmos[ids])
-let mg = 1e3 * (abs(@n.xt52.xai.xm5.nsg13_lv_pmos[vds]) - abs(@n.xt52.xai.xm5.nsg13_lv_pmos[vdss]))
-echo "id_52_m5_ua = $&id"
-echo "vmargin_52_m5_mv = $&mg"
-if mg < vmin
-  let vmin = mg
-end
-let id = 1e6 * abs(@n.xt52.xai.xmd.nsg13_lv_nmos[ids])
-let mg = 1e3 * (abs(@n.xt52.xai.xmd.nsg13_lv_nmos[vds]) - abs(@n.xt52.xai.xmd.nsg13_lv_nmos[vdss]))
-echo "id_52_md_ua = $&id"
-echo "vmargin_52_md_mv = $&mg"
-if mg < vmin
-  let vmin = mg
-end
-let id = 1e6 * abs(@n.xt52.xai.xm7.nsg13_lv_nmos[ids])
-let mg = 1e3 * (abs(@n.xt52.xai.xm7.nsg13_lv_nmos[vds]) - abs(@n.xt52.xai.xm7.nsg13_lv_nmos[vdss]))
-echo "id_52_m7_ua = $&id"
-echo "vmargin_52_m7_mv = $&mg"
-if mg < vmin
-  let vmin = mg
+foreach t 24 52
+  foreach d p0 p4 pa pc m5
+    let id = 1e6 * abs(@n.xt{$t}.xai.x{$d}.nsg13_lv_pmos[ids])
+    let mg = 1e3 * (abs(@n.xt{$t}.xai.x{$d}.nsg13_lv_pmos[vds]) - abs(@n.xt{$t}.xai.x{$d}.nsg13_lv_pmos[vdss]))
+    echo "id_{$t}_{$d}_ua = $&id"
+    echo "vmargin_{$t}_{$d}_mv = $&mg"
+    if mg < vmin
+      let vmin = mg
+    end
+  end
+  foreach d mc ms m4 m6 md m7
+    let id = 1e6 * abs(@n.xt{$t}.xai.x{$d}.nsg13_lv_nmos[ids])
+    let mg = 1e3 * (abs(@n.xt{$t}.xai.x{$d}.nsg13_lv_nmos[vds]) - abs(@n.xt{$t}.xai.x{$d}.nsg13_lv_nmos[vdss]))
+    echo "id_{$t}_{$d}_ua = $&id"
+    echo "vmargin_{$t}_{$d}_mv = $&mg"
+    if mg < vmin
+      let vmin = mg
+    end
+  end
 end
 echo "vmargin_min_mv = $&vmin"
 let vtmp = v(vdd24)
