@@ -1,1 +1,1 @@
-# tafnotch model and measurements
+# tafnotch model and trim pick

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from scipy.constants import k as BOLTZMANN
 
-from model.measure import (
+from measure.measure import (
     MeasureError, band_max, band_min, gain_db, nf_added_db, nf_db, peak_to_peak, read_wrdata,
     rejection_db, rollett_k, s_db, tone_amplitude, tone_amplitudes, value_at, window_mean)
 

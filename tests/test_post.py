@@ -5,9 +5,9 @@ import math
 import numpy as np
 import pytest
 
-from model import post
-from model.measure import MeasureError
-from model.rawfile import read_raw
+from measure import post
+from measure.measure import MeasureError
+from measure.rawfile import read_raw
 
 TAU = 1e3 * 1e-12
 R_SERIES, L_SERIES, C_SERIES = 20.0, 5e-9, 0.5e-12
@@ -166,3 +166,101 @@ def test_stab_reports_the_least_k_state(tmp_path, monkeypatch, capsys, coupled):
     worst = max(coupled, key=coupled.get)
     assert figures["k_min"] == pytest.approx(rollett_k_of_matched_pair(0.9), rel=1e-4)
     assert (figures["k_min_code24"], figures["k_min_code52"]) == worst
+
+
+# compression plateaus, from a synthetic one-transient record
+def write_compress(folder, gains_db, envelope_levels=(-50, -29, -26, -23), ac_gain_db=None):
+    """Output at each plateau's gain over the source's available voltage."""
+    step = 2e-12
+    segment, ramp = 10e-9, 0.5e-9
+    time = np.arange(0, 4 * segment + step / 2, step)
+    peaks = [math.sqrt(8 * 50 * 10 ** ((p - 30) / 10)) for p in envelope_levels]
+    points_t = [0.0]
+    points_v = [peaks[0]]
+    for index, peak in enumerate(peaks):
+        if index:
+            points_t.append(index * segment + ramp)
+            points_v.append(peak)
+        points_t.append((index + 1) * segment)
+        points_v.append(peak)
+    envelope = np.interp(time, points_t, points_v)
+    gain_now = np.array(gains_db)[np.minimum((time / segment).astype(int), 3)]
+    source = envelope * np.sin(2 * np.pi * 4e9 * time)
+    out = 0.5 * 10 ** (gain_now / 20) * source
+    lines = ["time v(out) v(src) v(env)"]
+    lines += [f"{t:.12e} {o:.12e} {s:.12e} {e:.12e}" for t, o, s, e in zip(time, out, source, envelope)]
+    (folder / "compress.txt").write_text("\n".join(lines) + "\n")
+    ac = gains_db[0] if ac_gain_db is None else ac_gain_db
+    freq = np.linspace(3.95e9, 4.05e9, 11)
+    lines = ["frequency v(out) v(out)"] + [f"{f:.6e} {0.5 * 10 ** (ac / 20):.12e} 0" for f in freq]
+    (folder / "compress_ac.txt").write_text("\n".join(lines) + "\n")
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+@pytest.mark.parametrize("gains, deviation", [((20.0, 19.9, 19.5, 18.0), 2.0), ((18.0, 18.1, 18.5, 20.0), 2.0)])
+def test_compress_reads_each_plateau(tmp_path, monkeypatch, capsys, gains, deviation):
+    print(f"plateau gains {gains}")
+    write_compress(tmp_path, gains)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.post_compress()
+    found = figures(capsys.readouterr().out)
+    assert found["gain_m50_db"] == pytest.approx(gains[0], abs=0.02)
+    assert found["gain_m23_db"] == pytest.approx(gains[3], abs=0.02)
+    assert found["gain_dev_db"] == pytest.approx(deviation, abs=0.03)
+    assert found["ref_dev_db"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_compress_compares_the_segment_with_ac(tmp_path, monkeypatch, capsys):
+    write_compress(tmp_path, (20.0, 20.0, 20.0, 20.0), ac_gain_db=20.5)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.post_compress()
+    assert figures(capsys.readouterr().out)["ref_dev_db"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_compress_with_a_plateau_missing_fails(tmp_path, monkeypatch):
+    write_compress(tmp_path, (20.0, 20.0, 20.0, 20.0), envelope_levels=(-50, -29, -29, -23))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="plateaus"):
+        post.post_compress()
+
+
+# above-band rejection and tilt from a known curve
+def test_ac_rows_above_the_band(tmp_path, monkeypatch, capsys):
+    freq = np.linspace(1e9, 8e9, 1401)
+    gain_db = np.where((freq > 5.6e9) & (freq < 5.8e9), 23.0, 18.0)
+    gain_db = gain_db + np.where((freq >= 3.1e9) & (freq <= 4.8e9), (freq - 3.1e9) / 1.7e9 * 3.0, 0.0)
+    volts = 0.5 * 10 ** (gain_db / 20)
+    lines = ["frequency v(out) v(out)"] + [f"{f:.9e} {v:.12e} 0" for f, v in zip(freq, volts)]
+    (tmp_path / "ac.txt").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.post_ac()
+    found = figures(capsys.readouterr().out)
+    expected_4g = 18.0 + 0.9 / 1.7 * 3.0
+    assert found["gain_4g_db"] == pytest.approx(expected_4g, abs=0.01)
+    assert found["rej_above_db"] == pytest.approx(expected_4g - 23.0, abs=0.01)
+    assert found["tilt_db"] == pytest.approx(3.0, abs=0.01)
+
+
+# blocker desense: small-signal minus the wanted tone, as a magnitude
+@pytest.mark.parametrize("small, tone", [(20.0, 19.3), (19.3, 20.0)])
+def test_func_desense_is_a_magnitude(tmp_path, monkeypatch, capsys, small, tone):
+    time = np.arange(0, 20e-9, 2e-12)
+    emf = 1e-3 * np.sin(2 * np.pi * 4e9 * time) + 1e-2 * np.sin(2 * np.pi * 2.44e9 * time) \
+        + 1e-2 * np.sin(2 * np.pi * 5.25e9 * time)
+    out = 0.5 * (10 ** (tone / 20) * 1e-3 * np.sin(2 * np.pi * 4e9 * time)
+                 + 10 ** ((tone - 25) / 20) * 1e-2 * np.sin(2 * np.pi * 2.44e9 * time)
+                 + 10 ** ((tone - 18) / 20) * 1e-2 * np.sin(2 * np.pi * 5.25e9 * time))
+    lines = ["time v(out) v(src)"] + [f"{t:.12e} {o:.12e} {s:.12e}" for t, o, s in zip(time, out, emf)]
+    (tmp_path / "func.txt").write_text("\n".join(lines) + "\n")
+    lines = ["frequency v(out) v(out)"] + [f"{f:.6e} {0.5 * 10 ** (small / 20):.12e} 0"
+                                           for f in (3.99e9, 4e9, 4.01e9)]
+    (tmp_path / "func_ac.txt").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.post_func()
+    found = figures(capsys.readouterr().out)
+    assert found["sup_2g44_db"] == pytest.approx(25.0, abs=0.01)
+    assert found["sup_5g25_db"] == pytest.approx(18.0, abs=0.01)
+    assert found["desense_db"] == pytest.approx(0.7, abs=0.01)

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from model.measure import MeasureError
+from measure.measure import MeasureError
 
 
 def read_raw(path):

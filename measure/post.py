@@ -7,9 +7,9 @@ import sys
 
 import numpy as np
 
-from model import measure
-from model.measure import MeasureError
-from model.rawfile import read_raw
+from measure import measure
+from measure.measure import MeasureError
+from measure.rawfile import read_raw
 
 BAND = (3.1e9, 4.8e9)
 F_REF = 4.0e9
@@ -17,6 +17,9 @@ F_WLAN24 = 2.44e9
 F_WLAN52 = 5.25e9
 WLAN24 = (2.40e9, 2.48e9)
 WLAN52 = (5.15e9, 5.35e9)
+ABOVE_BAND = (5.5e9, 6.0e9)
+COMPRESS_LEVELS = ("m50", "m29", "m26", "m23")
+COMPRESS_WINDOW = 5e-9
 STABILITY_SPAN = (0.5e9, 15e9)
 CODE_STATES = 64
 KICK_WINDOW = 2e-9
@@ -77,6 +80,8 @@ def post_ac():
     emit("rej_wlan24_db", measure.rejection_db(reference, measure.band_max(freq, gain, *WLAN24)))
     emit("rej_5g25_db", measure.rejection_db(reference, measure.value_at(freq, gain, F_WLAN52)))
     emit("rej_wlan52_db", measure.rejection_db(reference, measure.band_max(freq, gain, *WLAN52)))
+    emit("rej_above_db", measure.rejection_db(reference, measure.band_max(freq, gain, *ABOVE_BAND)))
+    emit("tilt_db", measure.band_max(freq, gain, *BAND) - measure.band_min(freq, gain, *BAND))
 
 
 # noise figure and the notch's cost
@@ -98,30 +103,59 @@ def post_sp():
 
 # three-tone transient
 def post_func():
+    data = measure.read_wrdata(run_file("func_ac.txt"), ["frequency", "v(out)"])
+    small = measure.value_at(data["frequency"], measure.gain_db(data["v(out)"]), F_REF)
     data = measure.read_wrdata(run_file("func.txt"), ["time", "v(out)", "v(src)"])
     wanted, low, high = tone_gain_db(data, [F_REF, F_WLAN24, F_WLAN52], data["time"][0], data["time"][-1])
     emit("gain_4g_db", wanted)
+    emit("gain_ss_db", small)
     emit("sup_2g44_db", wanted - low)
     emit("sup_5g25_db", wanted - high)
+    emit("desense_db", abs(small - wanted))
 
 
 # compression at 4 GHz
+def plateaus(time, envelope, window):
+    """Windows of the last `window` seconds of each stretch of constant envelope."""
+    time = np.asarray(time)
+    envelope = np.asarray(envelope)
+    flat = np.abs(np.diff(envelope)) <= 1e-9 * np.max(np.abs(envelope))
+    found = []
+    start = None
+    for index, still in enumerate(flat):
+        if still and start is None:
+            start = index
+        if start is not None and (not still or index == flat.size - 1):
+            stop = index + 1 if still else index
+            if time[stop] - time[start] >= window:
+                found.append((time[stop] - window, time[stop], float(envelope[stop])))
+            start = None
+    return found
+
+
 def post_compress():
     data = measure.read_wrdata(run_file("compress_ac.txt"), ["frequency", "v(out)"])
-    small = measure.value_at(data["frequency"], measure.gain_db(data["v(out)"]), F_REF)
-    emit("gain_ss_db", small)
-    deviation = None
-    for level in ("m29", "m26", "m23"):
-        data = measure.read_wrdata(run_file(f"compress_{level}.txt"), ["time", "v(out)", "v(src)"])
-        start, stop = data["time"][0], data["time"][-1]
-        (gain,) = tone_gain_db(data, [F_REF], start, stop)
-        emit(f"gain_{level}_db", gain)
-        for name in sorted(data):
-            if name.startswith("v(xdut."):
-                swing = measure.tone_amplitude(data["time"], data[name], F_REF, start, stop)
-                emit(f"swing_{level}_{name[7:-1].replace('.', '_')}_mv", 1e3 * swing)
-        deviation = abs(gain - small)
-    emit("gain_dev_db", deviation)
+    small_ac = measure.value_at(data["frequency"], measure.gain_db(data["v(out)"]), F_REF)
+    emit("gain_ac_db", small_ac)
+    data = measure.read_wrdata(run_file("compress.txt"), ["time", "v(out)", "v(src)", "v(env)"])
+    levels = plateaus(data["time"], data["v(env)"], COMPRESS_WINDOW)
+    if len(levels) != len(COMPRESS_LEVELS):
+        raise MeasureError(f"compress.txt: {len(levels)} plateaus of the tone, need {len(COMPRESS_LEVELS)}")
+    if [level[2] for level in levels] != sorted(level[2] for level in levels):
+        raise MeasureError("compress.txt: the plateaus do not rise")
+    gains = {}
+    for name, (start, stop, _) in zip(COMPRESS_LEVELS, levels):
+        (gains[name],) = tone_gain_db(data, [F_REF], start, stop)
+        emit(f"gain_{name}_db", gains[name])
+        for node in sorted(data):
+            if node.startswith("v(xdut."):
+                swing = measure.tone_amplitude(data["time"], data[node], F_REF, start, stop)
+                emit(f"swing_{name}_{node[7:-1].replace('.', '_')}_mv", 1e3 * swing)
+    small = gains[COMPRESS_LEVELS[0]]
+    emit("ref_dev_db", abs(small - small_ac))
+    for name in COMPRESS_LEVELS[1:]:
+        emit(f"dev_{name}_db", abs(gains[name] - small))
+    emit("gain_dev_db", abs(gains[COMPRESS_LEVELS[-1]] - small))
 
 
 # Rollett K over the code states
@@ -186,8 +220,11 @@ def post_power():
     emit("power_mw", 1e3 * measure.window_mean(data["time"], power, data["time"][0], data["time"][-1]))
 
 
+TRIMMED = ("func", "ac", "noise", "sp", "compress", "midcode")
+
 BENCHES = {
     "ac": post_ac,
+    "midcode": post_ac,
     "noise": post_noise,
     "sp": post_sp,
     "func": post_func,
@@ -201,7 +238,7 @@ BENCHES = {
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m model.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        print(f"usage: python3 -m measure.post {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     try:
         BENCHES[argv[1]]()
