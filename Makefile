@@ -2,15 +2,27 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DEMO_BENCHES := func ac noise sp compress stab kick ramp power
+DEMO_BENCHES := func ac noise sp compress midcode stab kick ramp power
+JOBS ?= $(shell nproc)
 
-.PHONY: deps test pytest blocks signoff demo clean
+DRAWN := gm_pair
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: deps test pytest blocks signoff demo layout clean
 
 # Python packages that the measurements import
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy scikit-rf matplotlib pytest
 
-test: pytest blocks signoff
+test: pytest blocks layout signoff
+
+# drawn leaves, into build/layout
+layout:
+	@mkdir -p build/layout
+	@set -e; for cell in $(DRAWN); do \
+	  klayout -zz -r layout/draw.py -rd cell=$$cell -rd out=build/layout; \
+	done
 
 pytest: deps
 	@start=$$(date +%s); status=0; \
@@ -28,7 +40,7 @@ blocks: deps
 	done
 
 # run every configuration whole; the last line of each is its verdict
-signoff: deps
+signoff: deps layout
 	@mkdir -p build
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -38,11 +50,10 @@ signoff: deps
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
-# the whole circuit at the typical corner
-demo: deps
-	@for bench in $(DEMO_BENCHES); do \
-	  signoff sim signoff/tafnotch.toml $$bench --corner tt | grep -v '^Not a sign-off' || exit 1; \
-	done
+# the whole circuit at the typical corner, benches side by side, then one table
+demo: deps layout
+	signoff sim signoff/tafnotch.toml $(DEMO_BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/demo
+	@cat build/demo/spec/table.md
 
 clean:
 	rm -rf build

@@ -19,8 +19,11 @@ set wr_vecnames
 ac lin 3 3.99e9 4.01e9
 wrdata func_ac.txt v(out)
 
+* Trapezoidal integration keeps the traps' rings; Gear at this step would
+* damp them and fill the notches.
+option method=trap
 save v(out) v(src)
-tran 5p 120n 20n 10p
+tran 2.5p 120n 20n 5p
 wrdata func.txt v(out) v(src)
 .endc
 .end

@@ -12,6 +12,10 @@ ikick_52 0 xdut.xtrap52.a pulse(0 100u 1n 20p 20p 80p)
 set num_threads=1
 set filetype=ascii
 
+* Trapezoidal integration keeps a ring's amplitude, where Gear at this step
+* would damp it and hide a sustained oscillation.
+option method=trap
+
 * sweep each DAC with the other at both ends
 foreach fixed 0 15
   foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

@@ -7,9 +7,4 @@ XM2 D VCAS X VSS sg13_lv_nmos w=160u l=0.13u ng=32        $ same current density
 * Bypass the cascode gate locally. Without it Cgd2 lifts VCAS and the
 * load's reactance reaches the input, which costs S11 at 4.8 GHz.
 XCvcas VCAS VSS cap_cmim w=58u l=58u                      $ about 5 pF local bypass of VCAS
-
-* wire load
-XCwire_g G VSS cparasitic c=20f
-XCwire_x X VSS cparasitic c=10f
-XCwire_d D VSS cparasitic c=15f
 .ends gm_pair

@@ -16,6 +16,16 @@ ROOT = Path(__file__).resolve().parent.parent
 REFERENCE = (8, 8)
 SIMULATOR_MINUTES = 25
 
+# lines that a bench adds to the pick's decks, node D and trap copies
+PICK_EXTRA = {
+    "midcode": (
+        ".include $ROOT/benches/midcode_caps.sp\n"
+        "cmid24 xdut.xtrap24.a 0 {cmid24}\ncmid52 xdut.xtrap52.a 0 {cmid52}",
+        ".include $ROOT/benches/midcode_caps.sp\n"
+        "cmid24 xt24.a 0 {cmid24}\ncmid52 xt52.a 0 {cmid52}",
+    ),
+}
+
 
 def environment(name):
     value = os.environ.get(name)
@@ -84,13 +94,14 @@ def read_tables(workdir):
     return freq, gain["v(out)"], node["v(xdut.d)"], np.array(y24), np.array(y52)
 
 
-def pick_codes(workdir, header, netlist):
-    """Run the block deck on the corner's nominal models and pick the codes."""
+def pick_codes(workdir, header, netlist, bench=None):
+    """Run the block decks on the corner's nominal models and pick the codes."""
     nominal = Path(workdir) / "header_nominal.spice"
     nominal.write_text(nominal_header(Path(header).read_text()))
-    params = f".param code24={REFERENCE[0]} code52={REFERENCE[1]}"
+    node_extra, trap_extra = PICK_EXTRA.get(bench, ("", ""))
+    params = f".param code24={REFERENCE[0]} code52={REFERENCE[1]}\n{node_extra}"
     simulate("pick_node", compose("benches/pick_node.sp", nominal, netlist, params), workdir)
-    simulate("pick_traps", compose("benches/pick_traps.sp", nominal, netlist), workdir)
+    simulate("pick_traps", compose("benches/pick_traps.sp", nominal, netlist, trap_extra), workdir)
 
     return pick(*read_tables(workdir), REFERENCE)
 
@@ -105,7 +116,7 @@ def main(argv):
         workdir = environment("SIGNOFF_DIR")
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
-        code24, code52, margin, row, rows = pick_codes(workdir, header, netlist)
+        code24, code52, margin, row, rows = pick_codes(workdir, header, netlist, bench)
         print(f"trim: codes {code24}/{code52}, least predicted margin {margin:.2f} dB ({row})",
               file=sys.stderr)
         params = f".param code24={code24} code52={code52}"
