@@ -9,7 +9,7 @@ DRAWN := gm_pair
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: deps test pytest blocks signoff demo layout clean
+.PHONY: deps test pytest blocks signoff demo layout layout-png clean
 
 # Python packages that the measurements import
 deps:
@@ -37,6 +37,12 @@ blocks: deps
 	  echo "== signoff sim $$1 --corner $$2"; \
 	  signoff sim signoff/tafnotch.toml $$1 --corner $$2 > build/block-$$1-$$2.log 2>&1 || { cat build/block-$$1-$$2.log; exit 1; }; \
 	  head -n 1 build/block-$$1-$$2.log | cut -c 1-400; \
+	done
+
+# committed snapshots of the drawn leaves
+layout-png: layout
+	@set -e; for cell in $(DRAWN); do \
+	  klayout -zz -r layout/snapshot.py -rd gds=build/layout/$$cell.gds -rd png=doc/layout_$$cell.png; \
 	done
 
 # run every configuration whole; the last line of each is its verdict

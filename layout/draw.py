@@ -162,8 +162,7 @@ def gm_pair(drawing):
     m1 = Mos(drawing, "sg13_lv_nmos", 400, 0.13, 80, 0, 0, strap=800)
     gap = 2000
     m2 = Mos(drawing, "sg13_lv_nmos", 160, 0.13, 32, m1.right + gap, 0, strap=800)
-    x1, y1, _, y2 = m1.straps[1]
-    _, _, x2, _ = m2.straps[1]
+    _, y1, _, y2 = m1.straps[1]
     drawing.box("Metal2", m1.straps[1][0], y1, m2.straps[1][2], y2)
 
     # gates out to the left and right on metal 1, with labels
