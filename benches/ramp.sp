@@ -16,8 +16,19 @@ foreach code 0 15
   reset
   op
   write ramp_op_{$code}_{$code}.raw
+  let vtop = v(vdd)
+
+  * A slow supply from 0 V, as a DC sweep that starts each point from the
+  * last: a self-biased cell with a zero-current state stays in it here,
+  * whatever a 20 ns ramp's gate currents do.
+  dc vdd 0 $&vtop 0.01
+  write ramp_dc_{$code}_{$code}.raw
+
+  * Trapezoidal integration keeps a trap's ring, which Gear would damp.
+  option method=trap
   tran 10p 200n 175n 10p
   write ramp_{$code}_{$code}.raw
+  option method=gear
 end
 .endc
 .end

@@ -17,6 +17,7 @@ LAYERS = {
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
     "Metal1.pin": (8, 2), "Metal1.text": (8, 25), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
     "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "Metal4.pin": (50, 2), "Metal4.text": (50, 25), "NWell": (31, 0),
 }
 
 # design rules in nm (SG13G2)
@@ -35,6 +36,11 @@ M2_SPACE = 210
 MN_WIDE_SPACE = 240
 
 
+def fail(message):
+    print(message, file=sys.stderr)
+    sys.exit(1)
+
+
 def grid(value):
     return int(round(value / 5.0)) * 5
 
@@ -48,7 +54,7 @@ class Drawing:
         self.layers = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
         self.library = db.Library.library_by_name("SG13_dev")
         if self.library is None:
-            sys.exit("draw: the kit's SG13_dev library is not loaded; set KLAYOUT_PATH")
+            fail("draw: the kit's SG13_dev library is not loaded; set KLAYOUT_PATH")
 
     def box(self, layer, x1, y1, x2, y2):
         self.top.shapes(self.layers[layer]).insert(
@@ -57,7 +63,7 @@ class Drawing:
     def pcell(self, name, params, x, y, rotation=0):
         cell = self.layout.create_cell(name, "SG13_dev", params)
         if cell is None:
-            sys.exit(f"draw: the kit has no PCell {name}")
+            fail(f"draw: the kit has no PCell {name}")
         self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rotation, False, grid(x), grid(y))))
         return cell
 
@@ -66,7 +72,9 @@ class Drawing:
         found = []
         iterator = cell.begin_shapes_rec(self.layers[layer])
         while not iterator.at_end():
-            found.append(iterator.shape().bbox().transformed(iterator.trans()).moved(grid(x), grid(y)))
+            box = iterator.shape().bbox().transformed(iterator.trans()).moved(grid(x), grid(y))
+            if box not in found:
+                found.append(box)
             iterator.next()
         return found
 
@@ -112,7 +120,7 @@ class Mos:
         polys = sorted(drawing.shapes_of(cell, "GatPoly", x, y), key=lambda b: b.left)
         active = max(drawing.shapes_of(cell, "Activ", x, y), key=lambda b: b.area())
         if len(stripes) != fingers + 1 or len(polys) != fingers:
-            sys.exit(f"draw: {kind} {params} drew {len(stripes)} diffusions and {len(polys)} gates")
+            fail(f"draw: {kind} {params} drew {len(stripes)} diffusions and {len(polys)} gates")
         self.left, self.right = active.left, active.right
         self.top_active = active.top
         self.bottom_active = active.bottom
@@ -124,7 +132,7 @@ class Mos:
         drawing.box("GatPoly", polys[0].left - 100, bar_bottom, polys[-1].right + 100, bar_top)
         contact_bottom = bar_bottom + POLY_CONT_ENCLOSURE
         if self.bottom_active - (contact_bottom + CONT) < CONT_TO_ACTIV:
-            sys.exit("draw: gate contacts too close to the channel")
+            fail("draw: gate contacts too close to the channel")
         for poly in polys:
             centre = (poly.left + poly.right) // 2
             drawing.box("Cont", centre - CONT // 2, contact_bottom, centre + CONT // 2, contact_bottom + CONT)
@@ -144,8 +152,16 @@ class Mos:
         self.straps = {}
         for parity, (y1, y2) in ((0, low), (1, high)):
             xs = [(s.left + s.right) // 2 for i, s in enumerate(stripes) if i % 2 == parity]
-            drawing.box("Metal2", xs[0] - VIA // 2 - VIA_END, y1, xs[-1] + VIA // 2 + VIA_END, y2)
-            self.straps[parity] = (xs[0] - VIA // 2 - VIA_END, y1, xs[-1] + VIA // 2 + VIA_END, y2)
+            left, right = xs[0] - VIA // 2 - VIA_END, xs[-1] + VIA // 2 + VIA_END
+
+            # widen a one-finger strap to the metal 2 minimum area
+            shortfall = grid(max(0, 144000 // (y2 - y1) - (right - left)) / 2 + 5)
+            if parity == 0:
+                left -= 2 * shortfall
+            else:
+                right += 2 * shortfall
+            drawing.box("Metal2", left, y1, right, y2)
+            self.straps[parity] = (left, y1, right, y2)
         self.top = high[1]
         self.bottom = bar_bottom
 
@@ -196,14 +212,270 @@ def gm_pair(drawing):
     drawing.box("TopMetal1", cap_left + 56 * UM, cap_top - 2000, vcas_x + 1000, cap_top)
 
 
-CELLS = {"gm_pair": gm_pair}
+# netlist-driven leaves
+#
+# Every device of the leaf's schematic gets its own column: NMOS and passives in
+# the lower row, PMOS in the upper row inside one n-well. Each net is one
+# metal 4 track in the channel between the rows, and each terminal rises to its
+# net's track on its own metal 3 column, so no two nets ever share a column.
+
+RISER = 300
+RISER_PITCH = 700
+TRACK = 300
+TRACK_PITCH = 700
+DEVICE_GAP = 1500
+
+MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+
+
+def value_um(text):
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+    text = text.strip().lower()
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text) * 1e6
+
+
+def read_subckts(path):
+    """Subcircuits of a file: {name: (ports, [(instance, nodes, model, params)])}."""
+    cells = {}
+    current = None
+    lines = []
+    for raw in open(path).read().splitlines():
+        line = raw.split("$")[0].split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            cells[current] = ([w for w in words[2:] if "=" not in w], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current and words[0][0].lower() == "x":
+            params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+            positional = [w for w in words[1:] if "=" not in w]
+            cells[current][1].append((words[0], positional[:-1], positional[-1], params))
+    return cells
+
+
+def flatten(cells, name, prefix="", mapping=None):
+    ports, devices = cells[name]
+    mapping = mapping or {port: port for port in ports}
+    flat = []
+    for instance, nodes, model, params in devices:
+        nets = [mapping.get(node, prefix + node) for node in nodes]
+        if model in cells:
+            inner = dict(zip(cells[model][0], nets))
+            flat += flatten(cells, model, f"{prefix}{instance}.", inner)
+        else:
+            flat.append((prefix + instance, nets, model, params))
+    return flat
+
+
+class Router:
+    """Metal 3 risers from terminals to metal 4 tracks, one track a net."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.risers = []
+
+    def riser(self, net, x, y):
+        self.risers.append((net, grid(x), grid(y)))
+
+    def route(self, channel_bottom, ports):
+        drawing = self.drawing
+        nets = sorted({net for net, _, _ in self.risers})
+        tracks = {net: channel_bottom + 1000 + index * TRACK_PITCH for index, net in enumerate(nets)}
+        columns = sorted(x for _, x, _ in self.risers)
+        for left, right in zip(columns, columns[1:]):
+            if right - left < RISER_PITCH:
+                fail(f"draw: risers at {left} and {right} nm are too close")
+        for net, x, y in self.risers:
+            track = tracks[net]
+            drawing.box("Metal3", x - RISER // 2, min(y, track) - RISER // 2, x + RISER // 2, max(y, track) + RISER // 2)
+            drawing.box("Via3", x - VIA // 2, track - VIA // 2, x + VIA // 2, track + VIA // 2)
+        for net, track in tracks.items():
+            xs = [x for n, x, _ in self.risers if n == net]
+            drawing.box("Metal4", min(xs) - RISER // 2, track - TRACK // 2, max(xs) + RISER // 2, track + TRACK // 2)
+            if net in ports:
+                drawing.label("Metal4", net, min(xs), track, half=100)
+        return channel_bottom + 2000 + len(nets) * TRACK_PITCH
+
+
+def stack_to_metal3(drawing, bottom, x, y):
+    if bottom == "Metal2":
+        drawing.via2(x, y)
+    else:
+        # pad the lone metal 2 square up to its minimum area
+        drawing.via_stack(bottom, "Metal3", x, y, columns=1, rows=1)
+        drawing.box("Metal2", x - 200, y - 200, x + 200, y + 200)
+
+
+def place_mos(drawing, router, instance, nets, model, params, x, y):
+    drain, gate, source, _ = nets
+    width = value_um(params["w"])
+    length = value_um(params["l"])
+    fingers = int(params.get("ng", "1"))
+    mos = Mos(drawing, model, round(width, 4), round(length, 4), fingers, x + 1500, y, strap=400)
+
+    # gate to a column left of the device
+    gate_x = mos.gate_left - 900
+    drawing.box("Metal1", gate_x - 200, mos.gate_y - 150, mos.gate_left, mos.gate_y + 150)
+    stack_to_metal3(drawing, "Metal1", gate_x, mos.gate_y)
+    router.riser(gate, gate_x, mos.gate_y)
+
+    # source and drain straps to columns at their own ends
+    low, high = mos.straps[0], mos.straps[1]
+    source_x = low[0] + VIA // 2 + VIA_END
+    drain_x = max(high[2] - VIA // 2 - VIA_END, source_x + RISER_PITCH)
+    if drain_x > high[2] - VIA // 2 - VIA_END:
+        drawing.box("Metal2", high[0], high[1], drain_x + VIA // 2 + VIA_END, high[3])
+    stack_to_metal3(drawing, "Metal2", source_x, (low[1] + low[3]) // 2)
+    router.riser(source, source_x, (low[1] + low[3]) // 2)
+    stack_to_metal3(drawing, "Metal2", drain_x, (high[1] + high[3]) // 2)
+    router.riser(drain, drain_x, (high[1] + high[3]) // 2)
+    return max(mos.right, drain_x + 400) + DEVICE_GAP, mos
+
+
+def place_rppd(drawing, router, instance, nets, params, x, y_top):
+    width = value_um(params["w"])
+    length = value_um(params["l"])
+    cell_y = y_top - int(length * UM) - 430
+    cell = drawing.pcell("rppd", {"w": f"{width}u", "l": f"{length}u", "b": 0}, x + 800, cell_y)
+    pads = sorted(drawing.shapes_of(cell, "Metal1", x + 800, cell_y), key=lambda b: b.bottom)
+    for net, pad, column in zip(nets[:2], pads, (x + 400, x + 400 + RISER_PITCH + int(width * UM))):
+        centre_y = (pad.bottom + pad.top) // 2
+        drawing.box("Metal1", min(column, pad.left) - 200, pad.bottom, max(column, pad.right) + 200, pad.top)
+        stack_to_metal3(drawing, "Metal1", column, centre_y)
+        router.riser(net, column, centre_y)
+    return x + 800 + int(width * UM) + 2 * RISER_PITCH + DEVICE_GAP
+
+
+def place_cmim(drawing, router, instance, nets, params, x, y_top):
+    size_w = value_um(params["w"])
+    size_l = value_um(params["l"])
+    plate_left = x + 4000
+    bottom = y_top - int(size_l * UM) - 2000
+    drawing.pcell("cmim", {"w": f"{size_w}u", "l": f"{size_l}u"}, plate_left, bottom)
+    top_net, bottom_net = nets[:2]
+
+    # top plate: a TopMetal1 tab to the left, down to metal 3
+    tab_y = bottom + int(size_l * UM) // 2
+    drawing.box("TopMetal1", x + 1000, tab_y - 1000, plate_left + 1000, tab_y + 1000)
+    drawing.via_stack("Metal3", "TopMetal1", x + 2000, tab_y)
+    router.riser(top_net, x + 2000, tab_y)
+
+    # bottom plate: a metal 5 tab to the right, down to metal 3
+    right = plate_left + int(size_w * UM)
+    drawing.box("Metal5", right, tab_y - 1000, right + 3000, tab_y + 1000)
+    drawing.via_stack("Metal3", "Metal5", right + 2000, tab_y)
+    router.riser(bottom_net, right + 2000, tab_y)
+    return right + 3000 + DEVICE_GAP
+
+
+def netlist_leaf(drawing, name, order=None, dummies=()):
+    cells = read_subckts(globals().get("schematic") or f"ip/{name}.sp")
+    ports = cells[name][0]
+    devices = flatten(cells, name)
+    wires = [d for d in devices if d[2] == "cparasitic"]
+    if wires:
+        fail(f"draw: {name} still holds estimated wire loads: {', '.join(d[0] for d in wires)}")
+
+    # shorted dummies, dropped by LVS, placed by the order like any device
+    if dummies:
+        ground_net = [d for d in devices if MOS_MODELS.get(d[2]) == "nmos"][0][1][3]
+        devices += [(f"dummy_{side}", [ground_net] * 4, "sg13_lv_nmos", dict(dummies)) for side in ("left", "right")]
+    if order:
+        devices.sort(key=lambda d: order(d[0]))
+    nmos = [d for d in devices if MOS_MODELS.get(d[2]) == "nmos"]
+    pmos = [d for d in devices if MOS_MODELS.get(d[2]) == "pmos"]
+    passives = [d for d in devices if d[2] in ("rppd", "cap_cmim")]
+    unknown = [d for d in devices if d not in nmos + pmos + passives]
+    if unknown:
+        fail(f"draw: {name}: no drawing for {', '.join(d[2] for d in unknown)}")
+    ground = [d[1][3] for d in nmos] + [d[1][2] for d in passives if d[2] == "rppd"]
+    supply = [d[1][3] for d in pmos]
+    if len(set(ground)) > 1 or len(set(supply)) > 1:
+        fail(f"draw: {name}: bulks on more than one net each ({set(ground)}, {set(supply)})")
+
+    router = Router(drawing)
+
+    # lower row: NMOS, then passives hanging below the row's top
+    x = 0
+    tops = []
+    for instance, nets, model, params in nmos:
+        x, mos = place_mos(drawing, router, instance, nets, model, params, x, 0)
+        tops.append(mos.top)
+    row_top = max(tops, default=5000)
+    nmos_right = x
+    for instance, nets, model, params in passives:
+        if model == "rppd":
+            x = place_rppd(drawing, router, instance, nets, params, x, row_top)
+        else:
+            x = place_cmim(drawing, router, instance, nets, params, x, row_top)
+
+    # substrate tap under the NMOS row
+    if nmos:
+        tap_y = -2500
+        substrate_tap(drawing, 0, tap_y - 1000, nmos_right - DEVICE_GAP, tap_y)
+        drawing.box("Metal1", -1100, tap_y - 970, 500, tap_y - 30)
+        stack_to_metal3(drawing, "Metal1", -800, tap_y - 500)
+        router.riser(ground[0], -800, tap_y - 500)
+
+    # upper row: PMOS in one n-well, with its tap above
+    channel_top = router.route(row_top + 1000, ports) if not pmos else None
+    if pmos:
+        count = len({net for net, _, _ in router.risers} | {n for d in pmos for n in d[1][:3]} | set(supply))
+        channel_top = row_top + 3000 + count * TRACK_PITCH
+        p_start = x
+        p_tops = []
+        x += 2000
+        for instance, nets, model, params in pmos:
+            x, mos = place_mos(drawing, router, instance, nets, model, params, x, channel_top)
+            p_tops.append(mos.top)
+        tap_y = max(p_tops) + 1500
+        drawing.pcell("ntap1", {"w": f"{(x - p_start - DEVICE_GAP) / UM}u", "l": "1u"}, p_start, tap_y)
+        drawing.box("NWell", p_start - 600, channel_top - 1200, x - DEVICE_GAP + 600, tap_y + 1600)
+        stack_to_metal3(drawing, "Metal1", p_start + 400, tap_y + 500)
+        router.riser(supply[0], p_start + 400, tap_y + 500)
+        router.route(row_top + 1000, ports)
+
+
+# DAC units in a one-row common centroid: every bit's units share the row's middle
+TDAC_UNITS = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
+
+
+def tdac_order(instance):
+    """Row position: reference stack, the unit array, then the base and the inverters."""
+    if instance.startswith("dummy_"):
+        return 99 if instance.endswith("left") else 199
+    if instance.startswith("xu"):
+        bit, copy = (int(n) for n in instance.split(".")[0][2:].split("_"))
+        slots = [index for index, value in enumerate(TDAC_UNITS) if value == bit]
+        return 100 + slots[copy]
+    if instance.startswith("xr") or instance.startswith("xm"):
+        return 0
+    if instance.startswith("xb"):
+        return 200
+    return 300
+
+
+CELLS = {
+    "gm_pair": gm_pair,
+    "tdac": lambda drawing: netlist_leaf(drawing, "tdac", order=tdac_order, dummies={"w": "0.5u", "l": "2u"}),
+    "ai24": lambda drawing: netlist_leaf(drawing, "ai24"),
+    "ai52": lambda drawing: netlist_leaf(drawing, "ai52"),
+}
 
 
 def main():
     name = globals().get("cell") or os.environ.get("CELL")
     out = globals().get("out") or "build/layout"
     if name not in CELLS:
-        sys.exit(f"draw: unknown cell {name!r}; cells: {', '.join(CELLS)}")
+        fail(f"draw: unknown cell {name!r}; cells: {', '.join(CELLS)}")
     os.makedirs(out, exist_ok=True)
     drawing = Drawing(name)
     print(f"draw: {name}")

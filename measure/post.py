@@ -193,7 +193,7 @@ def post_kick():
 
 # supply ramp: ringing and the state it settles in
 def post_ramp():
-    ring, offset = None, None
+    ring, offset, swept = None, None, None
     for codes in ("0_0", "15_15"):
         time, voltages = node_voltages(run_file(f"ramp_{codes}.raw"))
         _, op_vectors, _ = read_raw(run_file(f"ramp_op_{codes}.raw"))
@@ -207,10 +207,23 @@ def post_ramp():
             shift = abs(measure.window_mean(time, v, stop - RAMP_WINDOW, stop) - op_vectors[name][0].real)
             if offset is None or shift > offset[0]:
                 offset = (shift, name, codes)
+
+        # the state a slow supply sweep from 0 V ends in
+        _, sweep_vectors, types = read_raw(run_file(f"ramp_dc_{codes}.raw"))
+        nodes = [name for name in voltages if name in sweep_vectors and types[name] == "voltage"]
+        if len(nodes) != len(voltages):
+            raise MeasureError(f"ramp_dc_{codes}.raw lacks {len(voltages) - len(nodes)} nodes of the ramp")
+        for name in nodes:
+            shift = abs(sweep_vectors[name][-1].real - op_vectors[name][0].real)
+            if swept is None or shift > swept[0]:
+                swept = (shift, name, codes)
     emit("ring_pp_mv", 1e3 * ring[0])
-    emit("op_dev_mv", 1e3 * offset[0])
+    emit("ramp_dev_mv", 1e3 * offset[0])
+    emit("sweep_dev_mv", 1e3 * swept[0])
+    emit("op_dev_mv", 1e3 * max(offset[0], swept[0]))
     print(f"ring_node: {ring[1]}")
-    print(f"op_dev_node: {offset[1]} at codes {offset[2]}")
+    print(f"ramp_dev_node: {offset[1]} at codes {offset[2]}")
+    print(f"sweep_dev_node: {swept[1]} at codes {swept[2]}")
 
 
 # supply power
