@@ -9,7 +9,10 @@ DRAWN := gm_pair
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: deps test pytest blocks signoff demo layout layout-png clean
+CROSSINGS := x_ss_cold_bcs,x_ss_hot_bcs,x_ff_hot_low,x_ff_cold_wcs,x_ff_hot_wcs
+SWEEP_BENCHES := trap24 trap52 ref stage ac
+
+.PHONY: deps test pytest blocks signoff demo layout layout-png sweep clean
 
 # Python packages that the measurements import
 deps:
@@ -60,6 +63,11 @@ signoff: deps layout
 demo: deps layout
 	signoff sim signoff/tafnotch.toml $(DEMO_BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/demo
 	@cat build/demo/spec/table.md
+
+# each block's shortest bench at the corner crossings, recorded in doc/crossings.md
+sweep: deps layout
+	-signoff sim sweep/crossings.toml $(SWEEP_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/sweep > build/sweep.log 2>&1
+	$(PYTHON) sweep/record.py build/sweep build/sweep.log doc/crossings.md
 
 clean:
 	rm -rf build

@@ -79,8 +79,9 @@ covered yet stand in ``signoff/pending``.
        circuit.
      - mismatch rows
      - Codes are picked on nominal models; each sample keeps the corner's codes.
-     - ``ac`` bench prints the codes it used. The pick is not built yet: benches use
-       code 8.
+     - The trimmed benches (``func``, ``ac``, ``noise``, ``sp``, ``compress``,
+       ``midcode``) print ``code24`` and ``code52``; each mismatch sample runs the
+       pick on the corner's nominal models. ``tests/test_pick.py``.
    * - 10
      - An .sp port at 0 V on OUT pulls 9 mA through the follower.
      - stab bench
@@ -107,8 +108,9 @@ covered yet stand in ``signoff/pending``.
      - rejection on dies between codes
      - Not fixed yet. A coarse range pin per trap changes the IP's pins and needs its
        own review.
-     - Not covered yet: rejection with the target midway between codes needs the
-       trim pick. Listed as ``trim_midcode``.
+     - ``midcode`` bench: a bench-side capacitance at each inductor port moves
+       both notches about half a step off the code grid, the pick runs, and the
+       ``midcode_*`` rows hold the rejection limits.
    * - 14
      - A plain mirror of a fixed IREF lets f0 follow mobility and cap_cmim, a
        spread of 1.53 across the corners against the DAC's 1.41.
@@ -131,6 +133,107 @@ covered yet stand in ``signoff/pending``.
      - The ramp bench also compares every node's mean in the last 20 ns with the
        operating point.
      - ``startup_state`` row: ``ramp.op_dev_mv`` at most 10 mV.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was re-run and read against the plan, and each case below was
+measured on it (schematic, codes 8/8). The plan carries the fix of each as a
+budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Gear integration at a 10 ps step damps a trap's ring: the three-tone
+       transient read 9.0 dB of 5.25 GHz suppression where a 2 ps step read 25.4 dB.
+     - func, kick, ramp
+     - ``func``, ``kick`` and ``ramp`` integrate trapezoidally; ``compress`` keeps
+       Gear at a 2 ps step. Each step and settling time was checked once by halving
+       the step and doubling the settling (runs below).
+     - The step checks below; ``compress_reference`` row.
+   * - 18
+     - Under -40 dBm blockers the 5.25 GHz notch collapses (0.5 dB of suppression
+       against 25.7 dB from .ac) and the wanted tone loses 2 dB.
+     - the IP's purpose; compression
+     - Linear-range budget at the inductor port; project rows on blocker
+       suppression and desense.
+     - ``func`` bench: ``blocker_2g44``, ``blocker_5g25`` and ``desense`` rows;
+       the trap benches print f0 and L against port swing.
+   * - 19
+     - Trap loss is the difference of two large terms and turns negative at
+       ff_cold.
+     - stability, kick, start-up, rejection
+     - Loss inside a window at every corner, code and supply end; the lag
+       cancelled only by a term that tracks it.
+     - Trap benches: loss at f0 against the window at all 16 codes; ``stab``,
+       ``kick`` and ``ramp``.
+   * - 20
+     - f0 before trim spreads far beyond the DAC's range.
+     - rejection at the corners
+     - Trap reference that holds the inductors' gm; the trim pick.
+     - Trap benches at every corner; the ``ref`` bench; the trimmed benches print
+       their codes.
+   * - 21
+     - Mismatch in the shared bias chain moves both notches by 11 to 13 %.
+     - mismatch rows
+     - Long, wide, high-overdrive copies through the whole chain.
+     - ``trap24_sigma`` and ``trap52_sigma`` rows (30 samples); the ``rej_*_mc``
+       rows.
+   * - 22
+     - The notch adds 1.7 dB of NF at tt and 3.1 dB at ss_hot.
+     - nf at ss_hot
+     - Budget of 0.8 dB for the notch at every corner.
+     - ``noise`` bench ``notch_nf_db``.
+   * - 23
+     - A gain peak at 5.7 GHz stands 3.6 dB above the 4 GHz gain, in the
+       5.725 to 5.875 GHz WLAN band.
+     - amplifies an interferer
+     - The peak from 5.5 to 6.0 GHz must stay below the 4 GHz gain.
+     - ``ac`` bench ``rej_above_db``, project row ``rej_above``; ``tilt_db`` is
+       printed.
+   * - 24
+     - The measurements sat in ``model/``, which the model needs.
+     - project layout
+     - Measurements in ``measure/``; ``model/`` holds the trim pick.
+     - ``tests/test_post.py``, ``tests/test_measure.py``, ``tests/test_pick.py``.
+   * - 25
+     - Positive-only loss cannot give the depth the rejection rows need, because
+       every gyrator has a lag term.
+     - rejection rows
+     - The loss window (X0/80 to X0/Q_min) in place of positive-only loss.
+     - Trap benches, as case 19.
+   * - 26
+     - A short signal mirror inside the inductor sets f0 through its ratio.
+     - mismatch rows
+     - f0 rests on DC copies; sigma(f0)/f0 at most 0.3 % at a fixed code.
+     - ``trap24_sigma`` and ``trap52_sigma`` rows.
+   * - 27
+     - A 20 ns supply ramp kicks a self-biased reference on whatever its start-up
+       does, so it cannot show start-up.
+     - start-up
+     - The ramp bench also sweeps the supply from 0 V in a DC sweep, each point
+       starting from the last, and compares every node's end value with the
+       operating point.
+     - ``ramp`` bench ``sweep_dev_mv`` in ``op_dev_mv`` (``startup_state`` row);
+       the planted fault with the start-up device open.
+   * - 28
+     - Compression's small-signal reference came from another analysis.
+     - compression
+     - One transient with a -50 dBm plateau before the -29, -26 and -23 dBm
+       plateaus; the plateau agrees with .ac within 0.2 dB.
+     - ``compress`` bench, ``compress_reference`` row; ``tests/test_post.py``.
+   * - 29
+     - The kick bench at a 2 ps Gear step costs 23 minutes a corner.
+     - CI time
+     - All 64 states kept, trapezoidal integration at a 10 ps step.
+     - ``kick`` bench; the step check below.
 
 Runs that cover the cases
 -------------------------
