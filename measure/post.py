@@ -24,6 +24,7 @@ STABILITY_SPAN = (0.5e9, 15e9)
 CODE_STATES = 64
 KICK_WINDOW = 2e-9
 RAMP_WINDOW = 20e-9
+SLOW_WINDOW = 0.5e-6
 
 
 def emit(name, value):
@@ -208,22 +209,23 @@ def post_ramp():
             if offset is None or shift > offset[0]:
                 offset = (shift, name, codes)
 
-        # the state a slow supply sweep from 0 V ends in
-        _, sweep_vectors, types = read_raw(run_file(f"ramp_dc_{codes}.raw"))
-        nodes = [name for name in voltages if name in sweep_vectors and types[name] == "voltage"]
-        if len(nodes) != len(voltages):
-            raise MeasureError(f"ramp_dc_{codes}.raw lacks {len(voltages) - len(nodes)} nodes of the ramp")
-        for name in nodes:
-            shift = abs(sweep_vectors[name][-1].real - op_vectors[name][0].real)
+        # the state a slow supply ramp ends in
+        slow_time, slow = node_voltages(run_file(f"ramp_slow_{codes}.raw"))
+        missing = set(voltages) - set(slow)
+        if missing:
+            raise MeasureError(f"ramp_slow_{codes}.raw lacks {len(missing)} nodes of the ramp, e.g. {sorted(missing)[0]}")
+        stop = slow_time[-1]
+        for name in voltages:
+            shift = abs(measure.window_mean(slow_time, slow[name], stop - SLOW_WINDOW, stop) - op_vectors[name][0].real)
             if swept is None or shift > swept[0]:
                 swept = (shift, name, codes)
     emit("ring_pp_mv", 1e3 * ring[0])
     emit("ramp_dev_mv", 1e3 * offset[0])
-    emit("sweep_dev_mv", 1e3 * swept[0])
+    emit("slow_dev_mv", 1e3 * swept[0])
     emit("op_dev_mv", 1e3 * max(offset[0], swept[0]))
     print(f"ring_node: {ring[1]}")
     print(f"ramp_dev_node: {offset[1]} at codes {offset[2]}")
-    print(f"sweep_dev_node: {swept[1]} at codes {swept[2]}")
+    print(f"slow_dev_node: {swept[1]} at codes {swept[2]}")
 
 
 # supply power

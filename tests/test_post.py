@@ -266,33 +266,34 @@ def test_func_desense_is_a_magnitude(tmp_path, monkeypatch, capsys, small, tone)
     assert found["desense_db"] == pytest.approx(0.7, abs=0.01)
 
 
-# supply ramp: the transient's end and the sweep's end against the operating point
-def ramp_records(folder, sweep_end):
+# supply ramp: the fast and the slow ramp's ends against the operating point
+def ramp_records(folder, slow_end):
     time = np.linspace(0, 200e-9, 2001)
+    slow_time = np.linspace(0, 21e-6, 2101)
     for codes in ("0_0", "15_15"):
         op = {"v(vdd)": [1.2], "v(ref)": [0.6]}
         write_raw(folder / f"ramp_op_{codes}.raw", [0.0], op, plot="Operating Point")
         settled = {"v(vdd)": np.minimum(time / 20e-9, 1) * 1.2, "v(ref)": np.minimum(time / 20e-9, 1) * 0.6}
         write_raw(folder / f"ramp_{codes}.raw", time, settled)
-        supply = np.linspace(0, 1.2, 121)
-        write_raw(folder / f"ramp_dc_{codes}.raw", supply,
-                  {"v(vdd)": supply, "v(ref)": np.linspace(0, sweep_end[codes], 121)}, plot="DC transfer characteristic")
+        rise = np.minimum(slow_time / 20e-6, 1)
+        write_raw(folder / f"ramp_slow_{codes}.raw", slow_time,
+                  {"v(vdd)": rise * 1.2, "v(ref)": rise * slow_end[codes]})
 
 
-@pytest.mark.parametrize("sweep_end", [{"0_0": 0.0, "15_15": 0.6}, {"0_0": 0.6, "15_15": 0.0}])
-def test_ramp_catches_a_dead_sweep_in_either_code_set(tmp_path, monkeypatch, capsys, sweep_end):
+@pytest.mark.parametrize("slow_end", [{"0_0": 0.0, "15_15": 0.6}, {"0_0": 0.6, "15_15": 0.0}])
+def test_ramp_catches_a_dead_slow_ramp_in_either_code_set(tmp_path, monkeypatch, capsys, slow_end):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    ramp_records(tmp_path, sweep_end)
+    ramp_records(tmp_path, slow_end)
     post.post_ramp()
     found = figures(capsys.readouterr().out)
     assert found["ramp_dev_mv"] == pytest.approx(0.0, abs=1e-6)
-    assert found["sweep_dev_mv"] == pytest.approx(600.0, rel=1e-6)
-    assert found["op_dev_mv"] == pytest.approx(600.0, rel=1e-6)
+    assert found["slow_dev_mv"] == pytest.approx(600.0, rel=1e-3)
+    assert found["op_dev_mv"] == pytest.approx(600.0, rel=1e-3)
 
 
-def test_ramp_without_its_sweep_fails(tmp_path, monkeypatch):
+def test_ramp_without_its_slow_ramp_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     ramp_records(tmp_path, {"0_0": 0.6, "15_15": 0.6})
-    (tmp_path / "ramp_dc_15_15.raw").unlink()
+    (tmp_path / "ramp_slow_15_15.raw").unlink()
     with pytest.raises(MeasureError):
         post.post_ramp()
