@@ -1,27 +1,51 @@
-* trap block bench
+* trap24 block testbench
 
-* supplies: one per trap for its own current, one for the node networks and references
+.param code_nom=8 qmin=30 swing=1
+
+* supplies, one of them for the trap alone
+vdd vdd 0 {vdd}
 vdd24 vdd24 0 {vdd}
-vdd52 vdd52 0 {vdd}
-vnet vnet 0 {vdd}
+vdd24l vdd24l 0 {vdd}
 
-* node D as the gain stage presents it: load coil and 80 ohm from vdd
-xl24 vnet n24 coil_q10 l=2n
-rl24 n24 d24 80
-xl52 vnet n52 coil_q10 l=2n
-rl52 n52 d52 80
+* reference current as in the harness, through the bias block
+iref vdd iref 100u
+riref vdd iref 200k
+xbias iref vb1 vcas ir24 ir52 vbsf vdd 0 bias
+xwire_ir24 ir24 0 cparasitic c=2f
 
-* ac probe current into D, and a 0 V source to read the trap current
-iin24 0 d24 dc 0 ac 1
-iin52 0 d52 dc 0 ac 1
-vm24 d24 t24 0
-vm52 d52 t52 0
+* stand-in for trap52's DAC reference
+xref52 ir52 ir52 0 0 sg13_lv_nmos w=2u l=1u
 
-* reference currents from the bias block's mirror
-ir24 vnet ir24 50u
-ro24 vnet ir24 1meg
-ir52 vnet ir52 50u
-ro52 vnet ir52 1meg
+* node D as the gain stage presents it, source quiet
+vrf rfs 0 dc 0
+rrf rfs rfin 50
+xmatch rfin g 0 inmatch
+xstage g d vb1 vcas vdd 0 gainstage
+xdrv d out vbsf vdd 0 sfdrv
+xwire_g g 0 cparasitic c=4f
+xwire_d d 0 cparasitic c=15f
+xwire_out out 0 cparasitic c=8f
+cmix out 0 200f
+rmix out 0 2k
+
+* probe current into D and the trap current
+iin 0 d dc 0 ac 1
+vm d t 0
+xt t b0 b1 b2 b3 ir24 vdd24 0 trap24
+
+* inductor copy with its own bias block and DAC, port driven through 10 pF
+* The swing figures come from this copy, because a drive at the trap's own D
+* would ring at the notch for tens of ns before it settles.
+irefl vdd irefl 100u
+rirefl vdd irefl 200k
+xbiasl irefl vb1l vcasl ir24l ir52l vbsfl vdd 0 bias
+xwire_ir24l ir24l 0 cparasitic c=2f
+xrefl52 ir52l ir52l 0 0 sg13_lv_nmos w=2u l=1u
+xdacl itl ir24l b0 b1 b2 b3 vdd24l 0 tdac
+xail al itl vdd24l 0 ai24
+vdrv dl 0 dc 0 ac 0 sin(0 0 1e9)
+cdrv dl dl2 10p
+vml dl2 al 0
 
 * code pins through 1 kohm
 vb0 b0s 0 0
@@ -33,57 +57,70 @@ rb1 b1s b1 1k
 rb2 b2s b2 1k
 rb3 b3s b3 1k
 
-xt24 t24 b0 b1 b2 b3 ir24 vdd24 0 trap24
-xt52 t52 b0 b1 b2 b3 ir52 vdd52 0 trap52
+* bench settings as node voltages, read by the control block
+vset_code pcode 0 {code_nom}
+vset_qmin pqmin 0 {qmin}
+vset_swing pswing 0 {swing}
 
+.include $ROOT/ip/gainstage.sp
 .include $ROOT/ip/trap24.sp
-.include $ROOT/ip/trap52.sp
 
 .control
 set num_threads=1
-let f24 = vector(16)
-let f52 = vector(16)
-let k = 0
-* headroom at code 8: vds - vdsat, vdsat as PSP's vdss at the operating point
-echo "trap bench: operating point at code 8"
-save all
-foreach t 24 52
-  foreach d p0 p4 pa pc m5
-    save @n.xt{$t}.xai.x{$d}.nsg13_lv_pmos[ids] @n.xt{$t}.xai.x{$d}.nsg13_lv_pmos[vds] @n.xt{$t}.xai.x{$d}.nsg13_lv_pmos[vdss]
-  end
-  foreach d mc ms m4 m6 md m7
-    save @n.xt{$t}.xai.x{$d}.nsg13_lv_nmos[ids] @n.xt{$t}.xai.x{$d}.nsg13_lv_nmos[vds] @n.xt{$t}.xai.x{$d}.nsg13_lv_nmos[vdss]
-  end
-end
-op
-let vmin = 1000
-foreach t 24 52
-  foreach d p0 p4 pa pc m5
-    let id = 1e6 * abs(@n.xt{$t}.xai.x{$d}.nsg13_lv_pmos[ids])
-    let mg = 1e3 * (abs(@n.xt{$t}.xai.x{$d}.nsg13_lv_pmos[vds]) - abs(@n.xt{$t}.xai.x{$d}.nsg13_lv_pmos[vdss]))
-    echo "id_{$t}_{$d}_ua = $&id"
-    echo "vmargin_{$t}_{$d}_mv = $&mg"
-    if mg < vmin
-      let vmin = mg
-    end
-  end
-  foreach d mc ms m4 m6 md m7
-    let id = 1e6 * abs(@n.xt{$t}.xai.x{$d}.nsg13_lv_nmos[ids])
-    let mg = 1e3 * (abs(@n.xt{$t}.xai.x{$d}.nsg13_lv_nmos[vds]) - abs(@n.xt{$t}.xai.x{$d}.nsg13_lv_nmos[vdss]))
-    echo "id_{$t}_{$d}_ua = $&id"
-    echo "vmargin_{$t}_{$d}_mv = $&mg"
-    if mg < vmin
-      let vmin = mg
-    end
-  end
-end
-echo "vmargin_min_mv = $&vmin"
-let vtmp = v(vdd24)
-set vsup = "$&vtmp"
+set pdevs = ( p0 p4 pa pc m5 )
+set ndevs = ( mc mcs ms m4 m6 md m7 )
+set ddevs = ( bm bc )
+let target = 2.44e9
 
-* sweep the codes
+* read the settings and the supply
+op
+let vtmp = v(vdd24)
+let stmp = v(pcode)
+set cnom = "$&stmp"
+let stmp = v(pqmin)
+set sqmin = "$&stmp"
+let stmp = v(pswing)
+set sswing = "$&stmp"
+set vsup = "$&vtmp"
 setplot const
+let codenom = $cnom
+let qmin = $sqmin
+let doswing = $sswing
+echo "trap24 bench: supply $vsup V, nominal code $cnom"
+echo "qmin = $&qmin"
+echo "f0_target_ghz = 2.44"
+
+* results kept across the code sweep
+let f0 = vector(16) * 0
+let found = vector(16) * 0
+let r0 = vector(16) * 0
+let x0 = vector(16) * 0
+let redmin = vector(16) * 0
+let vmin = vector(30) * 0 + 1e6
+let ccap = 0
+let fl = 0
+let slope = 0
+let xcf0 = 0
+let cnomf = 0
+let zr = 0
+let zi = 0
+let vport = 0
+
+* device list for the margins
+save all
+foreach d $pdevs
+  save @n.xt.xai.x{$d}.nsg13_lv_pmos[ids] @n.xt.xai.x{$d}.nsg13_lv_pmos[vds] @n.xt.xai.x{$d}.nsg13_lv_pmos[vdss]
+end
+foreach d $ndevs
+  save @n.xt.xai.x{$d}.nsg13_lv_nmos[ids] @n.xt.xai.x{$d}.nsg13_lv_nmos[vds] @n.xt.xai.x{$d}.nsg13_lv_nmos[vdss]
+end
+foreach d $ddevs
+  save @n.xt.xdac.x{$d}.nsg13_lv_nmos[ids] @n.xt.xdac.x{$d}.nsg13_lv_nmos[vds] @n.xt.xdac.x{$d}.nsg13_lv_nmos[vdss]
+end
+
+let k = 0
 while k < 16
+  setplot const
   let bit0 = k % 2
   let bit1 = floor(k / 2) % 2
   let bit2 = floor(k / 4) % 2
@@ -92,123 +129,338 @@ while k < 16
   alter vb1 dc = $&bit1 * $vsup
   alter vb2 dc = $&bit2 * $vsup
   alter vb3 dc = $&bit3 * $vsup
-  echo "trap bench: code $&k"
-
-  * supply current at the ends and the middle of the code range
   set kk = "$&k"
-  if $kk = 0 | $kk = 8 | $kk = 15
+  echo "trap24 bench: code $kk"
+
+  * supply current and device margins at the ends and the nominal code
+  if $kk = 0 | $kk = 15 | $kk = $cnom
     op
-    let it24 = -1e3 * i(vdd24)
-    let it52 = -1e3 * i(vdd52)
-    echo "idd_24_ma_c$&k = $&it24"
-    echo "idd_52_ma_c$&k = $&it52"
+    let idd = -1e3 * i(vdd24)
+    echo "idd_c{$kk}_ma = $&idd"
+    let j = 0
+    foreach d $pdevs
+      let id = 1e6 * abs(@n.xt.xai.x{$d}.nsg13_lv_pmos[ids])
+      let mg = 1e3 * (abs(@n.xt.xai.x{$d}.nsg13_lv_pmos[vds]) - abs(@n.xt.xai.x{$d}.nsg13_lv_pmos[vdss]))
+      if $kk = $cnom
+        echo "id_{$d}_ua = $&id"
+      end
+      let const.vmin[j] = min(const.vmin[j], mg)
+      let j = j + 1
+    end
+    foreach d $ndevs
+      let id = 1e6 * abs(@n.xt.xai.x{$d}.nsg13_lv_nmos[ids])
+      let mg = 1e3 * (abs(@n.xt.xai.x{$d}.nsg13_lv_nmos[vds]) - abs(@n.xt.xai.x{$d}.nsg13_lv_nmos[vdss]))
+      if $kk = $cnom
+        echo "id_{$d}_ua = $&id"
+      end
+      let const.vmin[j] = min(const.vmin[j], mg)
+      let j = j + 1
+    end
+    foreach d $ddevs
+      let id = 1e6 * abs(@n.xt.xdac.x{$d}.nsg13_lv_nmos[ids])
+      let mg = 1e3 * (abs(@n.xt.xdac.x{$d}.nsg13_lv_nmos[vds]) - abs(@n.xt.xdac.x{$d}.nsg13_lv_nmos[vdss]))
+      if $kk = $cnom
+        echo "id_dac_{$d}_ua = $&id"
+      end
+      let const.vmin[j] = min(const.vmin[j], mg)
+      let j = j + 1
+    end
   end
 
-  * trap impedance; z is the trap from D, zd the whole node, ai the inductor
-  ac dec 200 0.5e9 20e9
-  let z24 = v(d24) / i(vm24)
-  let z52 = v(d52) / i(vm52)
-  let zd24 = v(d24)
-  let zd52 = v(d52)
-  let ai24 = v(xt24.a) / i(vm24)
-  let ai52 = v(xt52.a) / i(vm52)
-  let x24 = imag(z24)
-  let x52 = imag(z52)
-  let r24 = real(z24)
-  let r52 = real(z52)
-  let rd24 = real(zd24)
-  let rd52 = real(zd52)
-  let m24 = mag(z24)
-  let m52 = mag(z52)
-  let xa24 = imag(ai24)
-  let xa52 = imag(ai52)
-  let ra24 = real(ai24)
-  let ra52 = real(ai52)
-  let xc24 = imag(z24 - ai24)
-  let xc52 = imag(z52 - ai52)
-  meas ac f0a find frequency when x24=0 cross=1
-  meas ac f0b find frequency when x52=0 cross=1
-  meas ac rda min rd24 from=0.5e9 to=15e9
-  meas ac rdb min rd52 from=0.5e9 to=15e9
-  meas ac rta min r24 from=0.5e9 to=15e9
-  meas ac rtb min r52 from=0.5e9 to=15e9
-  meas ac deptha find r24 at=$&f0a
-  meas ac depthb find r52 at=$&f0b
-  set fa = "$&f0a"
-  set fb = "$&f0b"
-  echo "f0_24_c$&k = $&f0a"
-  echo "f0_52_c$&k = $&f0b"
-  echo "rf0_24_c$&k = $&deptha"
-  echo "rf0_52_c$&k = $&depthb"
-  echo "re_d24_min_c$&k = $&rda"
-  echo "re_d52_min_c$&k = $&rdb"
-  echo "re_t24_min_c$&k = $&rta"
-  echo "re_t52_min_c$&k = $&rtb"
+  * trap and node impedance; z is the trap from D, zd the node with it, zn the node without it
+  ac dec 400 0.3e9 30e9
+  let n = length(frequency)
+  let fr = real(frequency)
+  let z = v(d) / i(vm)
+  let zd = v(d)
+  let zn = 1 / (1 / zd - 1 / z)
+  let zai = v(xt.a) / i(vm)
+  let xt = imag(z)
 
-  * inductor and trap cap at the notch
-  if $kk = 8
-    meas ac la find xa24 at=$&f0a
-    meas ac ra find ra24 at=$&f0a
-    meas ac lb find xa52 at=$&f0b
-    meas ac rb find ra52 at=$&f0b
-    meas ac cta find xc24 at=$&f0a
-    meas ac ctb find xc52 at=$&f0b
-    meas ac cpa find xa24 at=19e9
-    meas ac cpb find xa52 at=19e9
-    let l24 = 1e9 * la / (2 * pi * f0a)
-    let l52 = 1e9 * lb / (2 * pi * f0b)
-    echo "l_24_nh = $&l24"
-    echo "l_52_nh = $&l52"
-    echo "x0_24_ohm = $&la"
-    echo "x0_52_ohm = $&lb"
-    echo "r_24_ohm = $&ra"
-    echo "r_52_ohm = $&rb"
-    let q24 = la / ra
-    let q52 = lb / rb
-    echo "q_24 = $&q24"
-    echo "q_52 = $&q52"
-    let c24 = -1e15 / (2 * pi * f0a * cta)
-    let c52 = -1e15 / (2 * pi * f0b * ctb)
-    echo "c_24_ff = $&c24"
-    echo "c_52_ff = $&c52"
-    let cp24 = -1e15 / (2 * pi * 19e9 * cpa)
-    let cp52 = -1e15 / (2 * pi * 19e9 * cpb)
-    echo "cport_24_ff = $&cp24"
-    echo "cport_52_ff = $&cp52"
+  * notch: first rise of the trap reactance through zero; a step of the reactance
+  * above 200 ohm is the self-resonance pole, not a notch
+  let xa = xt[0, n - 2]
+  let xb = xt[1, n - 1]
+  let cr = (xa lt 0) and (xb ge 0) and (abs(xb - xa) lt 200)
+  let idx = vector(n - 1)
+  let key = cr * idx + (1 - cr) * 1e9
+  let i0 = vecmin(key)
+
+  * least real part of node D, 0.5 to 15 GHz
+  let msk = (fr ge 0.5e9) and (fr le 15e9)
+  let rdv = real(zd) + (1 - msk) * 1e12
+  let rdm = vecmin(rdv)
+  let ird = vecmin((rdv gt rdm) * 1e9 + vector(n))
+  let frd = 1e-9 * fr[ird]
+  let const.redmin[k] = rdm
+  echo "red_min_c{$kk}_ohm = $&rdm"
+  echo "red_min_c{$kk}_ghz = $&frd"
+
+  if i0 lt 1e9
+    let fa = fr[i0]
+    let fb = fr[i0 + 1]
+    let w = - xa[i0] / (xb[i0] - xa[i0])
+    let fz = fa + w * (fb - fa)
+    let rz = real(z[i0]) + w * (real(z[i0 + 1]) - real(z[i0]))
+    let xz = imag(zai[i0]) + w * (imag(zai[i0 + 1]) - imag(zai[i0]))
+    let qz = xz / rz
+    let fg = 1e-9 * fz
+    let const.f0[k] = fz
+    let const.found[k] = 1
+    let const.r0[k] = rz
+    let const.x0[k] = xz
+    echo "notch_found_c{$kk} = 1"
+    echo "f0_c{$kk}_ghz = $&fg"
+    echo "r0_c{$kk}_ohm = $&rz"
+    echo "x0_c{$kk}_ohm = $&xz"
+    echo "q_c{$kk} = $&qz"
+
+    * inductor, trap cap and port capacitance at the nominal code
+    if $kk = $cnom
+      let wz = 2 * pi * fz
+      let lz = 1e9 * xz / wz
+      let xcap = imag(z[i0] - zai[i0]) + w * (imag(z[i0 + 1] - zai[i0 + 1]) - imag(z[i0] - zai[i0]))
+      let cz = -1e15 / (wz * xcap)
+      let i19 = vecmin((fr lt 19e9) * 1e9 + idx)
+      let cp = -1e15 / (2 * pi * fr[i19] * imag(zai[i19]))
+      let wlo = xz / 80
+      let whi = xz / const.qmin
+      let const.ccap = 1e-15 * cz
+      echo "l_nh = $&lz"
+      echo "c_ff = $&cz"
+      echo "cport_ff = $&cp"
+      echo "x0_ohm = $&xz"
+      echo "r0_ohm = $&rz"
+      echo "q = $&qz"
+      echo "win_lo_ohm = $&wlo"
+      echo "win_hi_ohm = $&whi"
+      let rn = real(zn[i0])
+      echo "rd_f0_ohm = $&rn"
+    end
+  else
+    echo "notch_found_c{$kk} = 0"
   end
 
-  * keep f0 in the const plot; a failed meas above leaves fa empty and stops the run
+  * node D without the trap, and the trap's droop at the band points, nominal code
+  if $kk = $cnom
+    let i244 = vecmin((fr lt 2.44e9) * 1e9 + idx)
+    let i310 = vecmin((fr lt 3.1e9) * 1e9 + idx)
+    let i400 = vecmin((fr lt 4.0e9) * 1e9 + idx)
+    let i480 = vecmin((fr lt 4.8e9) * 1e9 + idx)
+    let rd244 = real(zn[i244])
+    let xd244 = imag(zn[i244])
+    let dr31 = 20 * log10(mag(zd[i310] / zn[i310]))
+    let dr40 = 20 * log10(mag(zd[i400] / zn[i400]))
+    let dr48 = 20 * log10(mag(zd[i480] / zn[i480]))
+    let rnm = vecmin(real(zn) + (1 - msk) * 1e12)
+    echo "ren_min_ohm = $&rnm"
+    echo "rd_2g44_ohm = $&rd244"
+    echo "xd_2g44_ohm = $&xd244"
+    echo "droop_3g1_db = $&dr31"
+    echo "droop_4g_db = $&dr40"
+    echo "droop_4g8_db = $&dr48"
+
+  end
+
+  * notch frequency, reactance slope and cap reactance for the swing runs
+  if $kk = $cnom & i0 lt 1e9
+    let const.fl = fz
+    let const.slope = (xb[i0] - xa[i0]) / (fr[i0 + 1] - fr[i0])
+    let const.xcf0 = xcap
+    let const.cnomf = 1
+  end
+
+  * keep the notch against the band at every code, for the best code's suppression
+  let sup244 = -20 * log10(mag(zd[vecmin((fr lt 2.44e9) * 1e9 + idx)] / zn[vecmin((fr lt 2.44e9) * 1e9 + idx)]))
+  let ib1 = vecmin((fr lt 2.40e9) * 1e9 + idx)
+  let ib2 = vecmin((fr lt 2.48e9) * 1e9 + idx)
+  let bmsk = (idx ge ib1) and (idx le ib2 + 1)
+  let supr = -20 * log10(mag(zd / zn))
+  let supb = vecmin(supr[0, n - 2] + (1 - bmsk) * 1e6)
+  echo "sup_2g44_c{$kk}_db = $&sup244"
+  echo "sup_band_c{$kk}_db = $&supb"
+
   setplot const
   destroy all
-  let f24[k] = $fa
-  let f52[k] = $fb
   let k = k + 1
 end
 
-* tuning figures
-let s24 = vector(15)
-let s52 = vector(15)
+* margins, least over codes 0, nominal and 15
 let j = 0
-while j < 15
-  let s24[j] = 100 * (f24[j + 1] / f24[j] - 1)
-  let s52[j] = 100 * (f52[j + 1] / f52[j] - 1)
+foreach d $pdevs $ndevs
+  let mg = vmin[j]
+  echo "vm_{$d}_mv = $&mg"
   let j = j + 1
 end
-let st24 = vecmax(s24)
-let st52 = vecmax(s52)
-let mo24 = vecmin(s24)
-let mo52 = vecmin(s52)
-let lo24 = 100 * (f24[0] / f24[8] - 1)
-let hi24 = 100 * (f24[15] / f24[8] - 1)
-let lo52 = 100 * (f52[0] / f52[8] - 1)
-let hi52 = 100 * (f52[15] / f52[8] - 1)
-echo "step_max_24_pct = $&st24"
-echo "step_max_52_pct = $&st52"
-echo "step_min_24_pct = $&mo24"
-echo "step_min_52_pct = $&mo52"
-echo "range_lo_24_pct = $&lo24"
-echo "range_hi_24_pct = $&hi24"
-echo "range_lo_52_pct = $&lo52"
-echo "range_hi_52_pct = $&hi52"
+foreach d $ddevs
+  let mg = vmin[j]
+  echo "vm_dac_{$d}_mv = $&mg"
+  let j = j + 1
+end
+let j = 0
+let vall = 1e6
+foreach d $pdevs $ndevs
+  let vall = min(vall, vmin[j])
+  let j = j + 1
+end
+echo "vm_min_mv = $&vall"
+
+* loss window and node real part over every code
+let nf = mean(found) * 16
+echo "notch_codes = $&nf"
+let rdall = vecmin(redmin)
+echo "red_min_ohm = $&rdall"
+let mlo = vecmin(found * (r0 - x0 / 80) + (1 - found) * 1e6)
+let mhi = vecmin(found * (x0 / qmin - r0) + (1 - found) * 1e6)
+echo "win_lo_margin_ohm = $&mlo"
+echo "win_hi_margin_ohm = $&mhi"
+
+* tuning figures, only with a notch at every code
+if nf = 16
+  let steps = 100 * (f0[1, 15] / f0[0, 14] - 1)
+  let smax = vecmax(steps)
+  let smin = vecmin(steps)
+  let rlo = 100 * (f0[0] / target - 1)
+  let rhi = 100 * (f0[15] / target - 1)
+  let spl = 100 * (target / f0[1] - 1)
+  let sph = 100 * (f0[14] / target - 1)
+  let enom = 100 * (f0[codenom] / target - 1)
+  let err = abs(f0 / target - 1)
+  let kbest = 0
+  let kk2 = 0
+  while kk2 < 16
+    if err[kk2] = vecmin(err)
+      let kbest = kk2
+    end
+    let kk2 = kk2 + 1
+  end
+  let ebest = 100 * (f0[kbest] / target - 1)
+  echo "step_max_pct = $&smax"
+  echo "step_min_pct = $&smin"
+  echo "range_lo_pct = $&rlo"
+  echo "range_hi_pct = $&rhi"
+  echo "spare_lo_pct = $&spl"
+  echo "spare_hi_pct = $&sph"
+  echo "f0_nom_err_pct = $&enom"
+  echo "code_best = $&kbest"
+  echo "f0_best_err_pct = $&ebest"
+end
+
+* swing runs on the inductor copy at the nominal code
+if doswing = 0 | cnomf = 0
+  echo "trap24 bench: swing runs skipped"
+  quit
+end
+let bit0 = codenom % 2
+let bit1 = floor(codenom / 2) % 2
+let bit2 = floor(codenom / 4) % 2
+let bit3 = floor(codenom / 8) % 2
+alter vb0 dc = $&bit0 * $vsup
+alter vb1 dc = $&bit1 * $vsup
+alter vb2 dc = $&bit2 * $vsup
+alter vb3 dc = $&bit3 * $vsup
+
+* cases: port level, notch or 4 GHz, step, settling; h halves the step, s doubles the settling
+set cases = ( f20 f75 f150 f150h f150s l20 l125 l250 )
+compose lvlv values 20 75 150 150 150 20 125 250
+compose fselv values 0 0 0 0 0 1 1 1
+compose hv values 4e-12 4e-12 4e-12 2e-12 4e-12 4e-12 4e-12 4e-12
+compose tsv values 10e-9 10e-9 10e-9 10e-9 20e-9 10e-9 10e-9 10e-9
+let ncase = length(lvlv)
+let ic = 0
+while ic < ncase
+  setplot const
+  let lvl = lvlv[ic]
+  let fsel = fselv[ic]
+  let hstep = hv[ic]
+  let tset = tsv[ic]
+  let icn = ic + 1
+  set cs = $cases[$&icn]
+  let fdrv = fl + fsel * (4e9 - fl)
+  let amp = 1e-3 * lvl
+  let ncyc = floor(4e-9 * fdrv)
+  let tstop = tset + ncyc / fdrv
+  let tstart = tset - 20e-12
+  set sfreq = "$&fdrv"
+  set samp = "$&amp"
+  set sstep = "$&hstep"
+  set sstop = "$&tstop"
+  set sstart = "$&tstart"
+  set st1 = "$&tset"
+  echo "trap24 bench: swing case $cs"
+  alter @vdrv[sin] = [ 0 $samp $sfreq ]
+  delete all
+  save v(al) vml#branch
+  tran $sstep $sstop $sstart $sstep
+
+  * fundamental by whole-cycle Fourier
+  let w = 2 * pi * const.fdrv
+  let tw = const.ncyc / const.fdrv
+  let c1 = cos(w * time)
+  let s1 = sin(w * time)
+  let pa1 = v(al) * c1
+  let pa2 = v(al) * s1
+  let pi1 = i(vml) * c1
+  let pi2 = i(vml) * s1
+  meas tran ma1 integ pa1 from=$st1 to=$sstop
+  meas tran ma2 integ pa2 from=$st1 to=$sstop
+  meas tran mi1 integ pi1 from=$st1 to=$sstop
+  meas tran mi2 integ pi2 from=$st1 to=$sstop
+  let ar = 2 * ma1 / tw
+  let ai = -2 * ma2 / tw
+  let ir = 2 * mi1 / tw
+  let ii = -2 * mi2 / tw
+  let den = ir * ir + ii * ii
+  let const.zr = (ar * ir + ai * ii) / den
+  let const.zi = (ai * ir - ar * ii) / den
+  let const.vport = 1e3 * sqrt(ar * ar + ai * ai)
+  setplot const
+  destroy all
+  echo "vport_{$cs}_mv = $&vport"
+
+  * notch: shift from the trap reactance left at the small-signal f0
+  if fsel = 0
+    let fsw = fl - (zi + xcf0) / slope
+    let fsg = 1e-9 * fsw
+    echo "f0_{$cs}_ghz = $&fsg"
+    echo "r0_{$cs}_ohm = $&zr"
+    if ic = 0
+      let fref = fsw
+    end
+    if ic = 1 | ic = 2
+      let df = 100 * (fsw / fref - 1)
+      echo "df0_{$cs}_pct = $&df"
+    end
+    if ic = 2
+      let f150 = fsw
+      let r150 = zr
+    end
+    if ic = 3
+      let ef = 100 * (fsw / f150 - 1)
+      let er = zr - r150
+      echo "f0_step_err_pct = $&ef"
+      echo "r0_step_err_ohm = $&er"
+    end
+    if ic = 4
+      let ef = 100 * (fsw / f150 - 1)
+      let er = zr - r150
+      echo "f0_settle_err_pct = $&ef"
+      echo "r0_settle_err_ohm = $&er"
+    end
+  end
+
+  * inductance at 4 GHz
+  if fsel = 1
+    let lsw = 1e9 * zi / (2 * pi * 4e9)
+    echo "l4g_{$cs}_nh = $&lsw"
+    if ic = 5
+      let lref = lsw
+    else
+      let dl = 100 * (lsw / lref - 1)
+      echo "dl4g_{$cs}_pct = $&dl"
+    end
+  end
+  let ic = ic + 1
+end
 .endc
 .end
