@@ -31,14 +31,20 @@ xmd y y vss vss sg13_lv_nmos w=8u l=0.13u ng=4      $ fast diode, keeps the pole
 xm7 a y vss vss sg13_lv_nmos w=8u l=0.13u ng=4      $ 1:1 output, drain is the port
 
 * port damping
-* The mirror's lag makes the series loss negative, growing as f squared; a port
-* shunt adds loss that grows the same way and sets Q near 50 at the notch.
-xrs a sh vss rppd w=1u l=4.2u                       $ about 1.1 kohm
-xcs sh vss cap_cmim w=15u l=15u                     $ ac ground for the shunt above 1 GHz
+* The mirror's lag gives a negative series loss of about -X0*f/fp. A triode nmos
+* shunt at the port, biased from a replica of xm4, cancels it with a term of the
+* same device type and bias. The lag grows faster at cold than the shunt does, so
+* the shunt is sized for positive loss at the cold corners and Q is lower when hot.
+xpr gt it vdd vdd sg13_lv_pmos w=2u l=0.5u          $ 1:3 copy of the DAC current for the replica
+xmr gt gt vss vss sg13_lv_nmos w=1u l=0.13u         $ replica of xm4 at its current density
+xcr gt vss cap_cmim w=10u l=10u                     $ holds the shunt gate at rf
+xmt sh gt vss vss sg13_lv_nmos w=4.5u l=0.13u       $ triode shunt, vds near 0; wide enough for positive loss at every corner
+xcs a sh cap_cmim w=15u l=15u                       $ ac coupling of the shunt, about 340 fF
 
 * wire load
 xwa a vss cparasitic c=2f
 xwx x vss cparasitic c=2f
 xwg g5 vss cparasitic c=1f
 xwy y vss cparasitic c=1f
+xws sh vss cparasitic c=1f
 .ends ai24
