@@ -41,6 +41,10 @@ With the constant-gm reference under design copied in (not committed), the least
 5. xm4 at 0.4 um for more output resistance at X, shunt 2.5 um. The port capacitance rose from 69 to 104 to 109 fF, and Re Z still spread from -24 ohm (ff_cold, 1.32 V) to +41 ohm (ss_hot, 1.08 V).
 6. The shunt's gate diode at xm4's own length (1.33 um / 0.26 um). Its lower overdrive weakened the shunt, Re Z fell by 20 to 40 ohm and spread by 14 ohm over the codes at ff_cold, so the shorter diode stays.
 
+## What the positive loss follows
+
+At tt and code 8 the loss falls from 45.5 ohm at 1.08 V to 30.7 ohm at 1.32 V. X sits at vdd - vsg5 + I_ms * R_F, so xm4's vds follows the supply (0.55 V and 0.81 V) and its output resistance with it, while xp4 keeps about 0.52 V. Raising X at 1.08 V by a larger level-shift current (xms at 2 um / 1 um or 4 um / 2 um, X at 0.60 and 0.64 V) raised the loss to 55 and 66 ohm, because xp4's vsd fell. The loss at X is therefore set by both output resistances there, one following the supply and one following the level shift. A longer xpa (1 um) or xm5 (0.2 um) left the supply dependence at 15 to 16 ohm.
+
 ## Open
 
 The lower edge holds with 6 ohm of margin at the worst corner. The upper edge misses by 10 to 60 ohm everywhere except ff_cold at 1.32 V. What remains is the temperature and supply dependence of the positive terms (output conductance at X and at the port), which a shunt that follows gm4 cannot take out. Longer xm4 or xpa would lower them, at the cost of port capacitance, which is already 69 fF and puts the inductor's self-resonance near 4.7 GHz.
