@@ -30,7 +30,7 @@ Trap24 testbench, schematic, committed bias block, Re Z at f0 over all 16 codes 
 | ff_cold, 1.08 V | 21.4 to 23.4 ohm | 0 (2.469 GHz) | 21.4 ohm | 13.5 |
 | ff_cold, 1.32 V | 9.2 to 14.3 ohm | 0 (2.655 GHz) | 9.2 ohm | 29.3 |
 
-With the constant-gm reference under design copied in (not committed), the least Re Z is 5.4 ohm (ff_cold, 1.32 V) and the largest 68 ohm (ss_hot, 1.08 V). The loss now moves by less than 4 ohm over the codes at every corner but ff_cold, where the cascoded form moved by 15 to 30 ohm. The node's real part at D is negative near 11 to 12 GHz at every corner, but node D without the trap is already negative there (`ren_min_ohm` -5.9 ohm at tt), and the trap raises it.
+With the constant-gm reference under design copied in (not committed), the least Re Z is 5.4 ohm (ff_cold, 1.32 V) and the largest 68 ohm (ss_hot, 1.08 V). The loss now moves by 6 ohm or less over the codes at every corner and supply end, where the cascoded form moved by 15 to 30 ohm. The node's real part at D is negative near 11 to 12 GHz at every corner, but node D without the trap is already negative there (`ren_min_ohm` -5.9 ohm at tt), and the trap raises it.
 
 ## Attempts
 
