@@ -1,27 +1,45 @@
-* trap block bench
+* trap52 block bench
 
-* supplies: one per trap for its own current, one for the node networks and references
-vdd24 vdd24 0 {vdd}
-vdd52 vdd52 0 {vdd}
-vnet vnet 0 {vdd}
+* supplies: the trap's own, and the rest
+vddt vddt 0 {vdd}
+vdd vdd 0 {vdd}
 
-* node D as the gain stage presents it: load coil and 80 ohm from vdd
-xl24 vnet n24 coil_q10 l=2n
-rl24 n24 d24 80
-xl52 vnet n52 coil_q10 l=2n
-rl52 n52 d52 80
+* node D as the gain stage presents it, the source matched at rfin
+vrf rfs 0 0
+rrf rfs rfin 50
+xmatch rfin g 0 inmatch
+xstage g d vb1 vcas vdd 0 gainstage
+xdrv d out vbsf vdd 0 sfdrv
+cmix out 0 200f
+rmix out 0 2k
+xwire_g g 0 cparasitic c=4f
+xwire_d d 0 cparasitic c=15f
+xwire_out out 0 cparasitic c=8f
+xwire_ir52 ir52 0 cparasitic c=2f
+
+* bias block from a finite-resistance IREF; trap24's DAC diode stands in on IR24
+iref vdd iref 100u
+riref vdd iref 200k
+xbias iref vb1 vcas ir24 ir52b vbsf vdd 0 bias
+vir ir52b ir52 0
+xref24 ir24 ir24 0 0 sg13_lv_nmos w=2u l=1u
 
 * ac probe current into D, and a 0 V source to read the trap current
-iin24 0 d24 dc 0 ac 1
-iin52 0 d52 dc 0 ac 1
-vm24 d24 t24 0
-vm52 d52 t52 0
+iin 0 d dc 0 ac 1
+vm d t 0
+xt t b0 b1 b2 b3 ir52 vddt 0 trap52
 
-* reference currents from the bias block's mirror
-ir24 vnet ir24 50u
-ro24 vnet ir24 1meg
-ir52 vnet ir52 50u
-ro52 vnet ir52 1meg
+* linear-range copy: own bias and supply, driven at D through R_D
+vddl vddl 0 {vdd}
+irefl vddl irefl 100u
+rirefl vddl irefl 200k
+xbiasl irefl vb1l vcasl ir24l ir52l vbsfl vddl 0 bias
+xref24l ir24l ir24l 0 0 sg13_lv_nmos w=2u l=1u
+xref_vb1l vb1l 0 cparasitic c=1f
+vdrv ls 0 dc 0 sin(0 1m 4e9)
+rdrv ls ld 150
+vml ld tl 0
+xtl tl b0 b1 b2 b3 ir52l vddl 0 trap52
 
 * code pins through 1 kohm
 vb0 b0s 0 0
@@ -33,56 +51,39 @@ rb1 b1s b1 1k
 rb2 b2s b2 1k
 rb3 b3s b3 1k
 
-xt24 t24 b0 b1 b2 b3 ir24 vdd24 0 trap24
-xt52 t52 b0 b1 b2 b3 ir52 vdd52 0 trap52
-
-.include $ROOT/ip/trap24.sp
+.include $ROOT/ip/gainstage.sp
 .include $ROOT/ip/trap52.sp
 
 .control
 set num_threads=1
-let f24 = vector(16)
-let f52 = vector(16)
+set pdev = ( p0 p4 pa pc m5 )
+set ndev = ( mc ms m4 m6 md m7 )
+let ftarget = 5.25e9
+let f0 = vector(16)
+let found = vector(16)
+let qk = vector(16)
 let k = 0
-* headroom at code 8: vds - vdsat, vdsat as PSP's vdss at the operating point
-echo "trap bench: operating point at code 8"
+let vmin = 1000
+let rdmin = 1e6
+let pkmax = -100
+let nfound = 0
+let x08 = 0
+let f08 = 0
+let rat0 = 0
+let rat4 = 0
 save all
-foreach t 24 52
-  foreach d p0 p4 pa pc m5
-    save @n.xt{$t}.xai.x{$d}.nsg13_lv_pmos[ids] @n.xt{$t}.xai.x{$d}.nsg13_lv_pmos[vds] @n.xt{$t}.xai.x{$d}.nsg13_lv_pmos[vdss]
-  end
-  foreach d mc ms m4 m6 md m7
-    save @n.xt{$t}.xai.x{$d}.nsg13_lv_nmos[ids] @n.xt{$t}.xai.x{$d}.nsg13_lv_nmos[vds] @n.xt{$t}.xai.x{$d}.nsg13_lv_nmos[vdss]
-  end
+foreach d $pdev
+  save @n.xt.xai.x{$d}.nsg13_lv_pmos[ids] @n.xt.xai.x{$d}.nsg13_lv_pmos[vds] @n.xt.xai.x{$d}.nsg13_lv_pmos[vdss]
+end
+foreach d $ndev
+  save @n.xt.xai.x{$d}.nsg13_lv_nmos[ids] @n.xt.xai.x{$d}.nsg13_lv_nmos[vds] @n.xt.xai.x{$d}.nsg13_lv_nmos[vdss]
 end
 op
-let vmin = 1000
-foreach t 24 52
-  foreach d p0 p4 pa pc m5
-    let id = 1e6 * abs(@n.xt{$t}.xai.x{$d}.nsg13_lv_pmos[ids])
-    let mg = 1e3 * (abs(@n.xt{$t}.xai.x{$d}.nsg13_lv_pmos[vds]) - abs(@n.xt{$t}.xai.x{$d}.nsg13_lv_pmos[vdss]))
-    echo "id_{$t}_{$d}_ua = $&id"
-    echo "vmargin_{$t}_{$d}_mv = $&mg"
-    if mg < vmin
-      let vmin = mg
-    end
-  end
-  foreach d mc ms m4 m6 md m7
-    let id = 1e6 * abs(@n.xt{$t}.xai.x{$d}.nsg13_lv_nmos[ids])
-    let mg = 1e3 * (abs(@n.xt{$t}.xai.x{$d}.nsg13_lv_nmos[vds]) - abs(@n.xt{$t}.xai.x{$d}.nsg13_lv_nmos[vdss]))
-    echo "id_{$t}_{$d}_ua = $&id"
-    echo "vmargin_{$t}_{$d}_mv = $&mg"
-    if mg < vmin
-      let vmin = mg
-    end
-  end
-end
-echo "vmargin_min_mv = $&vmin"
-let vtmp = v(vdd24)
+let vtmp = v(vdd)
 set vsup = "$&vtmp"
-
-* sweep the codes
+echo "trap52 bench: supply $vsup V"
 setplot const
+
 while k < 16
   let bit0 = k % 2
   let bit1 = floor(k / 2) % 2
@@ -92,123 +93,260 @@ while k < 16
   alter vb1 dc = $&bit1 * $vsup
   alter vb2 dc = $&bit2 * $vsup
   alter vb3 dc = $&bit3 * $vsup
-  echo "trap bench: code $&k"
-
-  * supply current at the ends and the middle of the code range
   set kk = "$&k"
+  echo "trap52 bench: code $kk"
+
+  * currents and margins at the ends and the middle of the code range
   if $kk = 0 | $kk = 8 | $kk = 15
     op
-    let it24 = -1e3 * i(vdd24)
-    let it52 = -1e3 * i(vdd52)
-    echo "idd_24_ma_c$&k = $&it24"
-    echo "idd_52_ma_c$&k = $&it52"
+    let idd = -1e3 * i(vddt)
+    let iref52 = 1e6 * i(vir)
+    echo "idd_ma_c$kk = $&idd"
+    echo "ir52_ua_c$kk = $&iref52"
+    foreach d $pdev
+      let id = 1e6 * abs(@n.xt.xai.x{$d}.nsg13_lv_pmos[ids])
+      let mg = 1e3 * (abs(@n.xt.xai.x{$d}.nsg13_lv_pmos[vds]) - abs(@n.xt.xai.x{$d}.nsg13_lv_pmos[vdss]))
+      echo "id_{$d}_ua_c$kk = $&id"
+      echo "vm_{$d}_mv_c$kk = $&mg"
+      if mg < const.vmin
+        let const.vmin = mg
+      end
+    end
+    foreach d $ndev
+      let id = 1e6 * abs(@n.xt.xai.x{$d}.nsg13_lv_nmos[ids])
+      let mg = 1e3 * (abs(@n.xt.xai.x{$d}.nsg13_lv_nmos[vds]) - abs(@n.xt.xai.x{$d}.nsg13_lv_nmos[vdss]))
+      echo "id_{$d}_ua_c$kk = $&id"
+      echo "vm_{$d}_mv_c$kk = $&mg"
+      if mg < const.vmin
+        let const.vmin = mg
+      end
+    end
   end
 
-  * trap impedance; z is the trap from D, zd the whole node, ai the inductor
-  ac dec 200 0.5e9 20e9
-  let z24 = v(d24) / i(vm24)
-  let z52 = v(d52) / i(vm52)
-  let zd24 = v(d24)
-  let zd52 = v(d52)
-  let ai24 = v(xt24.a) / i(vm24)
-  let ai52 = v(xt52.a) / i(vm52)
-  let x24 = imag(z24)
-  let x52 = imag(z52)
-  let r24 = real(z24)
-  let r52 = real(z52)
-  let rd24 = real(zd24)
-  let rd52 = real(zd52)
-  let m24 = mag(z24)
-  let m52 = mag(z52)
-  let xa24 = imag(ai24)
-  let xa52 = imag(ai52)
-  let ra24 = real(ai24)
-  let ra52 = real(ai52)
-  let xc24 = imag(z24 - ai24)
-  let xc52 = imag(z52 - ai52)
-  meas ac f0a find frequency when x24=0 cross=1
-  meas ac f0b find frequency when x52=0 cross=1
-  meas ac rda min rd24 from=0.5e9 to=15e9
-  meas ac rdb min rd52 from=0.5e9 to=15e9
-  meas ac rta min r24 from=0.5e9 to=15e9
-  meas ac rtb min r52 from=0.5e9 to=15e9
-  meas ac deptha find r24 at=$&f0a
-  meas ac depthb find r52 at=$&f0b
-  set fa = "$&f0a"
-  set fb = "$&f0b"
-  echo "f0_24_c$&k = $&f0a"
-  echo "f0_52_c$&k = $&f0b"
-  echo "rf0_24_c$&k = $&deptha"
-  echo "rf0_52_c$&k = $&depthb"
-  echo "re_d24_min_c$&k = $&rda"
-  echo "re_d52_min_c$&k = $&rdb"
-  echo "re_t24_min_c$&k = $&rta"
-  echo "re_t52_min_c$&k = $&rtb"
+  * impedances: trap from D, whole node, inductor alone, node without the trap
+  ac dec 200 0.3e9 30e9
+  let zt = v(d) / i(vm)
+  let zd = v(d)
+  let zai = v(xt.a) / i(vm)
+  let zn = v(d) / (1 - i(vm))
+  let xt = imag(zt)
+  let rt = real(zt)
+  let rd = real(zd)
+  let md = mag(zd)
+  let xa = imag(zai)
+  let xc = imag(zt - zai)
+  let rn = real(zn)
+  let dep = 20 * log10(mag(zn) / mag(zd))
 
-  * inductor and trap cap at the notch
-  if $kk = 8
-    meas ac la find xa24 at=$&f0a
-    meas ac ra find ra24 at=$&f0a
-    meas ac lb find xa52 at=$&f0b
-    meas ac rb find ra52 at=$&f0b
-    meas ac cta find xc24 at=$&f0a
-    meas ac ctb find xc52 at=$&f0b
-    meas ac cpa find xa24 at=19e9
-    meas ac cpb find xa52 at=19e9
-    let l24 = 1e9 * la / (2 * pi * f0a)
-    let l52 = 1e9 * lb / (2 * pi * f0b)
-    echo "l_24_nh = $&l24"
-    echo "l_52_nh = $&l52"
-    echo "x0_24_ohm = $&la"
-    echo "x0_52_ohm = $&lb"
-    echo "r_24_ohm = $&ra"
-    echo "r_52_ohm = $&rb"
-    let q24 = la / ra
-    let q52 = lb / rb
-    echo "q_24 = $&q24"
-    echo "q_52 = $&q52"
-    let c24 = -1e15 / (2 * pi * f0a * cta)
-    let c52 = -1e15 / (2 * pi * f0b * ctb)
-    echo "c_24_ff = $&c24"
-    echo "c_52_ff = $&c52"
-    let cp24 = -1e15 / (2 * pi * 19e9 * cpa)
-    let cp52 = -1e15 / (2 * pi * 19e9 * cpb)
-    echo "cport_24_ff = $&cp24"
-    echo "cport_52_ff = $&cp52"
+  * notch: first rising zero of the trap reactance; none leaves fz at zero
+  let fz = 0
+  meas ac fz find frequency when xt=0 rise=1
+  let rdm = 0
+  meas ac rdm min rd from=0.5e9 to=15e9
+  let md4 = 0
+  meas ac md4 find md at=4e9
+  let mdpk = 0
+  meas ac mdpk max md from=5.5e9 to=6e9
+  let pk = 20 * log10(mdpk / md4)
+  let rnm = 0
+  meas ac rnm min rn from=0.5e9 to=15e9
+  echo "re_d_min_c$kk = $&rdm"
+  echo "re_n_min_c$kk = $&rnm"
+  echo "peak_db_c$kk = $&pk"
+  if rdm < const.rdmin
+    let const.rdmin = rdm
+  end
+  if pk > const.pkmax
+    let const.pkmax = pk
+  end
+  if fz > 0
+    let rz = 0
+    let x0 = 0
+    let xcz = 0
+    let dp = 0
+    meas ac rz find rt at=$&fz
+    meas ac x0 find xa at=$&fz
+    meas ac xcz find xc at=$&fz
+    meas ac dp find dep at=$&fz
+    let q = x0 / rz
+    let fg = fz / 1e9
+    echo "notch_found_c$kk = 1"
+    echo "f0_ghz_c$kk = $&fg"
+    echo "rz_ohm_c$kk = $&rz"
+    echo "x0_ohm_c$kk = $&x0"
+    echo "q_c$kk = $&q"
+    echo "depth_db_c$kk = $&dp"
+    let const.f0[k] = fz
+    let const.found[k] = 1
+    let const.qk[k] = q
+    let const.nfound = const.nfound + 1
+
+    * inductor, trap cap and port capacitance at code 8
+    if $kk = 8
+      let fsr = 0
+      meas ac fsr find frequency when xa=0 fall=1
+      let rn5 = 0
+      meas ac rn5 find rn at=5.25e9
+      let lnh = 1e9 * x0 / (2 * pi * fz)
+      let cff = -1e15 / (2 * pi * fz * xcz)
+      let wlo = x0 / 80
+      let whi = x0 / 40
+      echo "l_nh = $&lnh"
+      echo "c_ff = $&cff"
+      echo "x0_ohm = $&x0"
+      echo "rz_ohm = $&rz"
+      echo "q = $&q"
+      echo "win_lo_ohm = $&wlo"
+      echo "win_hi_ohm = $&whi"
+      echo "r_d_5g25_ohm = $&rn5"
+      if fsr > 0
+        let cport = 1e15 / ((2 * pi * fsr)^2 * lnh * 1e-9)
+        let fsrg = fsr / 1e9
+        echo "f_self_ghz = $&fsrg"
+        echo "cport_ff = $&cport"
+      else
+        echo "f_self_ghz = 0"
+      end
+      let rat = mag(zai) / mag(150 + zt)
+      let rat0 = 0
+      let rat4 = 0
+      meas ac rat0 find rat at=$&fz
+      meas ac rat4 find rat at=4e9
+      let const.x08 = x0
+      let const.f08 = fz
+      let const.rat0 = rat0
+      let const.rat4 = rat4
+    end
+  else
+    echo "notch_found_c$kk = 0"
   end
 
-  * keep f0 in the const plot; a failed meas above leaves fa empty and stops the run
   setplot const
   destroy all
-  let f24[k] = $fa
-  let f52[k] = $fb
   let k = k + 1
 end
 
-* tuning figures
-let s24 = vector(15)
-let s52 = vector(15)
-let j = 0
-while j < 15
-  let s24[j] = 100 * (f24[j + 1] / f24[j] - 1)
-  let s52[j] = 100 * (f52[j + 1] / f52[j] - 1)
-  let j = j + 1
+* tuning figures over the codes that found a notch
+echo "notch_found_all = $&nfound"
+echo "vm_min_mv = $&vmin"
+echo "re_d_min = $&rdmin"
+echo "peak_db_max = $&pkmax"
+if nfound = 16
+  let st = vector(15)
+  let j = 0
+  while j < 15
+    let st[j] = 100 * (f0[j + 1] / f0[j] - 1)
+    let j = j + 1
+  end
+  let stmax = vecmax(st)
+  let stmin = vecmin(st)
+  let rlo = 100 * (f0[0] / f0[8] - 1)
+  let rhi = 100 * (f0[15] / f0[8] - 1)
+  let err8 = 100 * (f0[8] / ftarget - 1)
+  let sparelo = 100 * (ftarget / f0[1] - 1)
+  let sparehi = 100 * (f0[14] / ftarget - 1)
+  let qmin = vecmin(qk)
+  let qmax = vecmax(qk)
+  echo "step_max_pct = $&stmax"
+  echo "step_min_pct = $&stmin"
+  echo "range_lo_pct = $&rlo"
+  echo "range_hi_pct = $&rhi"
+  echo "f0_err_c8_pct = $&err8"
+  echo "spare_lo_pct = $&sparelo"
+  echo "spare_hi_pct = $&sparehi"
+  echo "q_min = $&qmin"
+  echo "q_max = $&qmax"
 end
-let st24 = vecmax(s24)
-let st52 = vecmax(s52)
-let mo24 = vecmin(s24)
-let mo52 = vecmin(s52)
-let lo24 = 100 * (f24[0] / f24[8] - 1)
-let hi24 = 100 * (f24[15] / f24[8] - 1)
-let lo52 = 100 * (f52[0] / f52[8] - 1)
-let hi52 = 100 * (f52[15] / f52[8] - 1)
-echo "step_max_24_pct = $&st24"
-echo "step_max_52_pct = $&st52"
-echo "step_min_24_pct = $&mo24"
-echo "step_min_52_pct = $&mo52"
-echo "range_lo_24_pct = $&lo24"
-echo "range_hi_24_pct = $&hi24"
-echo "range_lo_52_pct = $&lo52"
-echo "range_hi_52_pct = $&hi52"
+
+* linear range at code 8: port swing against f0 and L, from sine transients
+* The fundamentals come from whole cycles after the settling time; the judged
+* level is run again with the step halved and with the settling doubled.
+alter vb0 dc = 0
+alter vb1 dc = 0
+alter vb2 dc = 0
+alter vb3 dc = $vsup
+let lvm = vector(4)
+let lvm[0] = 20
+let lvm[1] = 100
+let lvm[2] = 150
+let lvm[3] = 250
+let lres = vector(6)
+let xres = vector(6)
+let fsel = 0
+while fsel < 2 & f08 > 0
+  if fsel = 0
+    let fr = f08
+    let rat = rat0
+    let chk = 2
+    set fname = "f0"
+  else
+    let fr = 4e9
+    let rat = rat4
+    let chk = 3
+    set fname = "4g"
+  end
+  let il = 0
+  while il < 6
+    let ilv = il
+    let tstep = 1 / (200 * fr)
+    let tset = 5e-9
+    if il > 3
+      let ilv = chk
+    end
+    if il = 4
+      let tstep = tstep / 2
+    end
+    if il = 5
+      let tset = 10e-9
+    end
+    let amp = 1e-3 * lvm[ilv] / rat
+    let tend = tset + 8 / fr
+    alter @vdrv[sin] = [ 0 $&amp $&fr ]
+    let lvv = lvm[ilv]
+    set lvn = "$&lvv"
+    echo "trap52 bench: linear range at $fname, $lvn mV, run $&il"
+    tran $&tstep $&tend $&tset $&tstep
+    let wc = cos(2 * pi * const.fr * time)
+    let ws = sin(2 * pi * const.fr * time)
+    let pac = v(xtl.a) * wc
+    let pas = v(xtl.a) * ws
+    let ptc = v(tl) * wc
+    let pts = v(tl) * ws
+    let pic = i(vml) * wc
+    let pis = i(vml) * ws
+    meas tran ac_ integ pac from=$&tset to=$&tend
+    meas tran as_ integ pas from=$&tset to=$&tend
+    meas tran tc_ integ ptc from=$&tset to=$&tend
+    meas tran ts_ integ pts from=$&tset to=$&tend
+    meas tran ic_ integ pic from=$&tset to=$&tend
+    meas tran is_ integ pis from=$&tset to=$&tend
+    let den = ic_^2 + is_^2
+    let va = const.fr * sqrt(ac_^2 + as_^2) / 4
+    let xai = (ac_ * is_ - as_ * ic_) / den
+    let xtr = (tc_ * is_ - ts_ * ic_) / den
+    let lnh = 1e9 * xai / (2 * pi * const.fr)
+    let vam = 1e3 * va
+    let const.lres[const.il] = lnh
+    let const.xres[const.il] = xtr
+    if const.il < 4
+      echo "lin_{$fname}_va_mv_a$lvn = $&vam"
+      echo "lin_{$fname}_l_nh_a$lvn = $&lnh"
+      let ldev = 100 * (const.lres[const.il] / const.lres[0] - 1)
+      echo "lin_{$fname}_ldev_pct_a$lvn = $&ldev"
+      if const.fsel = 0
+        let fdev = -100 * (const.xres[const.il] - const.xres[0]) / (2 * const.x08)
+        echo "lin_f0_fdev_pct_a$lvn = $&fdev"
+      end
+    end
+    setplot const
+    destroy all
+    let il = il + 1
+  end
+  let dstep = 100 * (lres[4] / lres[chk] - 1)
+  let dset = 100 * (lres[5] / lres[chk] - 1)
+  echo "lin_{$fname}_step_pct = $&dstep"
+  echo "lin_{$fname}_settle_pct = $&dset"
+  let fsel = fsel + 1
+end
 .endc
 .end
