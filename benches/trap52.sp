@@ -41,6 +41,10 @@ rdrv ls ld 150
 vml ld tl 0
 xtl tl b0 b1 b2 b3 ir52l vddl 0 trap52
 
+* linear-range transients on (1) or off (0), for example off in mismatch runs
+.param lin=1
+vlin lin 0 {lin}
+
 * code pins through 1 kohm
 vb0 b0s 0 0
 vb1 b1s 0 0
@@ -67,6 +71,7 @@ let vmin = 1000
 let rdmin = 1e6
 let pkmax = -100
 let nfound = 0
+let linon = 1
 let x08 = 0
 let f08 = 0
 let rat0 = 0
@@ -81,6 +86,7 @@ end
 op
 let vtmp = v(vdd)
 set vsup = "$&vtmp"
+let const.linon = v(lin)
 echo "trap52 bench: supply $vsup V"
 setplot const
 
@@ -190,7 +196,7 @@ while k < 16
       let lnh = 1e9 * x0 / (2 * pi * fz)
       let cff = -1e15 / (2 * pi * fz * xcz)
       let wlo = x0 / 80
-      let whi = x0 / 40
+      let whi = x0 / 30
       echo "l_nh = $&lnh"
       echo "c_ff = $&cff"
       echo "x0_ohm = $&x0"
@@ -200,7 +206,9 @@ while k < 16
       echo "win_hi_ohm = $&whi"
       echo "r_d_5g25_ohm = $&rn5"
       if fsr > 0
-        let cport = 1e15 / ((2 * pi * fsr)^2 * lnh * 1e-9)
+
+        * the port capacitance sets the self-resonance with the inductance below it
+        let cport = 1e15 / ((2 * pi * fsr)^2 * lnh * 1e-9 * (1 - (fz / fsr)^2))
         let fsrg = fsr / 1e9
         echo "f_self_ghz = $&fsrg"
         echo "cport_ff = $&cport"
@@ -259,8 +267,9 @@ if nfound = 16
 end
 
 * linear range at code 8: port swing against f0 and L, from sine transients
-* The fundamentals come from whole cycles after the settling time; the judged
-* level is run again with the step halved and with the settling doubled.
+* The fundamentals come from whole cycles after the settling time. Each level
+* is run twice, the second time with the drive scaled to the swing it reached,
+* and the judged level once more with the step halved and the settling doubled.
 alter vb0 dc = 0
 alter vb1 dc = 0
 alter vb2 dc = 0
@@ -272,8 +281,10 @@ let lvm[2] = 150
 let lvm[3] = 250
 let lres = vector(6)
 let xres = vector(6)
+let ampk = 0
+let vam = 0
 let fsel = 0
-while fsel < 2 & f08 > 0
+while fsel < 2 & f08 > 0 & linon > 0
   if fsel = 0
     let fr = f08
     let rat = rat0
@@ -286,9 +297,13 @@ while fsel < 2 & f08 > 0
     set fname = "4g"
   end
   let il = 0
+  let run = 0
   while il < 6
     let ilv = il
-    let tstep = 1 / (200 * fr)
+    let tstep = 1 / (100 * fr)
+    if fsel = 0
+      let tstep = tstep / 2
+    end
     let tset = 5e-9
     if il > 3
       let ilv = chk
@@ -299,13 +314,32 @@ while fsel < 2 & f08 > 0
     if il = 5
       let tset = 10e-9
     end
-    let amp = 1e-3 * lvm[ilv] / rat
+
+    * drive: from the small-signal ratio, then scaled to the swing reached
+    if run = 0
+      let amp = 1e-3 * lvm[ilv] / rat
+    end
+    if run = 1
+      let gain = lvm[ilv] / vam
+      if gain > 3
+        let gain = 3
+      end
+      let amp = amp * gain
+      if il = chk
+        let ampk = amp
+      end
+    end
+    if il > 3
+      let amp = ampk
+    end
     let tend = tset + 8 / fr
     alter @vdrv[sin] = [ 0 $&amp $&fr ]
     let lvv = lvm[ilv]
     set lvn = "$&lvv"
     echo "trap52 bench: linear range at $fname, $lvn mV, run $&il"
     tran $&tstep $&tend $&tset $&tstep
+
+    * fundamentals of the port voltage, the trap voltage and the trap current
     let wc = cos(2 * pi * const.fr * time)
     let ws = sin(2 * pi * const.fr * time)
     let pac = v(xtl.a) * wc
@@ -325,11 +359,11 @@ while fsel < 2 & f08 > 0
     let xai = (ac_ * is_ - as_ * ic_) / den
     let xtr = (tc_ * is_ - ts_ * ic_) / den
     let lnh = 1e9 * xai / (2 * pi * const.fr)
-    let vam = 1e3 * va
+    let const.vam = 1e3 * va
     let const.lres[const.il] = lnh
     let const.xres[const.il] = xtr
-    if const.il < 4
-      echo "lin_{$fname}_va_mv_a$lvn = $&vam"
+    if const.il < 4 & const.run = 1
+      echo "lin_{$fname}_va_mv_a$lvn = $&const.vam"
       echo "lin_{$fname}_l_nh_a$lvn = $&lnh"
       let ldev = 100 * (const.lres[const.il] / const.lres[0] - 1)
       echo "lin_{$fname}_ldev_pct_a$lvn = $&ldev"
@@ -340,10 +374,22 @@ while fsel < 2 & f08 > 0
     end
     setplot const
     destroy all
-    let il = il + 1
+    if il < 4 & run = 0
+      let run = 1
+    else
+      let run = 0
+      let il = il + 1
+    end
   end
-  let dstep = 100 * (lres[4] / lres[chk] - 1)
-  let dset = 100 * (lres[5] / lres[chk] - 1)
+
+  * step halved and settling doubled, against the judged level
+  if fsel = 0
+    let dstep = -100 * (xres[4] - xres[chk]) / (2 * x08)
+    let dset = -100 * (xres[5] - xres[chk]) / (2 * x08)
+  else
+    let dstep = 100 * (lres[4] / lres[chk] - 1)
+    let dset = 100 * (lres[5] / lres[chk] - 1)
+  end
   echo "lin_{$fname}_step_pct = $&dstep"
   echo "lin_{$fname}_settle_pct = $&dset"
   let fsel = fsel + 1

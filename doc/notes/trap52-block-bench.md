@@ -1,0 +1,58 @@
+# trap52 block testbench
+
+benches/trap52.sp simulates trap52 alone at node D, with node D built from the real gain stage, follower and mixer-input model, the way the top level presents it. The input match sees a 50 ohm source, and trap24 is left out. IR52 comes from an instance of the bias block, fed from a 100 uA IREF with 200 kohm in parallel, as in benches/harness.sp. The code pins are driven through 1 kohm.
+
+Run it from the worktree root:
+
+    signoff sim signoff/tafnotch.toml trap52 --corner tt -j 2
+    signoff sim signoff/tafnotch.toml trap52 --corner ss_cold --at vdd=1.08,1.32 -j 2
+    signoff sim signoff/tafnotch.toml trap52 --corner tt --at lin=0 --samples 30 -j 2
+
+The .ac part takes about 25 s. The linear-range transients take 10 to 30 minutes with the committed ai52, because its port collapses under swing and the large levels then need many small steps. Set `lin=0` to leave them out, for example in a mismatch run.
+
+## What it does
+
+1. Operating point at codes 0, 8 and 15: supply current of the trap (its DAC included), IR52, and the current and vds − vdsat of every device in ai52. vdsat is PSP's vdss at the operating point.
+2. An .ac sweep from 0.3 to 30 GHz at each of the 16 codes, with a 1 A probe current into D and a 0 V source in series with the trap. The notch is the first rising zero of the trap's reactance. When there is none, `notch_found_cK = 0` is printed and the run goes on to the next code.
+3. The linear range at code 8 (unless `lin=0`). A second trap52 with its own bias block is driven at its D pin from a sine source through 150 ohm, which stands in for R_D. The fundamentals of the port voltage, the trap voltage and the trap current are taken over eight whole cycles after 5 ns of settling. Each level is run twice, and the second run scales the drive to the swing the first one reached. The step is 1/200 of a period at f0 and 1/100 at 4 GHz. The judged level (150 mV at f0, 250 mV at 4 GHz) is run again with the step halved and with the settling doubled.
+
+The f0 shift under swing is read from the trap's reactance at the small-signal f0, as −ΔX/(2·X0). This avoids a frequency search in the transient.
+
+## Figures
+
+| figure | meaning |
+|---|---|
+| notch_found_cK, f0_ghz_cK | notch found (1/0) and its frequency at code K |
+| rz_ohm_cK, x0_ohm_cK, q_cK | Re Z of the trap at f0, inductor reactance at f0, Q = X0/Re Z |
+| depth_db_cK | notch depth at f0 in node D's voltage, against the same node without the trap |
+| re_d_min_cK, re_n_min_cK | least real part of node D from 0.5 to 15 GHz, with and without the trap |
+| peak_db_cK | largest node impedance from 5.5 to 6.0 GHz, relative to 4 GHz |
+| idd_ma_cK, ir52_ua_cK | trap supply current and IR52 at codes 0, 8, 15 |
+| id_DEV_ua_cK, vm_DEV_mv_cK | current and vds − vdsat of each ai52 device at codes 0, 8, 15 |
+| l_nh, c_ff, x0_ohm, rz_ohm, q | inductance, trap capacitance, X0, Re Z and Q at code 8 |
+| win_lo_ohm, win_hi_ohm | the loss window X0/80 and X0/Q_min at code 8 |
+| f_self_ghz, cport_ff | inductor self-resonance, and the port capacitance that sets it with the inductance below the self-resonance |
+| r_d_5g25_ohm | real part of node D without the trap at 5.25 GHz |
+| notch_found_all, vm_min_mv, re_d_min, peak_db_max | counts and extremes over all codes |
+| step_max_pct, step_min_pct | largest and least f0 step between adjacent codes |
+| range_lo_pct, range_hi_pct | f0 at codes 0 and 15 against code 8 |
+| f0_err_c8_pct | f0 at code 8 against 5.25 GHz |
+| spare_lo_pct, spare_hi_pct | 5.25 GHz against f0 at code 1, and f0 at code 14 against 5.25 GHz; both must be positive |
+| q_min, q_max | least and largest Q over the codes |
+| lin_f0_va_mv_aN, lin_f0_l_nh_aN, lin_f0_ldev_pct_aN, lin_f0_fdev_pct_aN | swing reached, L, L change and f0 shift at f0, for target N mV |
+| lin_4g_va_mv_aN, lin_4g_l_nh_aN, lin_4g_ldev_pct_aN | the same at 4 GHz |
+| lin_f0_step_pct, lin_f0_settle_pct, lin_4g_step_pct, lin_4g_settle_pct | change of the judged figure with the step halved and with the settling doubled |
+
+The step, range and Q summaries are printed only when a notch is found at every code.
+
+## Q_min
+
+The loss window's upper limit is X0/Q_min with Q_min = 30. Node D without the trap reads about 300 ohm real at 5.25 GHz on this bench (r_d_5g25_ohm, tt). The rejection rows need 15 dB at 5.25 GHz, so 3 dB to spare is 18 dB. The worst offset is half the largest step (1.2 %) plus 3σ of mismatch (0.9 %), so the trap's reactance there is 2 · X0 · 2.1 % ≈ 32 ohm at X0 = 760 ohm. Then |Z_trap| must stay below 300/6.9 ≈ 44 ohm, which leaves Re Z ≤ 26 ohm, or Q ≥ 29. The band row (8 dB across 5.15 to 5.35 GHz, 11 dB with the spare) asks for less, Q ≥ 8.
+
+Note that Q_min rests on R_D at 5.25 GHz. In the whole circuit trap24 is present and inductive there, which lowers that resistance. At 200 ohm the same rejection needs Q ≥ 36 at the trim residual alone, and no Q at all meets it with the mismatch offset added. Check r_d_5g25 against the ac bench before you relax the window.
+
+## Known limits
+
+Node D without any trap has a negative real part near 11 GHz on this bench (re_n_min_cK, about −6 ohm at tt). It comes from the gain stage and the follower, not from trap52, so re_d_min cannot be positive whatever the trap does.
+
+The 5.5 to 6.0 GHz peak is measured without trap24, so it reads higher than in the whole circuit.
