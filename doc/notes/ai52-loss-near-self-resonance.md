@@ -11,7 +11,9 @@ The committed ai52 was run on the trap52 block testbench (benches/trap52.sp, sch
 | ss_cold | 4.392 GHz | 264 ohm | 1.4 to 7.0 | −182 mV (xpc), xm4 −35 mV |
 | ff_cold | 6.397 GHz | −43 ohm | negative at every code | −150 mV (xpc) |
 
-At tt the inductor reads 23.0 nH at f0 (X0 = 760 ohm) and the trap cap 39.8 fF. The inductor self-resonates at 6.87 GHz. It reads 14.6 nH at 4 GHz, so its own inductance is about 9.5 nH with about 56 fF across the port, and the rest of the 23 nH at f0 is the rise toward the self-resonance. The spread of f0 at code 8 is −23 % / +22 % over the four corners.
+At tt the inductor reads 23.0 nH at f0 (X0 = 760 ohm) and the trap cap 39.8 fF. The inductor self-resonates at 6.87 GHz. It reads 14.6 nH at 4 GHz. A plain fit of L in parallel with C to these three figures gives 9.5 nH and 56 fF, so most of the 23 nH at f0 is the rise toward the self-resonance. The devices on the port account for well under half of the 56 fF (PSP gives xm4 a cgg of 4.6 fF), so part of it is the loop's own behaviour. The spread of f0 at code 8 is −23 % / +22 % over the four corners.
+
+The form also follows the supply. At tt, f0 at code 8 is 4.72 GHz at 1.08 V and 5.59 GHz at 1.32 V, and Q at 1.32 V is negative at every code. The cascode-bias feed xpc is in triode, so the cascode gate and the currents move with VDD.
 
 Under swing the notch does not hold. At tt the f0 shift is −14 % at 84 mV on the port and −25 % at 111 mV. The drive that should give 150 mV gives only 111 mV, because the trap detunes. At 4 GHz, L rises 14 % at 69 mV and 56 % at 176 mV.
 
