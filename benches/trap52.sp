@@ -1,10 +1,10 @@
 * trap52 block bench
 
-* supplies: the trap's own, and the rest
+* split the supply so that the trap's own current can be read
 vddt vddt 0 {vdd}
 vdd vdd 0 {vdd}
 
-* node D as the gain stage presents it, the source matched at rfin
+* build node D as the gain stage presents it, with 50 ohm at rfin
 vrf rfs 0 0
 rrf rfs rfin 50
 xmatch rfin g 0 inmatch
@@ -17,35 +17,34 @@ xwire_d d 0 cparasitic c=15f
 xwire_out out 0 cparasitic c=8f
 xwire_ir52 ir52 0 cparasitic c=2f
 
-* bias block from a finite-resistance IREF; trap24's DAC diode stands in on IR24
+* feed IR52 from the bias block, with a diode in place of trap24's DAC
 iref vdd iref 100u
 riref vdd iref 200k
 xbias iref vb1 vcas ir24 ir52b vbsf vdd 0 bias
 vir ir52b ir52 0
 xref24 ir24 ir24 0 0 sg13_lv_nmos w=2u l=1u
 
-* ac probe current into D, and a 0 V source to read the trap current
+* probe D with an ac current and read the trap current in a 0 V source
 iin 0 d dc 0 ac 1
 vm d t 0
 xt t b0 b1 b2 b3 ir52 vddt 0 trap52
 
-* linear-range copy: own bias and supply, driven at D through R_D
+* drive a second trap at D through R_D, with its own bias and supply
 vddl vddl 0 {vdd}
 irefl vddl irefl 100u
 rirefl vddl irefl 200k
 xbiasl irefl vb1l vcasl ir24l ir52l vbsfl vddl 0 bias
 xref24l ir24l ir24l 0 0 sg13_lv_nmos w=2u l=1u
-xref_vb1l vb1l 0 cparasitic c=1f
 vdrv ls 0 dc 0 sin(0 1m 4e9)
 rdrv ls ld 150
 vml ld tl 0
 xtl tl b0 b1 b2 b3 ir52l vddl 0 trap52
 
-* linear-range transients on (1) or off (0), for example off in mismatch runs
+* switch the linear-range transients off with lin=0, for example in mismatch runs
 .param lin=1
 vlin lin 0 {lin}
 
-* code pins through 1 kohm
+* drive the code pins through 1 kohm
 vb0 b0s 0 0
 vb1 b1s 0 0
 vb2 b2s 0 0
@@ -64,7 +63,6 @@ set pdev = ( p0 p4 pa pc m5 )
 set ndev = ( mc ms m4 m6 md m7 )
 let ftarget = 5.25e9
 let f0 = vector(16)
-let found = vector(16)
 let qk = vector(16)
 let k = 0
 let vmin = 1000
@@ -102,7 +100,7 @@ while k < 16
   set kk = "$&k"
   echo "trap52 bench: code $kk"
 
-  * currents and margins at the ends and the middle of the code range
+  * print currents and margins at codes 0, 8 and 15
   if $kk = 0 | $kk = 8 | $kk = 15
     op
     let idd = -1e3 * i(vddt)
@@ -129,7 +127,7 @@ while k < 16
     end
   end
 
-  * impedances: trap from D, whole node, inductor alone, node without the trap
+  * take the trap, the whole node, the inductor and the node without the trap
   ac dec 200 0.3e9 30e9
   let zt = v(d) / i(vm)
   let zd = v(d)
@@ -144,7 +142,7 @@ while k < 16
   let rn = real(zn)
   let dep = 20 * log10(mag(zn) / mag(zd))
 
-  * notch: first rising zero of the trap reactance; none leaves fz at zero
+  * find the notch as the first rising zero of the trap reactance
   let fz = 0
   meas ac fz find frequency when xt=0 rise=1
   let rdm = 0
@@ -183,11 +181,10 @@ while k < 16
     echo "q_c$kk = $&q"
     echo "depth_db_c$kk = $&dp"
     let const.f0[k] = fz
-    let const.found[k] = 1
     let const.qk[k] = q
     let const.nfound = const.nfound + 1
 
-    * inductor, trap cap and port capacitance at code 8
+    * read the inductor, trap cap and port capacitance at code 8
     if $kk = 8
       let fsr = 0
       meas ac fsr find frequency when xa=0 fall=1
@@ -205,9 +202,10 @@ while k < 16
       echo "win_lo_ohm = $&wlo"
       echo "win_hi_ohm = $&whi"
       echo "r_d_5g25_ohm = $&rn5"
-      if fsr > 0
 
-        * the port capacitance sets the self-resonance with the inductance below it
+      * Take the port capacitance with the inductance below the self-resonance,
+      * not with the raised one at f0.
+      if fsr > 0
         let cport = 1e15 / ((2 * pi * fsr)^2 * lnh * 1e-9 * (1 - (fz / fsr)^2))
         let fsrg = fsr / 1e9
         echo "f_self_ghz = $&fsrg"
@@ -234,7 +232,7 @@ while k < 16
   let k = k + 1
 end
 
-* tuning figures over the codes that found a notch
+* print the tuning figures when every code has a notch
 echo "notch_found_all = $&nfound"
 echo "vm_min_mv = $&vmin"
 echo "re_d_min = $&rdmin"
@@ -266,7 +264,7 @@ if nfound = 16
   echo "q_max = $&qmax"
 end
 
-* linear range at code 8: port swing against f0 and L, from sine transients
+* measure f0 and L against port swing at code 8, from sine transients
 * The fundamentals come from whole cycles after the settling time. Each level
 * is run twice, the second time with the drive scaled to the swing it reached,
 * and the judged level once more with the step halved and the settling doubled.
@@ -315,7 +313,7 @@ while fsel < 2 & f08 > 0 & linon > 0
       let tset = 10e-9
     end
 
-    * drive: from the small-signal ratio, then scaled to the swing reached
+    * set the drive from the small-signal ratio, then scale it to the swing reached
     if run = 0
       let amp = 1e-3 * lvm[ilv] / rat
     end
@@ -339,7 +337,7 @@ while fsel < 2 & f08 > 0 & linon > 0
     echo "trap52 bench: linear range at $fname, $lvn mV, run $&il"
     tran $&tstep $&tend $&tset $&tstep
 
-    * fundamentals of the port voltage, the trap voltage and the trap current
+    * take the fundamentals of the port voltage, the trap voltage and the trap current
     let wc = cos(2 * pi * const.fr * time)
     let ws = sin(2 * pi * const.fr * time)
     let pac = v(xtl.a) * wc
@@ -382,7 +380,7 @@ while fsel < 2 & f08 > 0 & linon > 0
     end
   end
 
-  * step halved and settling doubled, against the judged level
+  * compare the halved step and the doubled settling with the judged level
   if fsel = 0
     let dstep = -100 * (xres[4] - xres[chk]) / (2 * x08)
     let dset = -100 * (xres[5] - xres[chk]) / (2 * x08)

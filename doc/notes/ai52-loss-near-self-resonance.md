@@ -21,6 +21,8 @@ Under swing the notch does not hold. At tt the f0 shift is −14 % at 84 mV on t
 
 f0/f_self is 0.77 at tt. Close to the self-resonance every series term of the inductor is raised by about 1/(1 − (f/f_self)²)², which is 5 to 7 here. Two terms of about 480 ohm each then meet at f0. The port shunt gives +X0²/R_shunt ≈ 760²/1.2 kohm. The lag of the xm5 and mirror path gives about the same with the opposite sign. Without the shunt the trap reads −340 ohm at f0 (attempt 1 below). Divided by the amplification this is about −60 ohm, an excess-phase pole near 60 GHz, so the lag itself is modest and the self-resonance makes it large.
 
+Smaller terms of tens of ohms come from bias nodes that are not quite quiet at RF. At tt, code 8, a larger bypass on the mirror gate IT (1.35 pF instead of 150 fF) moved the loss from +15 to −82 ohm, a larger cascode-gate bypass (600 fF instead of 54 fF) to −32 ohm, and a larger C_F (600 fF instead of 150 fF) to −39 ohm. Part of today's positive loss is therefore ripple on IT, whose impedance also depends on the DAC's output, and on the cascode gate. None of these terms tracks the lag. Without the port shunt (rppd 100 times longer) there is no notch at code 8.
+
 The loss window is 9.5 to 25 ohm at X0 = 760 ohm (X0/80 to X0/30). Holding it needs the two 480 ohm terms to track within about 2 % over process, temperature, code and supply. No shunt of a different physical origin does that. The same amplification makes f0 and L sensitive to swing, because a small change of the intrinsic L moves the effective L several times as much.
 
 ## Attempts
