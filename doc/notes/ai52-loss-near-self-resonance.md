@@ -11,7 +11,7 @@ The committed ai52 was run on the trap52 block testbench (benches/trap52.sp, sch
 | ss_cold | 4.392 GHz | 264 ohm | 1.4 to 7.0 | −182 mV (xpc), xm4 −35 mV |
 | ff_cold | 6.397 GHz | −43 ohm | negative at every code | −150 mV (xpc) |
 
-At tt the inductor reads 23.0 nH at f0 (X0 = 760 ohm) and the trap cap 39.8 fF. The inductor self-resonates at 6.87 GHz. It reads 14.6 nH at 4 GHz. A plain fit of L in parallel with C to these three figures gives 9.5 nH and 56 fF, so most of the 23 nH at f0 is the rise toward the self-resonance. The devices on the port account for well under half of the 56 fF (PSP gives xm4 a cgg of 4.6 fF), so part of it is the loop's own behaviour. The spread of f0 at code 8 is −23 % / +22 % over the four corners.
+At tt the inductor reads 23.0 nH at f0 (X0 = 760 ohm) and the trap cap 39.8 fF. The inductor self-resonates at 6.87 GHz. It reads 14.6 nH at 4 GHz. A plain fit of L in parallel with C to these three figures gives 9.5 nH and 56 fF, so most of the 23 nH at f0 is the rise toward the self-resonance. With an ideal 378 uA source in place of xpa, the self-resonance rose to 7.77 GHz, so xpa (its drain and its coupling to IT) accounts for about 12 fF. PSP gives xm4 a cgg of only 4.6 fF, and the wire loads on the port are 7 fF, so much of the rest is the loop's own behaviour rather than a single device. The spread of f0 at code 8 is −23 % / +22 % over the four corners.
 
 The form also follows the supply. At tt, f0 at code 8 is 4.72 GHz at 1.08 V and 5.59 GHz at 1.32 V, and Q at 1.32 V is negative at every code. The cascode-bias feed xpc is in triode, so the cascode gate and the currents move with VDD.
 
@@ -21,7 +21,7 @@ Under swing the notch does not hold. At tt the f0 shift is −14 % at 84 mV on t
 
 f0/f_self is 0.77 at tt. Close to the self-resonance every series term of the inductor is raised by about 1/(1 − (f/f_self)²)², which is 5 to 7 here. Two terms of about 480 ohm each then meet at f0. The port shunt gives +X0²/R_shunt ≈ 760²/1.2 kohm. The lag of the xm5 and mirror path gives about the same with the opposite sign. Without the shunt the trap reads −340 ohm at f0 (attempt 1 below). Divided by the amplification this is about −60 ohm, an excess-phase pole near 60 GHz, so the lag itself is modest and the self-resonance makes it large.
 
-Smaller terms of tens of ohms come from bias nodes that are not quite quiet at RF. At tt, code 8, a larger bypass on the mirror gate IT (1.35 pF instead of 150 fF) moved the loss from +15 to −82 ohm, a larger cascode-gate bypass (600 fF instead of 54 fF) to −32 ohm, and a larger C_F (600 fF instead of 150 fF) to −39 ohm. Part of today's positive loss is therefore ripple on IT, whose impedance also depends on the DAC's output, and on the cascode gate. None of these terms tracks the lag. Without the port shunt (rppd 100 times longer) there is no notch at code 8.
+Further terms of 50 to 100 ohm come from bias nodes that are not quite quiet at RF. At tt, code 8, a larger bypass on the mirror gate IT (1.35 pF instead of 150 fF) moved the loss from +15 to −82 ohm, a larger cascode-gate bypass (600 fF instead of 54 fF) to −32 ohm, and a larger C_F (600 fF instead of 150 fF) to −39 ohm. The ideal source in place of xpa moved it to −82 ohm too. Part of today's positive loss is therefore ripple on IT, whose impedance also depends on the DAC's output, and on the cascode gate. None of these terms tracks the lag. Without the port shunt (rppd 100 times longer) there is no notch at code 8.
 
 The loss window is 9.5 to 25 ohm at X0 = 760 ohm (X0/80 to X0/30). Holding it needs the two 480 ohm terms to track within about 2 % over process, temperature, code and supply. No shunt of a different physical origin does that. The same amplification makes f0 and L sensitive to swing, because a small change of the intrinsic L moves the effective L several times as much.
 
