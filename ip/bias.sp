@@ -14,11 +14,8 @@ XP1 p1x pgate VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2      $ PMOS reference, long
 XP1C pgate pcas p1x VDD sg13_lv_pmos w=10u l=0.5u ng=2    $ wide-swing cascode of the reference
 XRpcas pgate pcas VSS rppd w=1u l=15u                     $ sets the PMOS cascode vds
 
-* DAC reference outputs
-XP24 p24x pgate VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2    $ 1:1 copy for the trap24 DAC
-XP24C IR24 pcas p24x VDD sg13_lv_pmos w=10u l=0.5u ng=2   $ cascode, output resistance at IR24
-XP52 p52x pgate VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2    $ 1:1 copy for the trap52 DAC
-XP52C IR52 pcas p52x VDD sg13_lv_pmos w=10u l=0.5u ng=2   $ cascode, output resistance at IR52
+* trap reference, holds the inductors' bias over corners
+Xtrapref IR24 IR52 VDD VSS trapref
 
 * follower sink reference
 XPS psx pgate VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2      $ 1:1 copy for the follower sink

@@ -1,56 +1,84 @@
 * tafnotch trap tuning DAC
 
-* one steered unit of 2 uA: mirror, cascode, switch pair
-* The switches sit above the cascode so that an off unit dumps its current to
-* vdd and no node of it floats.
-.subckt tdac_unit iout gate bit bitn vdd vss
-xmu src gate vss vss sg13_lv_nmos w=0.5u l=2u      $ long for matching between units
-xmc cas gate src vss sg13_lv_nmos w=0.5u l=0.5u    $ four times the mirror's w/l, so it stays saturated
-xon iout bit cas vss sg13_lv_nmos w=0.5u l=0.13u   $ minimum length, little drop when closed
-xoff vdd bitn cas vss sg13_lv_nmos w=0.5u l=0.13u  $ dump side, same as xon
+* one steered unit: mirror and a switch pair that doubles as its cascode
+* The switch gates swing between 0 and the cascode bias vcb, so the closed switch
+* is a saturated cascode. An off unit dumps its current to vdd and no node floats.
+.subckt tdac_unit iout gate bit bitn vcb vdd vss
+xmu cs gate vss vss sg13_lv_nmos w=8u l=6u          $ long and large for matching between units
+xon iout bit cs vss sg13_lv_nmos w=4u l=1u          $ cascode when on
+xoff vdd bitn cs vss sg13_lv_nmos w=4u l=1u         $ dump side, same as xon
 .ends tdac_unit
 
 .subckt tdac iout irefd b0 b1 b2 b3 vdd vss
-* reference stack, twenty-five units wide
-* The cascode shares the mirror gate (self-cascode), so no second bias current is
-* needed and the output keeps about 0.3 V of compliance.
-xmr rs irefd vss vss sg13_lv_nmos w=12.5u l=2u ng=5       $ 25 units of xmu
-xrc rc irefd rs vss sg13_lv_nmos w=12.5u l=0.5u ng=5      $ 25 units of xmc
-xrs irefd vdd rc vss sg13_lv_nmos w=12.5u l=0.13u ng=5   $ closed switch replica
+* reference, twenty-five units
+* A plain diode: the long mirror's vgs sits close to the units' cascode source, so
+* the reference and the units see nearly the same vds.
+xmr irefd irefd vss vss sg13_lv_nmos w=200u l=6u ng=25       $ 25 units of xmu
 
 * base current, twenty-seven units, always on
-xbm bsrc irefd vss vss sg13_lv_nmos w=13.5u l=2u ng=9      $ 27 units, code 8 centres f0 and every step stays under 2.4 %
-xbc bcas irefd bsrc vss sg13_lv_nmos w=13.5u l=0.5u ng=9   $ 27 units of xmc
-xbs iout vdd bcas vss sg13_lv_nmos w=13.5u l=0.13u ng=9   $ always-closed switch, matches the units' drop
+xbm bs irefd vss vss sg13_lv_nmos w=216u l=6u ng=27       $ 27 units, so the first code step stays under 2.4 % of f0
+xbc iout vcb bs vss sg13_lv_nmos w=108u l=1u ng=27         $ 27 units of xon
+
+* cascode bias
+* A six-unit copy is turned round by a pmos mirror into a diode run at about fifty
+* times the cascodes' current density, so vcb leaves the mirrors 100 mV above vdsat
+* at ss_cold.
+xcm cbn irefd vss vss sg13_lv_nmos w=48u l=6u ng=6       $ 6 units, enough to charge the cascode gates within the ramp
+xcp cbn cbn vdd vdd sg13_lv_pmos w=12u l=2u               $ pmos diode of the turn-round
+xcq vcb cbn vdd vdd sg13_lv_pmos w=12u l=2u               $ 1:1 copy into the bias diode
+xcd vcb vcb vss vss sg13_lv_nmos w=3u l=8u              $ sets vcb
 
 * code inverters
-xi0p b0n b0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u      $ twice the nmos for a balanced threshold
-xi0n b0n b0 vss vss sg13_lv_nmos w=0.3u l=0.13u      $ minimum, drives only switch gates
-xi1p b1n b1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u      $ twice the nmos for a balanced threshold
-xi1n b1n b1 vss vss sg13_lv_nmos w=0.3u l=0.13u      $ minimum, drives only switch gates
-xi2p b2n b2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u      $ twice the nmos for a balanced threshold
-xi2n b2n b2 vss vss sg13_lv_nmos w=0.3u l=0.13u      $ minimum, drives only switch gates
-xi3p b3n b3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u      $ twice the nmos for a balanced threshold
-xi3n b3n b3 vss vss sg13_lv_nmos w=0.3u l=0.13u      $ minimum, drives only switch gates
+* The switch gates swing from 0 to vcb. Each pull-down is driven at full swing, from
+* the pin or from a vdd inverter, so it stays strong at ss_cold. The pmos wells sit
+* on vcb, because with them on vdd the body effect leaves the pull-ups nearly off.
+xf0n b0f b0 vss vss sg13_lv_nmos w=0.3u l=0.13u      $ full-swing complement of the pin
+xf0p b0f b0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u      $ twice the nmos
+xn0n b0n b0 vss vss sg13_lv_nmos w=1u l=0.13u        $ pulls the dump switches off
+xn0p b0n b0 vcb vcb sg13_lv_pmos w=2u l=0.13u        $ off while the pin sits above vcb
+xp0n b0p b0f vss vss sg13_lv_nmos w=1u l=0.13u       $ pulls the output switches off
+xp0p b0p b0f vcb vcb sg13_lv_pmos w=2u l=0.13u       $ charges up to eight switch gates from vcb
+
+xf1n b1f b1 vss vss sg13_lv_nmos w=0.3u l=0.13u      $ full-swing complement of the pin
+xf1p b1f b1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u      $ twice the nmos
+xn1n b1n b1 vss vss sg13_lv_nmos w=1u l=0.13u        $ pulls the dump switches off
+xn1p b1n b1 vcb vcb sg13_lv_pmos w=2u l=0.13u        $ off while the pin sits above vcb
+xp1n b1p b1f vss vss sg13_lv_nmos w=1u l=0.13u       $ pulls the output switches off
+xp1p b1p b1f vcb vcb sg13_lv_pmos w=2u l=0.13u       $ charges up to eight switch gates from vcb
+
+xf2n b2f b2 vss vss sg13_lv_nmos w=0.3u l=0.13u      $ full-swing complement of the pin
+xf2p b2f b2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u      $ twice the nmos
+xn2n b2n b2 vss vss sg13_lv_nmos w=1u l=0.13u        $ pulls the dump switches off
+xn2p b2n b2 vcb vcb sg13_lv_pmos w=2u l=0.13u        $ off while the pin sits above vcb
+xp2n b2p b2f vss vss sg13_lv_nmos w=1u l=0.13u       $ pulls the output switches off
+xp2p b2p b2f vcb vcb sg13_lv_pmos w=2u l=0.13u       $ charges up to eight switch gates from vcb
+
+xf3n b3f b3 vss vss sg13_lv_nmos w=0.3u l=0.13u      $ full-swing complement of the pin
+xf3p b3f b3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u      $ twice the nmos
+xn3n b3n b3 vss vss sg13_lv_nmos w=1u l=0.13u        $ pulls the dump switches off
+xn3p b3n b3 vcb vcb sg13_lv_pmos w=2u l=0.13u        $ off while the pin sits above vcb
+xp3n b3p b3f vss vss sg13_lv_nmos w=1u l=0.13u       $ pulls the output switches off
+xp3p b3p b3f vcb vcb sg13_lv_pmos w=2u l=0.13u       $ charges up to eight switch gates from vcb
 
 * binary-weighted units 1, 2, 4, 8
-xu0_0 iout irefd b0 b0n vdd vss tdac_unit
-xu1_0 iout irefd b1 b1n vdd vss tdac_unit
-xu1_1 iout irefd b1 b1n vdd vss tdac_unit
-xu2_0 iout irefd b2 b2n vdd vss tdac_unit
-xu2_1 iout irefd b2 b2n vdd vss tdac_unit
-xu2_2 iout irefd b2 b2n vdd vss tdac_unit
-xu2_3 iout irefd b2 b2n vdd vss tdac_unit
-xu3_0 iout irefd b3 b3n vdd vss tdac_unit
-xu3_1 iout irefd b3 b3n vdd vss tdac_unit
-xu3_2 iout irefd b3 b3n vdd vss tdac_unit
-xu3_3 iout irefd b3 b3n vdd vss tdac_unit
-xu3_4 iout irefd b3 b3n vdd vss tdac_unit
-xu3_5 iout irefd b3 b3n vdd vss tdac_unit
-xu3_6 iout irefd b3 b3n vdd vss tdac_unit
-xu3_7 iout irefd b3 b3n vdd vss tdac_unit
+xu0_0 iout irefd b0p b0n vcb vdd vss tdac_unit
+xu1_0 iout irefd b1p b1n vcb vdd vss tdac_unit
+xu1_1 iout irefd b1p b1n vcb vdd vss tdac_unit
+xu2_0 iout irefd b2p b2n vcb vdd vss tdac_unit
+xu2_1 iout irefd b2p b2n vcb vdd vss tdac_unit
+xu2_2 iout irefd b2p b2n vcb vdd vss tdac_unit
+xu2_3 iout irefd b2p b2n vcb vdd vss tdac_unit
+xu3_0 iout irefd b3p b3n vcb vdd vss tdac_unit
+xu3_1 iout irefd b3p b3n vcb vdd vss tdac_unit
+xu3_2 iout irefd b3p b3n vcb vdd vss tdac_unit
+xu3_3 iout irefd b3p b3n vcb vdd vss tdac_unit
+xu3_4 iout irefd b3p b3n vcb vdd vss tdac_unit
+xu3_5 iout irefd b3p b3n vcb vdd vss tdac_unit
+xu3_6 iout irefd b3p b3n vcb vdd vss tdac_unit
+xu3_7 iout irefd b3p b3n vcb vdd vss tdac_unit
 
 * wire load
 xwi iout vss cparasitic c=3f
 xwr irefd vss cparasitic c=2f
+xwc vcb vss cparasitic c=2f
 .ends tdac
