@@ -34,19 +34,19 @@ xl52 l52 l52 vdd vdd sg13_lv_pmos w=3u l=0.26u ng=3
 
 .control
 set num_threads=1
-set refnodes = ( xbias.xtrapref.n1 xbias.xtrapref.p xbias.xtrapref.s xbias.xtrapref.su ir24 ir52 xd24.vcb xd24.cbn xd24.bs xd52.vcb xd52.cbn xd52.bs it24 it52 )
+set refnodes = ( xbias.xtrapref.n1 xbias.xtrapref.p xbias.xtrapref.s xbias.xtrapref.su ir24 ir52 xd24.vcb xd24.cbn xd24.cdm xd24.bs xd52.vcb xd52.cbn xd52.cdm xd52.bs it24 it52 )
 * Start-up devices, code inverters and open switches carry no current in operation,
 * so the margin check leaves them out.
 set nmos = ( xbias.xtrapref.xn1 xbias.xtrapref.xn2 )
 set pmos = ( xbias.xtrapref.xp1 xbias.xtrapref.xp2 xbias.xtrapref.xo24 xbias.xtrapref.xo52 )
 foreach d 24 52
-  set nmos = ( $nmos xd{$d}.xmr xd{$d}.xbm xd{$d}.xbc xd{$d}.xcm xd{$d}.xcd )
+  set nmos = ( $nmos xd{$d}.xmr xd{$d}.xbm xd{$d}.xbc xd{$d}.xcm xd{$d}.xcd xd{$d}.xce )
   set pmos = ( $pmos xd{$d}.xcp xd{$d}.xcq )
   foreach u 0_0 1_0 1_1 2_0 2_1 2_2 2_3 3_0 3_1 3_2 3_3 3_4 3_5 3_6 3_7
     set nmos = ( $nmos xd{$d}.xu{$u}.xmu xd{$d}.xu{$u}.xon )
   end
 end
-let vop = vector(14)
+let vop = vector(16)
 let i24 = vector(16)
 let i52 = vector(16)
 

@@ -3,30 +3,33 @@
 * one steered unit: mirror and a switch pair that doubles as its cascode
 * The switch gates swing between 0 and the cascode bias vcb, so the closed switch
 * is a saturated cascode. An off unit dumps its current to vdd and no node floats.
+* Keep the devices on iout narrow. iout is the inductor's mirror gate, and 170 fF
+* more on it turned trap52's loss at f0 from +13 to -29 ohm.
 .subckt tdac_unit iout gate bit bitn vcb vdd vss
 xmu cs gate vss vss sg13_lv_nmos w=8u l=6u          $ long and large for matching between units
-xon iout bit cs vss sg13_lv_nmos w=4u l=1u          $ cascode when on
-xoff vdd bitn cs vss sg13_lv_nmos w=4u l=1u         $ dump side, same as xon
+xon iout bit cs vss sg13_lv_nmos w=0.5u l=0.13u     $ cascode when on, as narrow as the earlier switch
+xoff vdd bitn cs vss sg13_lv_nmos w=0.5u l=0.13u    $ dump side, same as xon
 .ends tdac_unit
 
 .subckt tdac iout irefd b0 b1 b2 b3 vdd vss
-* reference, twenty-five units
+* reference, twenty-six units
 * A plain diode: the long mirror's vgs sits close to the units' cascode source, so
 * the reference and the units see nearly the same vds.
-xmr irefd irefd vss vss sg13_lv_nmos w=200u l=6u ng=25       $ 25 units of xmu
+xmr irefd irefd vss vss sg13_lv_nmos w=208u l=6u ng=26       $ 26 units, code 8 then gives the 67 uA of the earlier DAC
 
 * base current, twenty-seven units, always on
 xbm bs irefd vss vss sg13_lv_nmos w=216u l=6u ng=27       $ 27 units, so the first code step stays under 2.4 % of f0
-xbc iout vcb bs vss sg13_lv_nmos w=108u l=1u ng=27         $ 27 units of xon
+xbc iout vcb bs vss sg13_lv_nmos w=13.5u l=0.13u ng=9      $ 27 units of xon
 
 * cascode bias
-* A six-unit copy is turned round by a pmos mirror into a diode run at about fifty
-* times the cascodes' current density, so vcb leaves the mirrors 100 mV above vdsat
-* at ss_cold.
+* A six-unit copy is turned round by a pmos mirror into a stack of two diodes: a
+* replica of the cascodes at their current density, on a wide long diode whose vgs
+* sets the cascodes' source, so the mirrors keep 100 mV above vdsat at ss_cold.
 xcm cbn irefd vss vss sg13_lv_nmos w=48u l=6u ng=6       $ 6 units, enough to charge the cascode gates within the ramp
-xcp cbn cbn vdd vdd sg13_lv_pmos w=12u l=2u               $ pmos diode of the turn-round
-xcq vcb cbn vdd vdd sg13_lv_pmos w=12u l=2u               $ 1:1 copy into the bias diode
-xcd vcb vcb vss vss sg13_lv_nmos w=3u l=8u              $ sets vcb
+xcp cbn cbn vdd vdd sg13_lv_pmos w=48u l=2u               $ pmos diode of the turn-round
+xcq vcb cbn vdd vdd sg13_lv_pmos w=48u l=2u               $ 1:1 copy into the bias stack
+xcd vcb vcb cdm vss sg13_lv_nmos w=3u l=0.13u             $ 6 units of xon
+xce cdm cdm vss vss sg13_lv_nmos w=40u l=4u               $ sets the cascodes' source level
 
 * code inverters
 * The switch gates swing from 0 to vcb. Each pull-down is driven at full swing, from
@@ -76,6 +79,12 @@ xu3_4 iout irefd b3p b3n vcb vdd vss tdac_unit
 xu3_5 iout irefd b3p b3n vcb vdd vss tdac_unit
 xu3_6 iout irefd b3p b3n vcb vdd vss tdac_unit
 xu3_7 iout irefd b3p b3n vcb vdd vss tdac_unit
+
+* output loading kept as the earlier DAC had it
+* The inductors' loss at f0 was set with the earlier DAC on iout, whose triode
+* switches put about 57 fF behind some 80 ohm there. This DAC alone shows 21 fF.
+xrt iout tl vss rppd w=4u l=1.2u                           $ about 80 ohm
+xct tl vss cap_cmim w=5u l=5u                              $ about 37 fF
 
 * wire load
 xwi iout vss cparasitic c=3f

@@ -3,8 +3,8 @@
 
 * constant-gm core
 xn1 n1 n1 vss vss sg13_lv_nmos w=40u l=7u ng=5            $ long and large: an offset against xn2 moves the current by 2*dvth/(i*r)
-xn2 p n1 s vss sg13_lv_nmos w=320u l=7u ng=40            $ eight times xn1
-xr s vss vss rppd w=2u l=23u                              $ about 3 kohm, 0.15 V at 50 uA
+xn2 p n1 s vss sg13_lv_nmos w=320u l=7u ng=40             $ eight times xn1
+xr s vss vss rppd w=2u l=22.4u                            $ about 3 kohm, 0.15 V at 50 uA
 xp1 n1 p vdd vdd sg13_lv_pmos w=48u l=6u ng=6             $ long for matching, small enough to start within a microsecond
 xp2 p p vdd vdd sg13_lv_pmos w=48u l=6u ng=6             $ diode of the core mirror
 
