@@ -67,8 +67,8 @@ vset_swing pswing 0 {swing}
 
 .control
 set num_threads=1
-set pdevs = ( p0 p4 pa pc pr m5 )
-set ndevs = ( mc ms m4 md m7 mr )
+set pdevs = ( p0 p4 pa pc m5 )
+set ndevs = ( mc mcs ms m4 m6 md m7 )
 set ddevs = ( bm bc )
 let target = 2.44e9
 
@@ -138,7 +138,7 @@ while k < 16
     let idd = -1e3 * i(vdd24)
     echo "idd_c{$kk}_ma = $&idd"
     if $kk = $cnom
-      foreach nd x g5 y gt
+      foreach nd x g5 y vc
         let vn = v(xt.xai.{$nd})
         echo "v_{$nd}_c{$kk} = $&vn"
       end
