@@ -12,7 +12,7 @@ export KLAYOUT_PATH
 CROSSINGS := x_ss_cold_bcs,x_ss_hot_bcs,x_ff_hot_low,x_ff_cold_wcs,x_ff_hot_wcs
 SWEEP_BENCHES := trap24 trap52 ref stage ac
 
-.PHONY: deps test pytest blocks signoff demo layout layout-png sweep clean
+.PHONY: deps test pytest blocks traps signoff demo layout layout-png sweep clean
 
 # Python packages that the measurements import
 deps:
@@ -35,7 +35,7 @@ pytest: deps
 # block benches that no row uses, at the typical corner
 blocks: deps
 	@mkdir -p build
-	@set -e; for run in "stage tt" "trap tt"; do \
+	@set -e; for run in "stage tt" "trap24 tt" "trap52 tt" "ref tt"; do \
 	  set -- $$run; \
 	  echo "== signoff sim $$1 --corner $$2"; \
 	  signoff sim signoff/tafnotch.toml $$1 --corner $$2 > build/block-$$1-$$2.log 2>&1 || { cat build/block-$$1-$$2.log; exit 1; }; \
@@ -63,6 +63,11 @@ signoff: deps layout
 demo: deps layout
 	signoff sim signoff/tafnotch.toml $(DEMO_BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/demo
 	@cat build/demo/spec/table.md
+
+# the trap benches with their linear-range transients, at every corner (outside CI)
+traps: deps
+	signoff sim signoff/tafnotch.toml trap24 --corner tt,ss_hot,ss_cold,ff_cold --at swing=1 -j $(JOBS) --out build/traps24 | tee build/traps24.log
+	signoff sim signoff/tafnotch.toml trap52 --corner tt,ss_hot,ss_cold,ff_cold --at lin=1 -j $(JOBS) --out build/traps52 | tee build/traps52.log
 
 # each block's shortest bench at the corner crossings, recorded in doc/crossings.md
 sweep: deps layout

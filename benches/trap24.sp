@@ -1,6 +1,6 @@
 * trap24 block testbench
 
-.param code_nom=8 qmin=30 swing=1
+.param code_nom=8 qmin=30 swing=0
 
 * supplies, one of them for the trap alone
 vdd vdd 0 {vdd}

@@ -41,7 +41,7 @@ vml ld tl 0
 xtl tl b0 b1 b2 b3 ir52l vddl 0 trap52
 
 * switch the linear-range transients off with lin=0, for example in mismatch runs
-.param lin=1
+.param lin=0
 vlin lin 0 {lin}
 
 * drive the code pins through 1 kohm

@@ -10,7 +10,7 @@ Trap24 testbench, swing runs on the inductor copy at code 8, tt, schematic:
 |---|---|---|---|---|---|
 | cascode, rppd shunt (first cut) | -13.0 % | -32.0 % | 311 ohm | 29.0 nH | +98 % |
 | cascode, triode shunt 4.5 um | -11.7 % | -28.1 % | 348 ohm | 36.7 nH | +66 % |
-| no cascode, triode shunt 3.3 um (committed) | -15.2 % | -35.1 % | 446 ohm | 43.2 nH | +92 % |
+| no cascode, triode shunt 3.3 um (tried, not kept) | -15.2 % | -35.1 % | 446 ohm | 43.2 nH | +92 % |
 
 At 250 mV and 4 GHz the Fourier sum no longer gives an inductance (the reactance changes sign), so that case fails outright. Halving the step from 4 ps to 2 ps moves the 150 mV shift by 0.23 % of f0 and its loss by 0.4 ohm. Doubling the settling to 20 ns moves them by 0.001 % and 0.07 ohm. The 20 mV case agrees with the sweep within 0.5 % of f0 and 1.1 ohm.
 

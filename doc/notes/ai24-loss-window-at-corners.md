@@ -1,6 +1,6 @@
 # ai24 loss window at the corners (open)
 
-The trap's loss at f0 must stay inside X0/80 <= Re Z <= X0/Q_min at every corner, code and supply end. The committed ai24 keeps the lower edge everywhere, so the trap never shows negative loss, but Q is far below Q_min except at ff_cold.
+The trap's loss at f0 must stay inside X0/80 <= Re Z <= X0/Q_min at every corner, code and supply end. The uncascoded ai24 that was tried (see the note "ai24 without the cascode") keeps the lower edge everywhere, so the trap never shows negative loss, but Q is far below Q_min except at ff_cold.
 
 ## Q_min
 
@@ -16,7 +16,7 @@ The negative terms are the mirror's lag and, since the cascode was removed, xm4'
 
 ## Seen
 
-Trap24 testbench, schematic, committed bias block, Re Z at f0 over all 16 codes and at the code nearest 2.44 GHz:
+Trap24 testbench, schematic, bias block with a plain copy of IREF, Re Z at f0 over all 16 codes and at the code nearest 2.44 GHz:
 
 | corner, supply | Re Z, all codes | code nearest 2.44 GHz | Re Z there | Q there |
 |---|---|---|---|---|
@@ -30,14 +30,14 @@ Trap24 testbench, schematic, committed bias block, Re Z at f0 over all 16 codes 
 | ff_cold, 1.08 V | 21.4 to 23.4 ohm | 0 (2.469 GHz) | 21.4 ohm | 13.5 |
 | ff_cold, 1.32 V | 9.2 to 14.3 ohm | 0 (2.655 GHz) | 9.2 ohm | 29.3 |
 
-With the constant-gm reference under design copied in (not committed), the least Re Z is 5.4 ohm (ff_cold, 1.32 V) and the largest 68 ohm (ss_hot, 1.08 V). The loss now moves by 6 ohm or less over the codes at every corner and supply end, where the cascoded form moved by 15 to 30 ohm. The node's real part at D is negative near 11 to 12 GHz at every corner, but node D without the trap is already negative there (`ren_min_ohm` -5.9 ohm at tt), and the trap raises it.
+With the constant-gm trap reference, the least Re Z is 5.4 ohm (ff_cold, 1.32 V) and the largest 68 ohm (ss_hot, 1.08 V). The loss now moves by 6 ohm or less over the codes at every corner and supply end, where the cascoded form moved by 15 to 30 ohm. The node's real part at D is negative near 11 to 12 GHz at every corner, but node D without the trap is already negative there (`ren_min_ohm` -5.9 ohm at tt), and the trap raises it.
 
 ## Attempts
 
 1. Triode shunt through 340 fF on the cascoded inductor, 1.6 to 8 um wide. 3.2 um matched the rppd shunt at tt (Q 44), but Re Z ran from -12 ohm (ss_cold) to +19 ohm (ss_hot) at code 8. Sized for positive loss at every corner (4.5 um), Q at tt was 8.
 2. Coupling cap 1 pF, triode 3 um, cascoded inductor. The spread between ss_cold and ss_hot fell from about 30 to 24 ohm at code 8, and the cold corners were negative again.
 3. Mirror xmd/xm7 at half width for a faster pole. The lag shrank, every corner moved up by about 15 ohm, and the spread stayed.
-4. No cascode (the committed form), with the mirror at 0.2 um for less output conductance at the port. Loss is flat over the codes, positive at every corner, and spreads by about 58 ohm from ff_cold at 1.32 V to ss_hot at 1.08 V.
+4. No cascode (the form tried), with the mirror at 0.2 um for less output conductance at the port. Loss is flat over the codes, positive at every corner, and spreads by about 58 ohm from ff_cold at 1.32 V to ss_hot at 1.08 V.
 5. xm4 at 0.4 um for more output resistance at X, shunt 2.5 um. The port capacitance rose from 69 to 104 to 109 fF, and Re Z still spread from -24 ohm (ff_cold, 1.32 V) to +41 ohm (ss_hot, 1.08 V).
 6. The shunt's gate diode at xm4's own length (1.33 um / 0.26 um). Its lower overdrive weakened the shunt, Re Z fell by 20 to 40 ohm and spread by 14 ohm over the codes at ff_cold, so the shorter diode stays.
 
@@ -48,3 +48,7 @@ At tt and code 8 the loss falls from 45.5 ohm at 1.08 V to 30.7 ohm at 1.32 V. X
 ## Open
 
 The lower edge holds with 6 ohm of margin at the worst corner. The upper edge misses by 10 to 60 ohm everywhere except ff_cold at 1.32 V. What remains is the temperature and supply dependence of the positive terms (output conductance at X and at the port), which a shunt that follows gm4 cannot take out. Longer xm4 or xpa would lower them, at the cost of port capacitance, which is already 69 fF and puts the inductor's self-resonance near 4.7 GHz.
+
+## Not kept
+
+The form with positive loss everywhere had Q near 7 at tt, so the whole circuit's rej_2g44 fell to 15.1 dB at tt (ac bench after the trim pick, schematic). ai24 in ip/ is the cascoded first cut with its rppd port shunt, which reads Q 49 at tt (trap24 testbench) and whose loss still turns negative at the cold corners. This budget stays open.

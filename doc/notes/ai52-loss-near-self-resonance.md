@@ -2,7 +2,7 @@
 
 ## Seen
 
-The committed ai52 was run on the trap52 block testbench (benches/trap52.sp, schematic, real node D, IR52 from the bias block).
+The committed ai52 (the first cut, still in ip/) was run on the trap52 block testbench (benches/trap52.sp, schematic, real node D, IR52 from the bias block).
 
 | corner | f0 at code 8 | Re Z at f0, code 8 | Q over the 16 codes | least vds − vdsat |
 |---|---|---|---|---|

@@ -4,7 +4,7 @@ benches/trap24.sp holds trap24 alone at node D, with node D built as the gain st
 
     signoff sim signoff/tafnotch.toml trap24 --corner tt -j 2
 
-Add `--at vdd=1.08,1.32` for both supply ends at a corner, and `--at swing=0` to skip the transients while you tune (the small-signal part takes about 10 s, the swing runs about 5 minutes). The parameters `code_nom` (default 8) and `qmin` (default 30) can be set the same way.
+Add `--at vdd=1.08,1.32` for both supply ends at a corner. The swing transients are off by default, so CI and the mismatch rows run the small-signal part alone (about 10 s). Add `--at swing=1`, or run `make traps`, for the swing part (about 5 minutes). The parameters `code_nom` (default 8) and `qmin` (default 30) can be set the same way.
 
 ## Small-signal part
 
@@ -40,10 +40,10 @@ An inductor copy (its own bias block, tdac and ai24) is driven at its port throu
 | `idd_cN_ma` | trap24 supply current (inductor and DAC) at codes 0, nominal and 15 |
 | `id_DEV_ua`, `id_dac_DEV_ua` | device current at the nominal code |
 | `vm_DEV_mv`, `vm_dac_DEV_mv`, `vm_min_mv` | vds - vdsat (PSP's vdss), least over codes 0, nominal and 15; `vm_min_mv` covers the inductor's devices |
-| `v_NODE_cN` | DC level of x, g5, y and gt in the inductor at the nominal code |
+| `v_NODE_cN` | DC level of x, g5, y and vc in the inductor at the nominal code |
 | `vport_CASE_mv` | port swing reached in a swing case (f20, f75, f150 at the notch; l20, l125, l250 at 4 GHz) |
 | `f0_CASE_ghz`, `r0_CASE_ohm`, `df0_CASE_pct` | notch frequency and loss at that swing, and the shift from the 20 mV case |
 | `l4g_CASE_nh`, `dl4g_CASE_pct` | inductance at 4 GHz at that swing, and its change from the 20 mV case |
 | `f0_step_err_pct`, `r0_step_err_ohm`, `f0_settle_err_pct`, `r0_settle_err_ohm` | change of the 150 mV figures with the step halved and with the settling doubled |
 
-The device lists in the control block follow ai24's device names. Update them with the cell. The DAC's base mirror xbm sits below its cascode and runs in triode by design in the committed tdac, so its margin is printed for reference only.
+The device lists in the control block follow ai24's device names. Update them with the cell. The DAC's base mirror xbm sits below its cascode and ran in triode by design in the earlier tdac, so its margin is printed for reference only.

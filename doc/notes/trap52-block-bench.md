@@ -8,7 +8,7 @@ Run it from the worktree root:
     signoff sim signoff/tafnotch.toml trap52 --corner ss_cold --at vdd=1.08,1.32 -j 2
     signoff sim signoff/tafnotch.toml trap52 --corner tt --at lin=0 --samples 30 -j 2
 
-The .ac part takes about 25 s. The linear-range transients take 10 to 30 minutes with the committed ai52, because its port collapses under swing and the large levels then need many small steps. Set `lin=0` to leave them out, for example in a mismatch run.
+The .ac part takes about 25 s. The linear-range transients take 10 to 30 minutes with the committed ai52, because its port collapses under swing and the large levels then need many small steps. They are off by default (`lin=0`), so CI and the mismatch row run the .ac part alone. Add `--at lin=1`, or run `make traps`, for them.
 
 ## What it does
 
