@@ -18,7 +18,7 @@ SWEEP_BENCHES := trap24 trap52 ref stage ac
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy scikit-rf matplotlib pytest
 
-test: pytest blocks layout signoff
+test: pytest layout blocks signoff
 
 # drawn leaves, into build/layout
 layout:
@@ -32,8 +32,8 @@ pytest: deps
 	$(PYTHON) -m pytest -v tests || status=$$?; \
 	echo "pytest time: $$(( $$(date +%s) - start )) s"; exit $$status
 
-# block benches that no row uses, at the typical corner
-blocks: deps
+# block benches that no row uses, at the typical corner (stage reads the drawn gm_pair)
+blocks: deps layout
 	@mkdir -p build
 	@set -e; for run in "stage tt" "trap24 tt" "trap52 tt" "ref tt"; do \
 	  set -- $$run; \
