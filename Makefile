@@ -18,7 +18,7 @@ SWEEP_BENCHES := trap24 trap52 ref stage ac
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy scikit-rf matplotlib pytest
 
-test: pytest layout blocks signoff
+test: pytest blocks signoff
 
 # drawn leaves, into build/layout
 layout:
@@ -32,13 +32,14 @@ pytest: deps
 	$(PYTHON) -m pytest -v tests || status=$$?; \
 	echo "pytest time: $$(( $$(date +%s) - start )) s"; exit $$status
 
-# block benches that no row uses, at the typical corner (stage reads the drawn gm_pair)
-blocks: deps layout
+# block benches that no row uses, at the typical corner; they print each signal
+# device's margin above vdsat, which only the schematic names
+blocks: deps
 	@mkdir -p build
 	@set -e; for run in "stage tt" "trap24 tt" "trap52 tt" "ref tt"; do \
 	  set -- $$run; \
-	  echo "== signoff sim $$1 --corner $$2"; \
-	  signoff sim signoff/tafnotch.toml $$1 --corner $$2 > build/block-$$1-$$2.log 2>&1 || { cat build/block-$$1-$$2.log; exit 1; }; \
+	  echo "== signoff sim $$1 --corner $$2 --schematic"; \
+	  signoff sim signoff/tafnotch.toml $$1 --corner $$2 --schematic > build/block-$$1-$$2.log 2>&1 || { cat build/block-$$1-$$2.log; exit 1; }; \
 	  head -n 1 build/block-$$1-$$2.log | cut -c 1-400; \
 	done
 
