@@ -38,8 +38,8 @@ blocks: deps
 	@mkdir -p build
 	@set -e; for run in "stage tt" "trap24 tt" "trap52 tt" "ref tt"; do \
 	  set -- $$run; \
-	  echo "== signoff sim $$1 --corner $$2 --schematic"; \
-	  signoff sim signoff/tafnotch.toml $$1 --corner $$2 --schematic > build/block-$$1-$$2.log 2>&1 || { cat build/block-$$1-$$2.log; exit 1; }; \
+	  echo "== signoff sim $$1 --corner $$2 --schematic --samples 0"; \
+	  signoff sim signoff/tafnotch.toml $$1 --corner $$2 --schematic --samples 0 > build/block-$$1-$$2.log 2>&1 || { cat build/block-$$1-$$2.log; exit 1; }; \
 	  head -n 1 build/block-$$1-$$2.log | cut -c 1-400; \
 	done
 
