@@ -85,9 +85,4 @@ xu3_7 iout irefd b3p b3n vcb vdd vss tdac_unit
 * switches put about 57 fF behind some 80 ohm there. This DAC alone shows 21 fF.
 xrt iout tl vss rppd w=4u l=1.2u                           $ about 80 ohm
 xct tl vss cap_cmim w=5u l=5u                              $ about 37 fF
-
-* wire load
-xwi iout vss cparasitic c=3f
-xwr irefd vss cparasitic c=2f
-xwc vcb vss cparasitic c=2f
 .ends tdac

@@ -215,8 +215,8 @@ def gm_pair(drawing):
 # netlist-driven leaves
 #
 # Every device of the leaf's schematic gets its own column: NMOS and passives in
-# the lower row, PMOS in the upper row inside one n-well. Each net is one
-# metal 4 track in the channel between the rows, and each terminal rises to its
+# the lower row, PMOS in the upper row in an n-well for each body net. Each net is
+# one metal 4 track in the channel between the rows, and each terminal rises to its
 # net's track on its own metal 3 column, so no two nets ever share a column.
 
 RISER = 300
@@ -224,6 +224,9 @@ RISER_PITCH = 700
 TRACK = 300
 TRACK_PITCH = 700
 DEVICE_GAP = 1500
+WELL_SPACE = 1800  # n-wells on different nets, NW.b1
+LATCHUP_REACH = 20000  # p+ active to an n-tap in its well, LU.a
+TAP_COLUMN = 1000
 
 MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
@@ -398,8 +401,8 @@ def netlist_leaf(drawing, name, order=None, dummies=()):
         fail(f"draw: {name}: no drawing for {', '.join(d[2] for d in unknown)}")
     ground = [d[1][3] for d in nmos] + [d[1][2] for d in passives if d[2] == "rppd"]
     supply = [d[1][3] for d in pmos]
-    if len(set(ground)) > 1 or len(set(supply)) > 1:
-        fail(f"draw: {name}: bulks on more than one net each ({set(ground)}, {set(supply)})")
+    if len(set(ground)) > 1:
+        fail(f"draw: {name}: substrate bulks on more than one net ({set(ground)})")
 
     router = Router(drawing)
 
@@ -425,23 +428,48 @@ def netlist_leaf(drawing, name, order=None, dummies=()):
         stack_to_metal3(drawing, "Metal1", -800, tap_y - 500)
         router.riser(ground[0], -800, tap_y - 500)
 
-    # upper row: PMOS in one n-well, with its tap above
+    # upper row: PMOS, an n-well for each body net, side by side
     channel_top = router.route(row_top + 1000, ports) if not pmos else None
     if pmos:
         count = len({net for net, _, _ in router.risers} | {n for d in pmos for n in d[1][:3]} | set(supply))
         channel_top = row_top + 3000 + count * TRACK_PITCH
-        p_start = x
-        p_tops = []
-        x += 2000
-        for instance, nets, model, params in pmos:
-            x, mos = place_mos(drawing, router, instance, nets, model, params, x, channel_top)
-            p_tops.append(mos.top)
-        tap_y = max(p_tops) + 1500
-        drawing.pcell("ntap1", {"w": f"{(x - p_start - DEVICE_GAP) / UM}u", "l": "1u"}, p_start, tap_y)
-        drawing.box("NWell", p_start - 600, channel_top - 1200, x - DEVICE_GAP + 600, tap_y + 1600)
-        stack_to_metal3(drawing, "Metal1", p_start + 400, tap_y + 500)
-        router.riser(supply[0], p_start + 400, tap_y + 500)
+        for body in dict.fromkeys(supply):
+            x = pmos_well(drawing, router, [d for d in pmos if d[1][3] == body], body, x, channel_top)
         router.route(row_top + 1000, ports)
+
+
+def pmos_well(drawing, router, devices, body, x, channel_top):
+    """PMOS on one body net in their own n-well from x, with its tap above;
+    returns where the next well may start."""
+    # the tap above sits about 3 um over the tallest finger
+    tallest = max(value_um(d[3]["w"]) / int(d[3].get("ng", "1")) for d in devices)
+    columns = tallest * UM + 3000 > LATCHUP_REACH
+    p_start = x
+    p_tops = []
+    column_feet = []
+    x += 2000
+    for instance, nets, model, params in devices:
+        x, mos = place_mos(drawing, router, instance, nets, model, params, x, channel_top)
+        p_tops.append(mos.top)
+
+        # add a tap column beside the device when the tap above is out of reach
+        if columns:
+            left = x - DEVICE_GAP + 700
+            column_feet.append((left, mos.bottom_active))
+            x = left + TAP_COLUMN + DEVICE_GAP
+    tap_y = max(p_tops) + 1500
+    drawing.pcell("ntap1", {"w": f"{(x - p_start - DEVICE_GAP) / UM}u", "l": "1u"}, p_start, tap_y)
+
+    # Butt each column on the tap above, because their nBuLay must merge or stay
+    # 1.5 um apart (NBL.b). Metal 1 bridges the gap between their pads.
+    for left, bottom in column_feet:
+        drawing.pcell("ntap1", {"w": f"{TAP_COLUMN / UM}u", "l": f"{(tap_y - bottom) / UM}u"}, left, bottom)
+        drawing.box("Metal1", left, tap_y - 500, left + TAP_COLUMN, tap_y + 500)
+    well_right = x - DEVICE_GAP + 600
+    drawing.box("NWell", p_start - 600, channel_top - 1200, well_right, tap_y + 1600)
+    stack_to_metal3(drawing, "Metal1", p_start + 400, tap_y + 500)
+    router.riser(body, p_start + 400, tap_y + 500)
+    return well_right + WELL_SPACE + 600
 
 
 # DAC units in a one-row common centroid: every bit's units share the row's middle
@@ -465,7 +493,8 @@ def tdac_order(instance):
 
 CELLS = {
     "gm_pair": gm_pair,
-    "tdac": lambda drawing: netlist_leaf(drawing, "tdac", order=tdac_order, dummies={"w": "0.5u", "l": "2u"}),
+    # end dummies of a unit mirror's size
+    "tdac": lambda drawing: netlist_leaf(drawing, "tdac", order=tdac_order, dummies={"w": "8u", "l": "6u"}),
     "ai24": lambda drawing: netlist_leaf(drawing, "ai24"),
     "ai52": lambda drawing: netlist_leaf(drawing, "ai52"),
 }
