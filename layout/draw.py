@@ -288,10 +288,13 @@ class Router:
     def riser(self, net, x, y):
         self.risers.append((net, grid(x), grid(y)))
 
-    def route(self, channel_bottom, ports):
+    def route(self, channel_bottom, ports, first=()):
         drawing = self.drawing
-        nets = sorted({net for net, _, _ in self.risers})
-        tracks = {net: channel_bottom + 1000 + index * TRACK_PITCH for index, net in enumerate(nets)}
+        nets = sorted({net for net, _, _ in self.risers}, key=lambda net: (net not in first, net))
+        # leave an empty track beside the first nets
+        spare = 2 if first else 0
+        tracks = {net: channel_bottom + 1000 + (index + (spare if net not in first else 0)) * TRACK_PITCH
+                  for index, net in enumerate(nets)}
         columns = sorted(x for _, x, _ in self.risers)
         for left, right in zip(columns, columns[1:]):
             if right - left < RISER_PITCH:
@@ -305,7 +308,7 @@ class Router:
             drawing.box("Metal4", min(xs) - RISER // 2, track - TRACK // 2, max(xs) + RISER // 2, track + TRACK // 2)
             if net in ports:
                 drawing.label("Metal4", net, min(xs), track, half=100)
-        return channel_bottom + 2000 + len(nets) * TRACK_PITCH
+        return channel_bottom + 2000 + (len(nets) + spare) * TRACK_PITCH
 
 
 def stack_to_metal3(drawing, bottom, x, y):
@@ -317,7 +320,7 @@ def stack_to_metal3(drawing, bottom, x, y):
         drawing.box("Metal2", x - 200, y - 200, x + 200, y + 200)
 
 
-def place_mos(drawing, router, instance, nets, model, params, x, y):
+def place_mos(drawing, router, instance, nets, model, params, x, y, gap=RISER_PITCH):
     drain, gate, source, _ = nets
     width = value_um(params["w"])
     length = value_um(params["l"])
@@ -333,7 +336,7 @@ def place_mos(drawing, router, instance, nets, model, params, x, y):
     # source and drain straps to columns at their own ends
     low, high = mos.straps[0], mos.straps[1]
     source_x = low[0] + VIA // 2 + VIA_END
-    drain_x = max(high[2] - VIA // 2 - VIA_END, source_x + RISER_PITCH)
+    drain_x = max(high[2] - VIA // 2 - VIA_END, source_x + gap)
     if drain_x > high[2] - VIA // 2 - VIA_END:
         drawing.box("Metal2", high[0], high[1], drain_x + VIA // 2 + VIA_END, high[3])
     stack_to_metal3(drawing, "Metal2", source_x, (low[1] + low[3]) // 2)
@@ -379,7 +382,7 @@ def place_cmim(drawing, router, instance, nets, params, x, y_top):
     return right + 3000 + DEVICE_GAP
 
 
-def netlist_leaf(drawing, name, order=None, dummies=()):
+def netlist_leaf(drawing, name, order=None, dummies=(), first=()):
     cells = read_subckts(globals().get("schematic") or f"ip/{name}.sp")
     ports = cells[name][0]
     devices = flatten(cells, name)
@@ -410,7 +413,9 @@ def netlist_leaf(drawing, name, order=None, dummies=()):
     x = 0
     tops = []
     for instance, nets, model, params in nmos:
-        x, mos = place_mos(drawing, router, instance, nets, model, params, x, 0)
+        # keep a sensitive drain's riser clear of its source's
+        gap = 4 * RISER_PITCH if nets[0] in first else RISER_PITCH
+        x, mos = place_mos(drawing, router, instance, nets, model, params, x, 0, gap)
         tops.append(mos.top)
     row_top = max(tops, default=5000)
     nmos_right = x
@@ -429,13 +434,13 @@ def netlist_leaf(drawing, name, order=None, dummies=()):
         router.riser(ground[0], -800, tap_y - 500)
 
     # upper row: PMOS, an n-well for each body net, side by side
-    channel_top = router.route(row_top + 1000, ports) if not pmos else None
+    channel_top = router.route(row_top + 1000, ports, first) if not pmos else None
     if pmos:
         count = len({net for net, _, _ in router.risers} | {n for d in pmos for n in d[1][:3]} | set(supply))
-        channel_top = row_top + 3000 + count * TRACK_PITCH
+        channel_top = row_top + 3000 + (count + (2 if first else 0)) * TRACK_PITCH
         for body in dict.fromkeys(supply):
             x = pmos_well(drawing, router, [d for d in pmos if d[1][3] == body], body, x, channel_top)
-        router.route(row_top + 1000, ports)
+        router.route(row_top + 1000, ports, first)
 
 
 def pmos_well(drawing, router, devices, body, x, channel_top):
@@ -477,15 +482,19 @@ TDAC_UNITS = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
 
 
 def tdac_order(instance):
-    """Row position: reference stack, the unit array, then the base and the inverters."""
+    """Row position: reference stack, the unit array, the bias and inverters, then
+    the switches on iout next to the output network."""
     if instance.startswith("dummy_"):
         return 99 if instance.endswith("left") else 199
     if instance.startswith("xu"):
         bit, copy = (int(n) for n in instance.split(".")[0][2:].split("_"))
-        slots = [index for index, value in enumerate(TDAC_UNITS) if value == bit]
-        return 100 + slots[copy]
+        slot = [index for index, value in enumerate(TDAC_UNITS) if value == bit][copy]
+        device = instance.split(".")[1]
+        return {"xmu": 100, "xoff": 350, "xon": 400}[device] + slot
     if instance.startswith("xr") or instance.startswith("xm"):
         return 0
+    if instance == "xbc":
+        return 450
     if instance.startswith("xb"):
         return 200
     return 300
@@ -494,7 +503,8 @@ def tdac_order(instance):
 CELLS = {
     "gm_pair": gm_pair,
     # end dummies of a unit mirror's size
-    "tdac": lambda drawing: netlist_leaf(drawing, "tdac", order=tdac_order, dummies={"w": "8u", "l": "6u"}),
+    # iout is the inductor's mirror gate: its track runs nearest the switches
+    "tdac": lambda drawing: netlist_leaf(drawing, "tdac", order=tdac_order, dummies={"w": "8u", "l": "6u"}, first=("iout",)),
     "ai24": lambda drawing: netlist_leaf(drawing, "ai24"),
     "ai52": lambda drawing: netlist_leaf(drawing, "ai52"),
 }
