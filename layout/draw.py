@@ -215,8 +215,8 @@ def gm_pair(drawing):
 # netlist-driven leaves
 #
 # Every device of the leaf's schematic gets its own column: NMOS and passives in
-# the lower row, PMOS in the upper row inside one n-well. Each net is one
-# metal 4 track in the channel between the rows, and each terminal rises to its
+# the lower row, PMOS in the upper row in an n-well for each body net. Each net is
+# one metal 4 track in the channel between the rows, and each terminal rises to its
 # net's track on its own metal 3 column, so no two nets ever share a column.
 
 RISER = 300
@@ -224,6 +224,9 @@ RISER_PITCH = 700
 TRACK = 300
 TRACK_PITCH = 700
 DEVICE_GAP = 1500
+WELL_SPACE = 1800  # n-wells on different nets, NW.b1
+LATCHUP_REACH = 20000  # p+ active to an n-tap in its well, LU.a
+TAP_COLUMN = 1000
 
 MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
@@ -285,10 +288,13 @@ class Router:
     def riser(self, net, x, y):
         self.risers.append((net, grid(x), grid(y)))
 
-    def route(self, channel_bottom, ports):
+    def route(self, channel_bottom, ports, first=()):
         drawing = self.drawing
-        nets = sorted({net for net, _, _ in self.risers})
-        tracks = {net: channel_bottom + 1000 + index * TRACK_PITCH for index, net in enumerate(nets)}
+        nets = sorted({net for net, _, _ in self.risers}, key=lambda net: (net not in first, net))
+        # leave an empty track beside the first nets
+        spare = 2 if first else 0
+        tracks = {net: channel_bottom + 1000 + (index + (spare if net not in first else 0)) * TRACK_PITCH
+                  for index, net in enumerate(nets)}
         columns = sorted(x for _, x, _ in self.risers)
         for left, right in zip(columns, columns[1:]):
             if right - left < RISER_PITCH:
@@ -302,7 +308,7 @@ class Router:
             drawing.box("Metal4", min(xs) - RISER // 2, track - TRACK // 2, max(xs) + RISER // 2, track + TRACK // 2)
             if net in ports:
                 drawing.label("Metal4", net, min(xs), track, half=100)
-        return channel_bottom + 2000 + len(nets) * TRACK_PITCH
+        return channel_bottom + 2000 + (len(nets) + spare) * TRACK_PITCH
 
 
 def stack_to_metal3(drawing, bottom, x, y):
@@ -314,7 +320,7 @@ def stack_to_metal3(drawing, bottom, x, y):
         drawing.box("Metal2", x - 200, y - 200, x + 200, y + 200)
 
 
-def place_mos(drawing, router, instance, nets, model, params, x, y):
+def place_mos(drawing, router, instance, nets, model, params, x, y, gap=RISER_PITCH):
     drain, gate, source, _ = nets
     width = value_um(params["w"])
     length = value_um(params["l"])
@@ -330,7 +336,7 @@ def place_mos(drawing, router, instance, nets, model, params, x, y):
     # source and drain straps to columns at their own ends
     low, high = mos.straps[0], mos.straps[1]
     source_x = low[0] + VIA // 2 + VIA_END
-    drain_x = max(high[2] - VIA // 2 - VIA_END, source_x + RISER_PITCH)
+    drain_x = max(high[2] - VIA // 2 - VIA_END, source_x + gap)
     if drain_x > high[2] - VIA // 2 - VIA_END:
         drawing.box("Metal2", high[0], high[1], drain_x + VIA // 2 + VIA_END, high[3])
     stack_to_metal3(drawing, "Metal2", source_x, (low[1] + low[3]) // 2)
@@ -376,7 +382,7 @@ def place_cmim(drawing, router, instance, nets, params, x, y_top):
     return right + 3000 + DEVICE_GAP
 
 
-def netlist_leaf(drawing, name, order=None, dummies=()):
+def netlist_leaf(drawing, name, order=None, dummies=(), first=()):
     cells = read_subckts(globals().get("schematic") or f"ip/{name}.sp")
     ports = cells[name][0]
     devices = flatten(cells, name)
@@ -398,8 +404,8 @@ def netlist_leaf(drawing, name, order=None, dummies=()):
         fail(f"draw: {name}: no drawing for {', '.join(d[2] for d in unknown)}")
     ground = [d[1][3] for d in nmos] + [d[1][2] for d in passives if d[2] == "rppd"]
     supply = [d[1][3] for d in pmos]
-    if len(set(ground)) > 1 or len(set(supply)) > 1:
-        fail(f"draw: {name}: bulks on more than one net each ({set(ground)}, {set(supply)})")
+    if len(set(ground)) > 1:
+        fail(f"draw: {name}: substrate bulks on more than one net ({set(ground)})")
 
     router = Router(drawing)
 
@@ -407,7 +413,9 @@ def netlist_leaf(drawing, name, order=None, dummies=()):
     x = 0
     tops = []
     for instance, nets, model, params in nmos:
-        x, mos = place_mos(drawing, router, instance, nets, model, params, x, 0)
+        # keep a sensitive drain's riser clear of its source's
+        gap = 4 * RISER_PITCH if nets[0] in first else RISER_PITCH
+        x, mos = place_mos(drawing, router, instance, nets, model, params, x, 0, gap)
         tops.append(mos.top)
     row_top = max(tops, default=5000)
     nmos_right = x
@@ -425,23 +433,48 @@ def netlist_leaf(drawing, name, order=None, dummies=()):
         stack_to_metal3(drawing, "Metal1", -800, tap_y - 500)
         router.riser(ground[0], -800, tap_y - 500)
 
-    # upper row: PMOS in one n-well, with its tap above
-    channel_top = router.route(row_top + 1000, ports) if not pmos else None
+    # upper row: PMOS, an n-well for each body net, side by side
+    channel_top = router.route(row_top + 1000, ports, first) if not pmos else None
     if pmos:
         count = len({net for net, _, _ in router.risers} | {n for d in pmos for n in d[1][:3]} | set(supply))
-        channel_top = row_top + 3000 + count * TRACK_PITCH
-        p_start = x
-        p_tops = []
-        x += 2000
-        for instance, nets, model, params in pmos:
-            x, mos = place_mos(drawing, router, instance, nets, model, params, x, channel_top)
-            p_tops.append(mos.top)
-        tap_y = max(p_tops) + 1500
-        drawing.pcell("ntap1", {"w": f"{(x - p_start - DEVICE_GAP) / UM}u", "l": "1u"}, p_start, tap_y)
-        drawing.box("NWell", p_start - 600, channel_top - 1200, x - DEVICE_GAP + 600, tap_y + 1600)
-        stack_to_metal3(drawing, "Metal1", p_start + 400, tap_y + 500)
-        router.riser(supply[0], p_start + 400, tap_y + 500)
-        router.route(row_top + 1000, ports)
+        channel_top = row_top + 3000 + (count + (2 if first else 0)) * TRACK_PITCH
+        for body in dict.fromkeys(supply):
+            x = pmos_well(drawing, router, [d for d in pmos if d[1][3] == body], body, x, channel_top)
+        router.route(row_top + 1000, ports, first)
+
+
+def pmos_well(drawing, router, devices, body, x, channel_top):
+    """PMOS on one body net in their own n-well from x, with its tap above;
+    returns where the next well may start."""
+    # the tap above sits about 3 um over the tallest finger
+    tallest = max(value_um(d[3]["w"]) / int(d[3].get("ng", "1")) for d in devices)
+    columns = tallest * UM + 3000 > LATCHUP_REACH
+    p_start = x
+    p_tops = []
+    column_feet = []
+    x += 2000
+    for instance, nets, model, params in devices:
+        x, mos = place_mos(drawing, router, instance, nets, model, params, x, channel_top)
+        p_tops.append(mos.top)
+
+        # add a tap column beside the device when the tap above is out of reach
+        if columns:
+            left = x - DEVICE_GAP + 700
+            column_feet.append((left, mos.bottom_active))
+            x = left + TAP_COLUMN + DEVICE_GAP
+    tap_y = max(p_tops) + 1500
+    drawing.pcell("ntap1", {"w": f"{(x - p_start - DEVICE_GAP) / UM}u", "l": "1u"}, p_start, tap_y)
+
+    # Butt each column on the tap above, because their nBuLay must merge or stay
+    # 1.5 um apart (NBL.b). Metal 1 bridges the gap between their pads.
+    for left, bottom in column_feet:
+        drawing.pcell("ntap1", {"w": f"{TAP_COLUMN / UM}u", "l": f"{(tap_y - bottom) / UM}u"}, left, bottom)
+        drawing.box("Metal1", left, tap_y - 500, left + TAP_COLUMN, tap_y + 500)
+    well_right = x - DEVICE_GAP + 600
+    drawing.box("NWell", p_start - 600, channel_top - 1200, well_right, tap_y + 1600)
+    stack_to_metal3(drawing, "Metal1", p_start + 400, tap_y + 500)
+    router.riser(body, p_start + 400, tap_y + 500)
+    return well_right + WELL_SPACE + 600
 
 
 # DAC units in a one-row common centroid: every bit's units share the row's middle
@@ -449,15 +482,19 @@ TDAC_UNITS = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
 
 
 def tdac_order(instance):
-    """Row position: reference stack, the unit array, then the base and the inverters."""
+    """Row position: reference stack, the unit array, the bias and inverters, then
+    the switches on iout next to the output network."""
     if instance.startswith("dummy_"):
         return 99 if instance.endswith("left") else 199
     if instance.startswith("xu"):
         bit, copy = (int(n) for n in instance.split(".")[0][2:].split("_"))
-        slots = [index for index, value in enumerate(TDAC_UNITS) if value == bit]
-        return 100 + slots[copy]
+        slot = [index for index, value in enumerate(TDAC_UNITS) if value == bit][copy]
+        device = instance.split(".")[1]
+        return {"xmu": 100, "xoff": 350, "xon": 400}[device] + slot
     if instance.startswith("xr") or instance.startswith("xm"):
         return 0
+    if instance == "xbc":
+        return 450
     if instance.startswith("xb"):
         return 200
     return 300
@@ -465,7 +502,9 @@ def tdac_order(instance):
 
 CELLS = {
     "gm_pair": gm_pair,
-    "tdac": lambda drawing: netlist_leaf(drawing, "tdac", order=tdac_order, dummies={"w": "0.5u", "l": "2u"}),
+    # end dummies of a unit mirror's size
+    # iout is the inductor's mirror gate: its track runs nearest the switches
+    "tdac": lambda drawing: netlist_leaf(drawing, "tdac", order=tdac_order, dummies={"w": "8u", "l": "6u"}, first=("iout",)),
     "ai24": lambda drawing: netlist_leaf(drawing, "ai24"),
     "ai52": lambda drawing: netlist_leaf(drawing, "ai52"),
 }
