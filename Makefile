@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_BENCHES := func ac noise sp compress midcode stab kick ramp power
 JOBS ?= $(shell nproc)
 
-DRAWN := gm_pair
+DRAWN := gm_pair ai24 ai52
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 

@@ -35,10 +35,4 @@ xm7 a y vss vss sg13_lv_nmos w=8u l=0.13u ng=4      $ 1:1 output, drain is the p
 * shunt adds loss that grows the same way and sets Q near 50 at the notch.
 xrs a sh vss rppd w=1u l=4.2u                       $ about 1.1 kohm
 xcs sh vss cap_cmim w=15u l=15u                     $ ac ground for the shunt above 1 GHz
-
-* wire load
-xwa a vss cparasitic c=2f
-xwx x vss cparasitic c=2f
-xwg g5 vss cparasitic c=1f
-xwy y vss cparasitic c=1f
 .ends ai24

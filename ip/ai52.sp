@@ -33,10 +33,4 @@ xm7 a y vss vss sg13_lv_nmos w=6u l=0.13u ng=3       $ 1:1 output, drain is the 
 * shunt adds loss that grows the same way and sets Q near 35 at the notch.
 xrs a sh vss rppd w=1u l=4.5u                        $ about 1.2 kohm
 xcs sh vss cap_cmim w=15u l=15u                      $ ac ground for the shunt above 1 GHz
-
-* wire load
-xwa a vss cparasitic c=2f
-xwx x vss cparasitic c=2f
-xwg g5 vss cparasitic c=1f
-xwy y vss cparasitic c=1f
 .ends ai52

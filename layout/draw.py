@@ -108,10 +108,11 @@ class Drawing:
 
 class Mos:
     """A multi-finger MOS from the kit's PCell, with a gate strap below the
-    channel and two metal 2 straps above it: the even diffusions join the lower
-    one and the odd ones the upper one."""
+    channel and two metal 2 straps above it, or with inside across the ends of
+    the fingers themselves: the even diffusions join the lower one and the odd
+    ones the upper one."""
 
-    def __init__(self, drawing, model, w_um, l_um, fingers, x, y, strap=600):
+    def __init__(self, drawing, model, w_um, l_um, fingers, x, y, strap=600, inside=False):
         self.drawing = drawing
         kind = "nmos" if "nmos" in model else "pmos"
         params = {"w": f"{w_um}u", "l": f"{l_um}u", "ng": fingers}
@@ -141,9 +142,13 @@ class Mos:
         self.gate_right = polys[-1].right + 100
         drawing.box("Metal1", self.gate_left - 50, contact_bottom - 50, self.gate_right + 50, contact_bottom + CONT + 50)
 
-        # diffusions up to their straps
-        low = (self.top_active + 250, self.top_active + 250 + strap)
-        high = (low[1] + MN_WIDE_SPACE + 60, low[1] + MN_WIDE_SPACE + 60 + strap)
+        # diffusions up to their straps, or straps across the fingers' own ends
+        if inside:
+            low = (self.bottom_active, self.bottom_active + strap)
+            high = (self.top_active - strap, self.top_active)
+        else:
+            low = (self.top_active + 250, self.top_active + 250 + strap)
+            high = (low[1] + MN_WIDE_SPACE + 60, low[1] + MN_WIDE_SPACE + 60 + strap)
         for index, stripe in enumerate(stripes):
             centre = (stripe.left + stripe.right) // 2
             y1, y2 = low if index % 2 == 0 else high
@@ -314,12 +319,12 @@ def stack_to_metal3(drawing, bottom, x, y):
         drawing.box("Metal2", x - 200, y - 200, x + 200, y + 200)
 
 
-def place_mos(drawing, router, instance, nets, model, params, x, y):
+def place_mos(drawing, router, instance, nets, model, params, x, y, inside=False):
     drain, gate, source, _ = nets
     width = value_um(params["w"])
     length = value_um(params["l"])
     fingers = int(params.get("ng", "1"))
-    mos = Mos(drawing, model, round(width, 4), round(length, 4), fingers, x + 1500, y, strap=400)
+    mos = Mos(drawing, model, round(width, 4), round(length, 4), fingers, x + 1500, y, strap=400, inside=inside)
 
     # gate to a column left of the device
     gate_x = mos.gate_left - 900
@@ -463,11 +468,322 @@ def tdac_order(instance):
     return 300
 
 
+# active inductors
+#
+# ai24 and ai52 are drawn from a plan. Each PMOS of the gyrator loop sits
+# above the NMOS it works with, across a channel of metal 4 tracks, and the
+# loop's resistors lie in the channel itself. The capacitors hang in a band
+# below the NMOS row and reach the channel on metal 5 straps, which cross the
+# NMOS row clear of its metal 3 risers. Bias devices and bypass capacitors go
+# to the ends of the rows, and the mirror gate net runs above the PMOS row.
+
+STRAP = 400
+STRAP_PITCH = 1400
+BAND_TOP = -4000
+
+
+class Mirror(Drawing):
+    """A view of a drawing upside down about y = axis / 2, so that a device
+    drawn through it faces the other way."""
+
+    def __init__(self, drawing, router, axis):
+        self.drawing = drawing
+        self.router = router
+        self.axis = axis
+        self.layout = drawing.layout
+        self.top = drawing.top
+        self.layers = drawing.layers
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.drawing.box(layer, x1, self.axis - y1, x2, self.axis - y2)
+
+    def pcell(self, name, params, x, y, rotation=0):
+        cell = self.layout.create_cell(name, "SG13_dev", params)
+        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rotation, True, grid(x), grid(self.axis - y))))
+        return cell
+
+    def riser(self, net, x, y):
+        self.router.riser(net, x, self.axis - y)
+
+
+def footprint(model, params, inside):
+    """Risers, advance and height of one MOS column drawn at the origin, from a scratch layout."""
+    key = (model, tuple(sorted(params.items())), inside)
+    if key not in footprint.cache:
+        scratch = Drawing("scratch")
+        router = Router(scratch)
+        advance, mos = place_mos(scratch, router, "scratch", ["d", "g", "s", "b"], model, params, 0, 0, inside=inside)
+        footprint.cache[key] = (router.risers, advance, mos.top)
+    return footprint.cache[key]
+
+
+footprint.cache = {}
+
+
+class Channel:
+    """Metal 4 tracks in rows, reached by metal 3 risers from the transistor
+    rows and the resistors and by metal 5 straps from the capacitor band."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.tracks = {}
+        self.risers = []
+        self.straps = []
+
+    def place(self, rows, bottom):
+        for index, row in enumerate(rows):
+            for net in row:
+                if net in self.tracks:
+                    fail(f"draw: net {net} has two rows in the plan")
+                self.tracks[net] = bottom + index * TRACK_PITCH
+        return bottom + (len(rows) - 1) * TRACK_PITCH
+
+    def riser(self, net, x, y):
+        self.risers.append((net, grid(x), grid(y)))
+
+    def strap(self, net, x, y):
+        self.straps.append((net, grid(x), grid(y)))
+
+    def meets(self, pin, other, pitch):
+        net, x, y = pin
+        other_net, other_x, other_y = other
+        if net == other_net or abs(x - other_x) >= pitch:
+            return False
+        low, high = sorted((y, self.tracks[net]))
+        other_low, other_high = sorted((other_y, self.tracks[other_net]))
+        return low < other_high + pitch and other_low < high + pitch
+
+    def blocked(self, pins):
+        return any(self.meets(pin, other, RISER_PITCH) for pin in pins for other in self.risers)
+
+    def route(self, ports):
+        drawing = self.drawing
+        missing = {net for net, _, _ in self.risers + self.straps} - set(self.tracks)
+        if missing:
+            fail(f"draw: no track in the plan for {', '.join(sorted(missing))}")
+        for pins, pitch in ((self.risers, RISER_PITCH), (self.straps, STRAP_PITCH)):
+            for index, pin in enumerate(pins):
+                for other in pins[index + 1:]:
+                    if self.meets(pin, other, pitch):
+                        fail(f"draw: {pin[0]} and {other[0]} meet at x {pin[1]} and {other[1]} nm")
+
+        # risers and straps to their tracks; one via where two of a net meet
+        for pins, layer, cut, width in ((self.risers, "Metal3", "Via3", RISER), (self.straps, "Metal5", "Via4", STRAP)):
+            cuts = []
+            for net, x, y in pins:
+                track = self.tracks[net]
+                drawing.box(layer, x - width // 2, min(y, track) - width // 2, x + width // 2, max(y, track) + width // 2)
+                if all(other != net or abs(x - other_x) >= VIA + VIA_SPACE for other, other_x in cuts):
+                    drawing.box(cut, x - VIA // 2, track - VIA // 2, x + VIA // 2, track + VIA // 2)
+                    cuts.append((net, x))
+
+        # tracks; nets that share a row must stay apart
+        spans = {}
+        for net, x, _ in self.risers + self.straps:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        for net, (low, high) in spans.items():
+            for other, (other_low, other_high) in spans.items():
+                if other != net and self.tracks[other] == self.tracks[net] and low < other_high + 1500 and other_low < high + 1500:
+                    fail(f"draw: {net} ({low} to {high} nm) and {other} ({other_low} to {other_high} nm) share a track row")
+            track = self.tracks[net]
+            drawing.box("Metal4", low - RISER // 2, track - TRACK // 2, high + RISER // 2, track + TRACK // 2)
+            if net in ports:
+                drawing.label("Metal4", net, low, track, half=100)
+
+
+def stack_to_metal5(drawing, bottom, x, y):
+    drawing.via_stack(bottom, "Metal5", x, y, columns=1, rows=1)
+
+    # pad the intermediate squares up to their minimum area
+    layers = ["Metal1", "Metal2", "Metal3", "Metal4"]
+    for layer in layers[layers.index(bottom) + 1:]:
+        drawing.box(layer, x - 200, y - 200, x + 200, y + 200)
+
+
+def lying_rppd(drawing, nets, params, x, centre, flip):
+    """A poly resistor lying along y = centre from x, with a metal 1 lead beyond
+    each head; returns the leads as (net, x, y), the first net at the left
+    unless flipped."""
+    width = int(value_um(params["w"]) * UM)
+    length = int(value_um(params["l"]) * UM)
+    body_y = centre - width // 2
+    origin = x + length + 610
+    cell = drawing.pcell("rppd", {"w": params["w"], "l": params["l"], "b": 0}, origin, body_y, rotation=1)
+    turn = db.Trans(1, False, grid(origin), grid(body_y))
+    pads = sorted((pad.transformed(turn) for pad in drawing.shapes_of(cell, "Metal1")), key=lambda b: b.left)
+    ends = nets[:2][::-1] if flip else nets[:2]
+    leads = []
+    for net, pad, outward in zip(ends, pads, (-1, 1)):
+        column = pad.left - 500 if outward < 0 else pad.right + 500
+        centre_y = (pad.bottom + pad.top) // 2
+        drawing.box("Metal1", min(column, pad.left) - 200, centre_y - 150, max(column, pad.right) + 200, centre_y + 150)
+        leads.append((net, column, centre_y))
+    return leads
+
+
+def band_cmim(drawing, channel, nets, params, x, top, flip, columns):
+    """A MIM capacitor hung from top. The bottom plate rises on its own metal 5
+    at one edge and the top plate through a TopMetal1 tab at the other; either
+    can be led sideways along the top edge to a column of the plan."""
+    width = int(value_um(params["w"]) * UM)
+    length = int(value_um(params["l"]) * UM)
+    top_net, bottom_net = nets[:2]
+    plate_top = top - 2000
+    drawing.pcell("cmim", {"w": params["w"], "l": params["l"]}, x, plate_top - length)
+    bottom_x, top_x = (x + width - STRAP // 2, x + 1420) if flip else (x + STRAP // 2, x + width - 1420)
+    bottom_to, top_to = (edge if to is None else int(to * UM) for to, edge in zip(columns, (bottom_x, top_x)))
+
+    # bottom plate: the plate's metal 5, carried out along its top edge
+    drawing.box("Metal5", min(bottom_x, bottom_to) - STRAP // 2, plate_top + 200, max(bottom_x, bottom_to) + STRAP // 2, plate_top + 600)
+    channel.strap(bottom_net, bottom_to, plate_top + 600)
+
+    # top plate: a TopMetal1 tab 0.6 um inside the MIM's edges, down to metal 5
+    # clear of the bottom plate, which overhangs the MIM by 0.6 um
+    via_y = plate_top + 1600
+    drawing.box("TopMetal1", top_x - 820, plate_top - 1500, top_x + 820, via_y + 820)
+    drawing.via_stack("Metal5", "TopMetal1", top_x, via_y, columns=1, rows=1)
+    drawing.box("Metal5", min(top_x, top_to) - STRAP // 2, via_y - STRAP // 2, max(top_x, top_to) + STRAP // 2, via_y + STRAP // 2)
+    channel.strap(top_net, top_to, via_y)
+
+
+def inductor_leaf(drawing, name, plan):
+    cells = read_subckts(globals().get("schematic") or f"ip/{name}.sp")
+    ports = cells[name][0]
+    devices = {d[0]: d for d in flatten(cells, name)}
+    wires = [d for d in devices if devices[d][2] == "cparasitic"]
+    if wires:
+        fail(f"draw: {name} still holds estimated wire loads: {', '.join(wires)}")
+    planned = [entry[0] for part in ("lower", "upper", "band", "lying") for entry in plan[part]]
+    if sorted(planned) != sorted(devices):
+        fail(f"draw: the plan of {name} and its schematic differ in {', '.join(sorted(set(planned) ^ set(devices)))}")
+    channel = Channel(drawing)
+
+    def inside(instance):
+        """Straps across the fingers where two fit on them, which keeps the
+        diffusion leads short."""
+        params = devices[instance][3]
+        return value_um(params["w"]) / int(params.get("ng", "1")) * UM >= 2 * 400 + M2_SPACE
+
+    def place(instance, x, base):
+        """One MOS column at x whose lowest shape sits at base, the right way up or flipped."""
+        _, nets, model, params = devices[instance]
+        _, _, height = footprint(model, params, inside(instance))
+        view = Mirror(drawing, channel, 2 * base + height + 480) if instance in plan["flipped"] else drawing
+        router = view if instance in plan["flipped"] else channel
+        x, _ = place_mos(view, router, instance, nets, model, params, x, base + 480, inside=inside(instance))
+        return x, base + height + 480
+
+    # lower row: NMOS, each at its planned x or further right
+    x = 0
+    tops = []
+    for instance, least in plan["lower"]:
+        x = x if least is None else max(x, int(least * UM))
+        x, top = place(instance, x, -480)
+        tops.append(top)
+    lower_left = int(plan["lower"][0][1] * UM)
+    bottom = max(tops) + 1000
+    channel_top = channel.place(plan["rows"], bottom)
+
+    # bias nets and the ground under the row, over its substrate tap
+    tap_y = -2500
+    channel.place(plan["under"], -1200 - (len(plan["under"]) - 1) * TRACK_PITCH)
+    substrate_tap(drawing, lower_left, tap_y - 1000, x - DEVICE_GAP, tap_y)
+    drawing.box("Metal1", lower_left - 1100, tap_y - 970, lower_left + 500, tap_y - 30)
+    stack_to_metal3(drawing, "Metal1", lower_left - 800, tap_y - 500)
+    channel.riser(plan["ground"], lower_left - 800, tap_y - 500)
+
+    # resistors lying in the channel, between rows
+    for instance, at, level, flip in plan["lying"]:
+        _, nets, model, params = devices[instance]
+        if not 0 <= level <= len(plan["rows"]) - 1:
+            fail(f"draw: {instance} lies outside the channel")
+        for net, column, lead_y in lying_rppd(drawing, nets, params, int(at * UM), bottom + int(level * TRACK_PITCH), flip):
+            stack_to_metal3(drawing, "Metal1", column, lead_y)
+            drawing.box("Metal3", column - 200, lead_y - 200, column + 200, lead_y + 200)
+            channel.riser(net, column, lead_y)
+
+    # capacitors and bias resistors in the band below the tap
+    for instance, at, drop, flip, columns in plan["band"]:
+        _, nets, model, params = devices[instance]
+        top = BAND_TOP - int(drop * UM)
+        if model == "cap_cmim":
+            band_cmim(drawing, channel, nets, params, int(at * UM), top, flip, columns or (None, None))
+            continue
+        for net, column, lead_y in lying_rppd(drawing, nets, params, int(at * UM), top - 1250, flip):
+            stack_to_metal5(drawing, "Metal1", column, lead_y)
+            channel.strap(net, column, lead_y)
+
+    # upper row: PMOS in one n-well above the channel, the mirror gate net above it
+    base = channel_top + 1000
+    heights = [footprint(*devices[instance][2:], inside(instance))[2] for instance, _ in plan["upper"]]
+    well_tap = base + max(heights) + 480 + 1500
+    channel.place(plan["over"], well_tap + 2000)
+
+    def pins(instance, x):
+        """Where the risers of a PMOS placed at x would start."""
+        _, nets, model, params = devices[instance]
+        roles = {"d": nets[0], "g": nets[1], "s": nets[2]}
+        risers, _, height = footprint(model, params, inside(instance))
+        if instance in plan["flipped"]:
+            return [(roles[net], x + rx, base + height - ry) for net, rx, ry in risers]
+        return [(roles[net], x + rx, base + 480 + ry) for net, rx, ry in risers]
+
+    # each PMOS moves right until its risers clear those below
+    upper_left = int(plan["upper"][0][1] * UM) - 2000
+    x = upper_left + 2000
+    for instance, least in plan["upper"]:
+        x = x if least is None else max(x, int(least * UM))
+        while channel.blocked(pins(instance, x)):
+            x += 100
+        x, _ = place(instance, x, base)
+    supply = devices[plan["upper"][0][0]][1][3]
+    drawing.pcell("ntap1", {"w": f"{(x - upper_left - DEVICE_GAP) / UM}u", "l": "1u"}, upper_left, well_tap)
+    drawing.box("NWell", upper_left - 600, base - 700, x - DEVICE_GAP + 600, well_tap + 1600)
+    stack_to_metal3(drawing, "Metal1", upper_left + 400, well_tap + 500)
+    channel.riser(supply, upper_left + 400, well_tap + 500)
+    channel.route(ports)
+
+
+# Plans: rows list (instance, x in um) left to right, None for right after the
+# previous device; lying resistors sit at (x, level in track rows, flipped);
+# band entries are (instance, x, drop below the band's top in um, flipped,
+# columns in um that the bottom and top plates are led to). Track rows go
+# bottom to top: "rows" in the channel, "under" below the NMOS row, "over"
+# above the n-well tap. Flipped devices face their straps down.
+
+AI24_PLAN = {
+    "ground": "vss",
+    "lower": [("xmc", 0), ("xmcs", None), ("xm6", None), ("xm4", None), ("xm7", None), ("xmd", None), ("xms", None)],
+    "upper": [("xpc", -8.4), ("xp0", None), ("xp4", 2.9), ("xpa", None), ("xm5", None)],
+    "lying": [("xrf", 13.8, 0, False), ("xrs", 29.0, 4.5, False)],
+    "band": [("xdc", -29, 0, False, None), ("xcc", -17, 0, False, None), ("xrc", 0, 0, False, None),
+             ("xcf", 13.2, 0, True, (30.2, 14.5)), ("xcs", 40, 0, True, None)],
+    "rows": [["x", "g5"], [], ["s6", "y"], [], ["a"], ["sh"]],
+    "under": [["vss"], ["vcd"], ["vc"]],
+    "over": [["it"], ["vdd"]],
+    "flipped": {"xpc", "xp0", "xp4", "xpa", "xm7"},
+}
+
+AI52_PLAN = {
+    "ground": "vss",
+    "lower": [("xmc", 0), ("xm6", None), ("xm4", None), ("xm7", None), ("xmd", None), ("xms", None)],
+    "upper": [("xpc", -8.45), ("xp0", None), ("xp4", 1.3), ("xpa", None), ("xm5", 26)],
+    "lying": [("xrf", 3.32, 0, False), ("xrs", 20.2, 4.5, False)],
+    "band": [("xrc", -20, 0, False, None), ("xdc", -44, 0, False, None), ("xcc", -30, 0, False, None),
+             ("xcf", 14, 1.5, True, (29.52, 8.72)), ("xcs", 36, 0, True, None)],
+    "rows": [["x", "g5"], [], ["s6", "y"], [], ["a"], ["sh"]],
+    "under": [["vss"], ["vcd"], ["vc"]],
+    "over": [["it"], ["vdd"]],
+    "flipped": {"xpc", "xp0", "xp4", "xpa", "xm7"},
+}
+
+
 CELLS = {
     "gm_pair": gm_pair,
     "tdac": lambda drawing: netlist_leaf(drawing, "tdac", order=tdac_order, dummies={"w": "0.5u", "l": "2u"}),
-    "ai24": lambda drawing: netlist_leaf(drawing, "ai24"),
-    "ai52": lambda drawing: netlist_leaf(drawing, "ai52"),
+    "ai24": lambda drawing: inductor_leaf(drawing, "ai24", AI24_PLAN),
+    "ai52": lambda drawing: inductor_leaf(drawing, "ai52", AI52_PLAN),
 }
 
 

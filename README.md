@@ -12,7 +12,7 @@ tafnotch is a 3.1 to 4.8 GHz low-noise amplifier IP for an ultra-wideband receiv
  IREF ── bias (cascode mirror): VB1, VCAS, IR24, IR52, VBSF
 ```
 
-Every block is hand-written SPICE in `ip/`, one subcircuit a file, with the reason for each size beside the device. The coils are lumped Q-10 models (`coil_q10`), since the kit has no inductor model. Estimated wire loads are the kit's `cparasitic` on the main nets of each leaf and on the level cells' own nets.
+Every block is hand-written SPICE in `ip/`, one subcircuit a file, with the reason for each size beside the device. The coils are lumped Q-10 models (`coil_q10`), since the kit has no inductor model. Estimated wire loads are the kit's `cparasitic` on the main nets of each leaf that is not drawn yet and on the level cells' own nets.
 
 ## Pins
 
