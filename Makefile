@@ -12,7 +12,7 @@ export KLAYOUT_PATH
 CROSSINGS := x_ss_cold_bcs,x_ss_hot_bcs,x_ff_hot_low,x_ff_cold_wcs,x_ff_hot_wcs
 SWEEP_BENCHES := trap24 trap52 ref stage ac
 
-.PHONY: deps test pytest blocks traps signoff demo layout layout-png sweep clean
+.PHONY: deps test pytest blocks traps signoff demo layout layout-png sweep results clean
 
 # Python packages that the measurements import
 deps:
@@ -74,6 +74,10 @@ traps: deps
 sweep: deps layout
 	-signoff sim sweep/crossings.toml $(SWEEP_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/sweep > build/sweep.log 2>&1
 	$(PYTHON) sweep/record.py build/sweep build/sweep.log doc/crossings.md
+
+# the README's results table, from the last signoff run
+results:
+	$(PYTHON) doc/results.py build/signoff/tafnotch
 
 clean:
 	rm -rf build
