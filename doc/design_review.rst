@@ -26,10 +26,10 @@ covered yet stand in ``signoff/pending``.
        transconductor whose NMOS mirror returns the current to the port. At tt every
        signal device has at least 83 mV above vdsat. At ss_cold ai24 keeps 80 mV
        and ai52 does not (xm4 falls into triode), so the case stays open for ai52.
-     - ``trap`` bench: current and vds - vdsat of each device, smallest margin,
-       run at tt (``make test``) and at ss_cold outside CI; the ``rej_*`` rows; the
-       ``startup_state`` row.
-       ``ai_headroom`` on the pending list.
+     - ``trap24`` and ``trap52`` benches: current and vds - vdsat of each device,
+       smallest margin, run at tt (``make test``) and at every corner outside CI
+       (``make traps``); the ``rej_*`` rows; the ``startup_state`` row.
+       ``trap_budgets`` on the pending list.
    * - 2
      - At -23 dBm and 4 GHz the trap ports swing 230 to 350 mV, far past a plain
        gyrator's linear range, so L grows and the notch moves into the band.
@@ -39,7 +39,7 @@ covered yet stand in ``signoff/pending``.
        by 2.6 dB, and the 5.25 GHz tone in ``func`` is not suppressed.
      - ``compress`` bench: gain and port swing at -29, -26 and -23 dBm; ``func``
        bench ``sup_2g44_db`` and ``sup_5g25_db``. The notch depth against blocker
-       level (``make sweep``) is not built yet. ``trap_linearity`` on the pending
+       level (``make sweep``) is not built yet. ``trap_budgets`` on the pending
        list.
    * - 3
      - One series resonator cannot give 6 dB of extra rejection at 2.44 GHz within
@@ -52,7 +52,8 @@ covered yet stand in ``signoff/pending``.
      - Small active inductors load the band edges (5 nH costs 9 to 12 dB).
      - gain row
      - X0 of trap52 at least 4.5 R_D, X0 of trap24 0.535 of that.
-     - ``trap`` bench: L, C and port capacitance; ``ac`` bench ``gain_min_db``.
+     - ``trap24`` and ``trap52`` benches: L, C and port capacitance; ``ac`` bench
+       ``gain_min_db``.
    * - 5
      - 5.15 to 5.35 GHz rejection against 4.8 GHz gain with the notch off centre.
      - gain or rej_wlan52_mc
@@ -63,7 +64,8 @@ covered yet stand in ``signoff/pending``.
      - trim range
      - Spread before trim at most 15 %; range at least 17 % with steps of at most
        2.4 %.
-     - ``trap`` bench: f0 at all 16 codes, largest step and range.
+     - ``trap24`` and ``trap52`` benches: f0 at all 16 codes, largest step and
+       range.
    * - 7
      - The active inductors add 0.6 to 1.1 dB of NF.
      - 0.3 dB line
@@ -115,10 +117,12 @@ covered yet stand in ``signoff/pending``.
      - A plain mirror of a fixed IREF lets f0 follow mobility and cap_cmim, a
        spread of 1.53 across the corners against the DAC's 1.41.
      - notch outside the trim range
-     - Not fixed yet. A constant-gm or temperature-shaped trap reference is the
-       candidate.
-     - ``trap`` bench f0 at each corner (run once, see the notes). Listed as
-       ``bias_spread``.
+     - A constant-gm trap reference (``trapref``) feeds both DACs. It holds gm near
+       1/R, and the corners move rppd and cap_cmim with the MOS corner, so f0 at
+       code 8 still spreads about -23 to +22 % (note "f0 spread over corners is not
+       held by the reference").
+     - ``trap24`` and ``trap52`` benches f0 at each corner (``make traps``); the
+       ``ref`` bench. Listed under ``trap_budgets``.
    * - 15
      - Wires between blocks lose their load once the leaves are drawn, so the notch
        is signed off too high.
