@@ -10,7 +10,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 CROSSINGS := x_ss_cold_bcs,x_ss_hot_bcs,x_ff_hot_low,x_ff_cold_wcs,x_ff_hot_wcs
-SWEEP_BENCHES := trap24 trap52 ref stage ac
+SWEEP_BLOCKS := trap24 trap52 ref stage
 
 .PHONY: deps test pytest blocks traps signoff demo layout layout-png sweep results clean
 
@@ -72,8 +72,9 @@ traps: deps
 
 # each block's shortest bench at the corner crossings, recorded in doc/crossings.md
 sweep: deps layout
-	-signoff sim sweep/crossings.toml $(SWEEP_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/sweep > build/sweep.log 2>&1
-	$(PYTHON) sweep/record.py build/sweep build/sweep.log doc/crossings.md
+	-signoff sim sweep/crossings.toml $(SWEEP_BLOCKS) --corner $(CROSSINGS) --schematic --samples 0 -j $(JOBS) --out build/sweep-blocks > build/sweep-blocks.log 2>&1
+	-signoff sim sweep/crossings.toml ac --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/sweep > build/sweep.log 2>&1
+	$(PYTHON) sweep/record.py doc/crossings.md build/sweep-blocks build/sweep-blocks.log build/sweep build/sweep.log
 
 # the README's results table, from the last signoff run
 results:
