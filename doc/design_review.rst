@@ -239,6 +239,57 @@ budget.
      - All 64 states kept, trapezoidal integration at a 10 ps step.
      - ``kick`` bench; the step check below.
 
+Transient step checks
+---------------------
+
+Each transient bench was run once at tt with its step halved and once with its
+settling time doubled, beside the run it checks (``signoff sim
+signoff/tafnotch.toml func compress kick ramp --corner tt --samples 0`` on copies
+of the decks). These runs used the schematic of every block, before the inductors
+and the DAC were drawn, with the codes the pick chose (9/9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 16 16 16
+
+   * - Bench
+     - Figure
+     - As run
+     - Step halved
+     - Settling doubled
+   * - func
+     - gain_4g_db / sup_2g44_db / sup_5g25_db / desense_db
+     - 16.896 / 13.367 / 2.441 / 1.856
+     - 16.893 / 13.419 / 2.636 / 1.858
+     - 16.897 / 13.368 / 2.442 / 1.855
+   * - compress
+     - gain_dev_db / ref_dev_db
+     - 2.821 / 0.0003
+     - 2.813 / 0.006
+     - 2.821 / 0.0003
+   * - ramp
+     - ring_pp_mv / ramp_dev_mv (fast ramp)
+     - 0.00004 / 0.0002
+     - 0.00004 / 0.0002
+     - 0.0000003 / 0.000001 (codes 0/0; the 15/15 run did not finish)
+   * - kick
+     - ring_pp_mv
+     - 0.0009
+     - did not finish in 30 minutes
+     - did not finish in 30 minutes
+
+Every figure that finished moved by less than 0.2 dB, the largest being the
+5.25 GHz suppression in ``func`` with the step halved (0.195 dB). The halved
+``func`` step was 1.25 ps against 2.5 ps, ``compress`` 0.5 ps against 1 ps,
+``ramp`` 25 ps against 50 ps on the fast ramp and 10 ns against 20 ns on the slow
+one, and ``kick`` 2.5 ps against 5 ps. The doubled settling was 40 ns against
+20 ns before the ``func`` window, 10 ns against 5 ns before each ``compress``
+plateau's window, 3 us against 1.5 us after the fast ramp and 2 us against 1 us
+after the slow ramp, and 23 ns against 11.5 ns between the kick and its window.
+The two kick runs were stopped by the 30-minute limit while other runs shared the
+machine, so the kick step is not checked yet; it stands under ``trap_budgets`` on
+the pending list.
+
 Runs that cover the cases
 -------------------------
 

@@ -32,7 +32,8 @@ xm7 a y vss vss sg13_lv_nmos w=8u l=0.13u ng=4      $ 1:1 output, drain is the p
 
 * port damping
 * The mirror's lag makes the series loss negative, growing as f squared; a port
-* shunt adds loss that grows the same way and sets Q near 50 at the notch.
-xrs a sh vss rppd w=1u l=3.6u                       $ about 0.95 kohm, sets Q near 40 once drawn
+* shunt adds loss that grows the same way. It is sized for ff_cold, where the
+* drawn cell has least loss, so Q at tt is near 20.
+xrs a sh vss rppd w=1u l=3.3u                       $ about 0.9 kohm: loss stays positive at ff_cold once drawn
 xcs sh vss cap_cmim w=15u l=15u                     $ ac ground for the shunt above 1 GHz
 .ends ai24

@@ -27,6 +27,6 @@ iout is the active inductor's mirror gate IT, and its loss is set by the admitta
 
 Every one of these nets is quiet at RF, so the whole 215 fF acts as a load to ground.
 
-## Where it stands
+## Fix
 
-Not fixed. The drawn tdac passes its own sign-off, but it must not replace the schematic in the trap benches until iout is loaded as the inductors' loss allows. A scratch drawing with the bias and inverter NMOS moved to the left of the units cut the total only to 185 fF. The load has to come down in the routing itself: iout routed on a short track of its own, away from irefd, and each xon drawn so that its cs riser does not run beside the iout riser. Those changes are in the router that ai24 and ai52 share. If the load can't come down far enough, xrt and xct have to be resized with it, and the trap bench's loss at f0 checked at every corner.
+The devices on iout were moved together at the end of the row, next to the output network. iout became the channel's lowest track with an empty track beside it, and each output switch's drain riser was moved four pitches away from its source riser. The drawn iout now carries 57 fF (`signoff extract signoff/tdac.toml tdac`). The 54 fF that remain above the schematic's estimate still lower both traps' loss, so the trap caps and the inductors' port shunts were retuned with every drawn leaf in place (note "Traps retuned on the drawn leaves").

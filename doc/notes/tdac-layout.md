@@ -6,7 +6,7 @@ The tuning DAC (tdac) is drawn by `layout/draw.py` in the netlist-driven style o
 KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py -rd cell=tdac -rd out=build/layout
 ```
 
-The cell is 851 um by 128 um (109,258 um²). `make layout-png` renews its snapshot in doc/layout_tdac.png. The schematic carries no estimated wire loads any more. The output network xrt and xct is part of the design and is drawn.
+The cell is 883 um by 130 um (114,500 um²). `make layout-png` renews its snapshot in doc/layout_tdac.png. The schematic carries no estimated wire loads any more. The output network xrt and xct is part of the design and is drawn.
 
 ## Lower row
 
@@ -16,13 +16,18 @@ The NMOS and the passives are placed from left to right in this order:
 |---|---|
 | 1 | reference diode xmr |
 | 2 | left dummy |
-| 3 to 47 | the 15 units, three columns each (xmu, xon, xoff) |
-| 48 | right dummy |
-| 49, 50 | base mirror xbm and its cascode xbc |
-| 51 to 65 | cascode bias (xcm, xcd, xce) and the NMOS of the code inverters |
+| 3 to 17 | the 15 unit mirrors xmu |
+| 18 | right dummy |
+| 19 | base mirror xbm |
+| 20 to 34 | cascode bias (xcm, xcd, xce) and the NMOS of the code inverters |
+| 35 to 49 | the 15 dump switches xoff |
+| 50 to 64 | the 15 output switches xon |
+| 65 | base cascode xbc |
 | 66, 67 | output network xrt and xct |
 
-The units follow the bits 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3, so the units of every bit have their centroid at the middle of the array, where the bit-0 unit sits. A dummy NMOS of a unit mirror's size (8 um by 6 um) closes the array at each end, with every terminal on vss. LVS drops the dummies as shorted devices, and they do nothing in the extracted netlist. A substrate tap on vss runs under the whole row.
+Every device on iout sits at the right end of the row, next to the output network, so the iout track is short. It is the channel's lowest track, with an empty track above it, and each output switch's drain riser stands four pitches from its source riser. The unit nodes (cs) run from the mirrors to their switches on tracks of their own.
+
+The unit mirrors follow the bits 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3, so the mirrors of every bit have their centroid at the middle of the array, where the bit-0 unit sits. A dummy NMOS of a unit mirror's size (8 um by 6 um) closes the array at each end, with every terminal on vss. LVS drops the dummies as shorted devices, and they do nothing in the extracted netlist. A substrate tap on vss runs under the whole row.
 
 ## Upper row
 
@@ -49,12 +54,12 @@ The schematic column comes from `signoff sim signoff/tdac.toml dac --corner tt,s
 
 ## Extracted capacitance
 
-The figures below come from `signoff extract signoff/tdac.toml tdac --to build/extract` (capacitance only), which gives the same netlist as the sign-off run above. The total counts the coupling to every other net.
+The figures below come from `signoff extract signoff/tdac.toml tdac` (capacitance only), which gives the same netlist as the sign-off run. The total counts the coupling to every other net.
 
-| net | removed wire load | extracted total | to vss | to vdd | largest coupling |
+| net | removed wire load | extracted total | to vss | to vdd | to the 15 unit nodes |
 |---|---|---|---|---|---|
-| iout | 3 fF | 215 fF | 27 fF | 0.7 fF | 58 fF to irefd, 92 fF to the 15 unit nodes |
-| irefd | 2 fF | 710 fF | 601 fF | 25 fF | 58 fF to iout |
-| vcb | 2 fF | 100 fF | 13 fF | 27 fF | 12 fF to cdm |
+| iout | 3 fF | 57 fF | 28 fF | 0 fF | 13 fF |
+| irefd | 2 fF | 650 fF | 620 fF | 0 fF | 17 fF |
+| vcb | 2 fF | 114 fF | 18 fF | 34 fF | 1 fF |
 
-irefd is a mirror gate fed from a current, and vcb is a bias node, so their load only slows their settling. The load on iout is a different matter, because iout is the active inductor's mirror gate IT. See the note "Drawn DAC loads IT with 215 fF".
+irefd is a mirror gate fed from a current, and vcb is a bias node, so their load only slows their settling. The load on iout is a different matter, because iout is the active inductor's mirror gate IT. See the note "Drawn DAC loads IT with 215 fF", whose first drawing put 215 fF there.
