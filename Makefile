@@ -38,8 +38,8 @@ blocks: deps
 	@mkdir -p build
 	@set -e; for run in "stage tt" "trap24 tt" "trap52 tt" "ref tt"; do \
 	  set -- $$run; \
-	  echo "== signoff sim $$1 --corner $$2 --schematic --samples 0"; \
-	  signoff sim signoff/tafnotch.toml $$1 --corner $$2 --schematic --samples 0 > build/block-$$1-$$2.log 2>&1 || { cat build/block-$$1-$$2.log; exit 1; }; \
+	  echo "== signoff sim $$1 --corner $$2 --schematic --samples 0 --at margins=1"; \
+	  signoff sim signoff/tafnotch.toml $$1 --corner $$2 --schematic --samples 0 --at margins=1 > build/block-$$1-$$2.log 2>&1 || { cat build/block-$$1-$$2.log; exit 1; }; \
 	  head -n 1 build/block-$$1-$$2.log | cut -c 1-400; \
 	done
 
@@ -67,12 +67,12 @@ demo: deps layout
 
 # the trap benches with their linear-range transients, at every corner (outside CI)
 traps: deps
-	signoff sim signoff/tafnotch.toml trap24 --corner tt,ss_hot,ss_cold,ff_cold --at swing=1 -j $(JOBS) --out build/traps24 | tee build/traps24.log
-	signoff sim signoff/tafnotch.toml trap52 --corner tt,ss_hot,ss_cold,ff_cold --at lin=1 -j $(JOBS) --out build/traps52 | tee build/traps52.log
+	signoff sim signoff/tafnotch.toml trap24 --corner tt,ss_hot,ss_cold,ff_cold --schematic --at swing=1 --at margins=1 -j $(JOBS) --out build/traps24 | tee build/traps24.log
+	signoff sim signoff/tafnotch.toml trap52 --corner tt,ss_hot,ss_cold,ff_cold --schematic --at lin=1 --at margins=1 -j $(JOBS) --out build/traps52 | tee build/traps52.log
 
 # each block's shortest bench at the corner crossings, recorded in doc/crossings.md
 sweep: deps layout
-	-signoff sim sweep/crossings.toml $(SWEEP_BLOCKS) --corner $(CROSSINGS) --schematic --samples 0 -j $(JOBS) --out build/sweep-blocks > build/sweep-blocks.log 2>&1
+	-signoff sim sweep/crossings.toml $(SWEEP_BLOCKS) --corner $(CROSSINGS) --schematic --samples 0 --at margins=1 -j $(JOBS) --out build/sweep-blocks > build/sweep-blocks.log 2>&1
 	-signoff sim sweep/crossings.toml ac --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/sweep > build/sweep.log 2>&1
 	$(PYTHON) sweep/record.py doc/crossings.md build/sweep-blocks build/sweep-blocks.log build/sweep build/sweep.log
 

@@ -7,6 +7,10 @@ vdd vdd 0 dc {vdd} pwl(0 0 20u {vdd})
 iref vdd iref 100u
 riref vdd iref 200k
 
+* device margins, only on the schematic, where the devices have their names
+.param margins=0
+vmargins margins 0 {margins}
+
 * code pins through 1 kohm
 vb0 b0s 0 0
 vb1 b1s 0 0
@@ -47,6 +51,7 @@ foreach d 24 52
   end
 end
 let vop = vector(16)
+let domargins = 0
 let i24 = vector(16)
 let i52 = vector(16)
 
@@ -55,6 +60,7 @@ echo "ref bench: operating point at code 8"
 op
 let tmp = v(vdd)
 set vs = "$&tmp"
+let const.domargins = v(margins)
 let a = 1e6 * i(vr24)
 let b = 1e6 * i(vr52)
 let c = 1e6 * i(vm24)
@@ -86,50 +92,58 @@ set opref = "$&a"
 echo "ref bench: device margins at code 15"
 setplot const
 save all
-foreach dv $nmos
-  save @n.{$dv}.nsg13_lv_nmos[ids] @n.{$dv}.nsg13_lv_nmos[vds] @n.{$dv}.nsg13_lv_nmos[vdss]
-end
-foreach dv $pmos
-  save @n.{$dv}.nsg13_lv_pmos[ids] @n.{$dv}.nsg13_lv_pmos[vds] @n.{$dv}.nsg13_lv_pmos[vdss]
+if const.domargins > 0
+  foreach dv $nmos
+    save @n.{$dv}.nsg13_lv_nmos[ids] @n.{$dv}.nsg13_lv_nmos[vds] @n.{$dv}.nsg13_lv_nmos[vdss]
+  end
+  foreach dv $pmos
+    save @n.{$dv}.nsg13_lv_pmos[ids] @n.{$dv}.nsg13_lv_pmos[vds] @n.{$dv}.nsg13_lv_pmos[vdss]
+  end
 end
 alter vb0 dc = $vs
 alter vb1 dc = $vs
 alter vb2 dc = $vs
 op
-let vmin = 1000
-foreach dv $nmos
-  let mg = 1e3 * (abs(@n.{$dv}.nsg13_lv_nmos[vds]) - abs(@n.{$dv}.nsg13_lv_nmos[vdss]))
-  echo "margin $dv $&mg mV"
-  if mg < vmin
-    let vmin = mg
-    set worst = $dv
+if const.domargins > 0
+  let vmin = 1000
+  foreach dv $nmos
+    let mg = 1e3 * (abs(@n.{$dv}.nsg13_lv_nmos[vds]) - abs(@n.{$dv}.nsg13_lv_nmos[vdss]))
+    echo "margin $dv $&mg mV"
+    if mg < vmin
+      let vmin = mg
+      set worst = $dv
+    end
   end
-end
-foreach dv $pmos
-  let mg = 1e3 * (abs(@n.{$dv}.nsg13_lv_pmos[vds]) - abs(@n.{$dv}.nsg13_lv_pmos[vdss]))
-  echo "margin $dv $&mg mV"
-  if mg < vmin
-    let vmin = mg
-    set worst = $dv
+  foreach dv $pmos
+    let mg = 1e3 * (abs(@n.{$dv}.nsg13_lv_pmos[vds]) - abs(@n.{$dv}.nsg13_lv_pmos[vdss]))
+    echo "margin $dv $&mg mV"
+    if mg < vmin
+      let vmin = mg
+      set worst = $dv
+    end
   end
+  echo "vmargin_min_mv = $&vmin"
+  echo "worst device: $worst"
 end
-echo "vmargin_min_mv = $&vmin"
-echo "worst device: $worst"
 let f = v(it24)
 let g = v(it52)
 echo "vit24_c15_v = $&f"
 echo "vit52_c15_v = $&g"
-let f = v(xd24.vcb)
-let g = v(xd24.xu3_0.cs)
-echo "vcb24_c15_v = $&f"
-echo "cs24_c15_v = $&g"
+if const.domargins > 0
+  let f = v(xd24.vcb)
+  let g = v(xd24.xu3_0.cs)
+  echo "vcb24_c15_v = $&f"
+  echo "cs24_c15_v = $&g"
+end
 let f = v(ir24d)
 echo "irefd24_v = $&f"
 
 * estimate the lowest output level at which the closed cascodes keep 100 mV
-foreach d 24 52
-  let cmp = v(it{$d}) - (abs(@n.xd{$d}.xu3_0.xon.nsg13_lv_nmos[vds]) - abs(@n.xd{$d}.xu3_0.xon.nsg13_lv_nmos[vdss])) + 0.1
-  echo "compliance_{$d}_v = $&cmp"
+if const.domargins > 0
+  foreach d 24 52
+    let cmp = v(it{$d}) - (abs(@n.xd{$d}.xu3_0.xon.nsg13_lv_nmos[vds]) - abs(@n.xd{$d}.xu3_0.xon.nsg13_lv_nmos[vdss])) + 0.1
+    echo "compliance_{$d}_v = $&cmp"
+  end
 end
 
 * sweep the codes

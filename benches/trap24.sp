@@ -1,6 +1,6 @@
 * trap24 block testbench
 
-.param code_nom=8 qmin=30 swing=0
+.param code_nom=8 qmin=30 swing=0 margins=0
 
 * supplies, one of them for the trap alone
 vdd vdd 0 {vdd}
@@ -61,6 +61,7 @@ rb3 b3s b3 1k
 vset_code pcode 0 {code_nom}
 vset_qmin pqmin 0 {qmin}
 vset_swing pswing 0 {swing}
+vset_margins pmargins 0 {margins}
 
 .include $ROOT/ip/gainstage.sp
 .include $ROOT/ip/trap24.sp
@@ -81,11 +82,14 @@ let stmp = v(pqmin)
 set sqmin = "$&stmp"
 let stmp = v(pswing)
 set sswing = "$&stmp"
+let stmp = v(pmargins)
+set smargins = "$&stmp"
 set vsup = "$&vtmp"
 setplot const
 let codenom = $cnom
 let qmin = $sqmin
 let doswing = $sswing
+let domargins = $smargins
 echo "trap24 bench: supply $vsup V, nominal code $cnom"
 echo "qmin = $&qmin"
 echo "f0_target_ghz = 2.44"
@@ -107,15 +111,19 @@ let zi = 0
 let vport = 0
 
 * device list for the margins
+* Devices are named only in the schematic, so the margins run on request
+* (margins=1 with --schematic) and never on drawn leaves.
 save all
-foreach d $pdevs
-  save @n.xt.xai.x{$d}.nsg13_lv_pmos[ids] @n.xt.xai.x{$d}.nsg13_lv_pmos[vds] @n.xt.xai.x{$d}.nsg13_lv_pmos[vdss]
-end
-foreach d $ndevs
-  save @n.xt.xai.x{$d}.nsg13_lv_nmos[ids] @n.xt.xai.x{$d}.nsg13_lv_nmos[vds] @n.xt.xai.x{$d}.nsg13_lv_nmos[vdss]
-end
-foreach d $ddevs
-  save @n.xt.xdac.x{$d}.nsg13_lv_nmos[ids] @n.xt.xdac.x{$d}.nsg13_lv_nmos[vds] @n.xt.xdac.x{$d}.nsg13_lv_nmos[vdss]
+if const.domargins > 0
+  foreach d $pdevs
+    save @n.xt.xai.x{$d}.nsg13_lv_pmos[ids] @n.xt.xai.x{$d}.nsg13_lv_pmos[vds] @n.xt.xai.x{$d}.nsg13_lv_pmos[vdss]
+  end
+  foreach d $ndevs
+    save @n.xt.xai.x{$d}.nsg13_lv_nmos[ids] @n.xt.xai.x{$d}.nsg13_lv_nmos[vds] @n.xt.xai.x{$d}.nsg13_lv_nmos[vdss]
+  end
+  foreach d $ddevs
+    save @n.xt.xdac.x{$d}.nsg13_lv_nmos[ids] @n.xt.xdac.x{$d}.nsg13_lv_nmos[vds] @n.xt.xdac.x{$d}.nsg13_lv_nmos[vdss]
+  end
 end
 
 let k = 0
@@ -143,33 +151,35 @@ while k < 16
         echo "v_{$nd}_c{$kk} = $&vn"
       end
     end
-    let j = 0
-    foreach d $pdevs
-      let id = 1e6 * abs(@n.xt.xai.x{$d}.nsg13_lv_pmos[ids])
-      let mg = 1e3 * (abs(@n.xt.xai.x{$d}.nsg13_lv_pmos[vds]) - abs(@n.xt.xai.x{$d}.nsg13_lv_pmos[vdss]))
-      if $kk = $cnom
-        echo "id_{$d}_ua = $&id"
+    if const.domargins > 0
+      let j = 0
+      foreach d $pdevs
+        let id = 1e6 * abs(@n.xt.xai.x{$d}.nsg13_lv_pmos[ids])
+        let mg = 1e3 * (abs(@n.xt.xai.x{$d}.nsg13_lv_pmos[vds]) - abs(@n.xt.xai.x{$d}.nsg13_lv_pmos[vdss]))
+        if $kk = $cnom
+          echo "id_{$d}_ua = $&id"
+        end
+        let const.vmin[j] = min(const.vmin[j], mg)
+        let j = j + 1
       end
-      let const.vmin[j] = min(const.vmin[j], mg)
-      let j = j + 1
-    end
-    foreach d $ndevs
-      let id = 1e6 * abs(@n.xt.xai.x{$d}.nsg13_lv_nmos[ids])
-      let mg = 1e3 * (abs(@n.xt.xai.x{$d}.nsg13_lv_nmos[vds]) - abs(@n.xt.xai.x{$d}.nsg13_lv_nmos[vdss]))
-      if $kk = $cnom
-        echo "id_{$d}_ua = $&id"
+      foreach d $ndevs
+        let id = 1e6 * abs(@n.xt.xai.x{$d}.nsg13_lv_nmos[ids])
+        let mg = 1e3 * (abs(@n.xt.xai.x{$d}.nsg13_lv_nmos[vds]) - abs(@n.xt.xai.x{$d}.nsg13_lv_nmos[vdss]))
+        if $kk = $cnom
+          echo "id_{$d}_ua = $&id"
+        end
+        let const.vmin[j] = min(const.vmin[j], mg)
+        let j = j + 1
       end
-      let const.vmin[j] = min(const.vmin[j], mg)
-      let j = j + 1
-    end
-    foreach d $ddevs
-      let id = 1e6 * abs(@n.xt.xdac.x{$d}.nsg13_lv_nmos[ids])
-      let mg = 1e3 * (abs(@n.xt.xdac.x{$d}.nsg13_lv_nmos[vds]) - abs(@n.xt.xdac.x{$d}.nsg13_lv_nmos[vdss]))
-      if $kk = $cnom
-        echo "id_dac_{$d}_ua = $&id"
+      foreach d $ddevs
+        let id = 1e6 * abs(@n.xt.xdac.x{$d}.nsg13_lv_nmos[ids])
+        let mg = 1e3 * (abs(@n.xt.xdac.x{$d}.nsg13_lv_nmos[vds]) - abs(@n.xt.xdac.x{$d}.nsg13_lv_nmos[vdss]))
+        if $kk = $cnom
+          echo "id_dac_{$d}_ua = $&id"
+        end
+        let const.vmin[j] = min(const.vmin[j], mg)
+        let j = j + 1
       end
-      let const.vmin[j] = min(const.vmin[j], mg)
-      let j = j + 1
     end
   end
 
@@ -292,24 +302,26 @@ while k < 16
 end
 
 * margins, least over codes 0, nominal and 15
-let j = 0
-foreach d $pdevs $ndevs
-  let mg = vmin[j]
-  echo "vm_{$d}_mv = $&mg"
-  let j = j + 1
+if const.domargins > 0
+  let j = 0
+  foreach d $pdevs $ndevs
+    let mg = vmin[j]
+    echo "vm_{$d}_mv = $&mg"
+    let j = j + 1
+  end
+  foreach d $ddevs
+    let mg = vmin[j]
+    echo "vm_dac_{$d}_mv = $&mg"
+    let j = j + 1
+  end
+  let j = 0
+  let vall = 1e6
+  foreach d $pdevs $ndevs
+    let vall = min(vall, vmin[j])
+    let j = j + 1
+  end
+  echo "vm_min_mv = $&vall"
 end
-foreach d $ddevs
-  let mg = vmin[j]
-  echo "vm_dac_{$d}_mv = $&mg"
-  let j = j + 1
-end
-let j = 0
-let vall = 1e6
-foreach d $pdevs $ndevs
-  let vall = min(vall, vmin[j])
-  let j = j + 1
-end
-echo "vm_min_mv = $&vall"
 
 * loss window and node real part over every code
 let nf = mean(found) * 16

@@ -44,6 +44,10 @@ xtl tl b0 b1 b2 b3 ir52l vddl 0 trap52
 .param lin=0
 vlin lin 0 {lin}
 
+* device margins, only on the schematic, where the devices have their names
+.param margins=0
+vmargins margins 0 {margins}
+
 * drive the code pins through 1 kohm
 vb0 b0s 0 0
 vb1 b1s 0 0
@@ -74,17 +78,21 @@ let x08 = 0
 let f08 = 0
 let rat0 = 0
 let rat4 = 0
+let domargins = 0
 save all
-foreach d $pdev
-  save @n.xt.xai.x{$d}.nsg13_lv_pmos[ids] @n.xt.xai.x{$d}.nsg13_lv_pmos[vds] @n.xt.xai.x{$d}.nsg13_lv_pmos[vdss]
-end
-foreach d $ndev
-  save @n.xt.xai.x{$d}.nsg13_lv_nmos[ids] @n.xt.xai.x{$d}.nsg13_lv_nmos[vds] @n.xt.xai.x{$d}.nsg13_lv_nmos[vdss]
-end
 op
 let vtmp = v(vdd)
 set vsup = "$&vtmp"
 let const.linon = v(lin)
+let const.domargins = v(margins)
+if const.domargins > 0
+  foreach d $pdev
+    save @n.xt.xai.x{$d}.nsg13_lv_pmos[ids] @n.xt.xai.x{$d}.nsg13_lv_pmos[vds] @n.xt.xai.x{$d}.nsg13_lv_pmos[vdss]
+  end
+  foreach d $ndev
+    save @n.xt.xai.x{$d}.nsg13_lv_nmos[ids] @n.xt.xai.x{$d}.nsg13_lv_nmos[vds] @n.xt.xai.x{$d}.nsg13_lv_nmos[vdss]
+  end
+end
 echo "trap52 bench: supply $vsup V"
 setplot const
 
@@ -107,22 +115,24 @@ while k < 16
     let iref52 = 1e6 * i(vir)
     echo "idd_ma_c$kk = $&idd"
     echo "ir52_ua_c$kk = $&iref52"
-    foreach d $pdev
-      let id = 1e6 * abs(@n.xt.xai.x{$d}.nsg13_lv_pmos[ids])
-      let mg = 1e3 * (abs(@n.xt.xai.x{$d}.nsg13_lv_pmos[vds]) - abs(@n.xt.xai.x{$d}.nsg13_lv_pmos[vdss]))
-      echo "id_{$d}_ua_c$kk = $&id"
-      echo "vm_{$d}_mv_c$kk = $&mg"
-      if mg < const.vmin
-        let const.vmin = mg
+    if const.domargins > 0
+      foreach d $pdev
+        let id = 1e6 * abs(@n.xt.xai.x{$d}.nsg13_lv_pmos[ids])
+        let mg = 1e3 * (abs(@n.xt.xai.x{$d}.nsg13_lv_pmos[vds]) - abs(@n.xt.xai.x{$d}.nsg13_lv_pmos[vdss]))
+        echo "id_{$d}_ua_c$kk = $&id"
+        echo "vm_{$d}_mv_c$kk = $&mg"
+        if mg < const.vmin
+          let const.vmin = mg
+        end
       end
-    end
-    foreach d $ndev
-      let id = 1e6 * abs(@n.xt.xai.x{$d}.nsg13_lv_nmos[ids])
-      let mg = 1e3 * (abs(@n.xt.xai.x{$d}.nsg13_lv_nmos[vds]) - abs(@n.xt.xai.x{$d}.nsg13_lv_nmos[vdss]))
-      echo "id_{$d}_ua_c$kk = $&id"
-      echo "vm_{$d}_mv_c$kk = $&mg"
-      if mg < const.vmin
-        let const.vmin = mg
+      foreach d $ndev
+        let id = 1e6 * abs(@n.xt.xai.x{$d}.nsg13_lv_nmos[ids])
+        let mg = 1e3 * (abs(@n.xt.xai.x{$d}.nsg13_lv_nmos[vds]) - abs(@n.xt.xai.x{$d}.nsg13_lv_nmos[vdss]))
+        echo "id_{$d}_ua_c$kk = $&id"
+        echo "vm_{$d}_mv_c$kk = $&mg"
+        if mg < const.vmin
+          let const.vmin = mg
+        end
       end
     end
   end
@@ -234,7 +244,9 @@ end
 
 * print the tuning figures when every code has a notch
 echo "notch_found_all = $&nfound"
-echo "vm_min_mv = $&vmin"
+if const.domargins > 0
+  echo "vm_min_mv = $&vmin"
+end
 echo "re_d_min = $&rdmin"
 echo "peak_db_max = $&pkmax"
 if nfound = 16

@@ -293,10 +293,11 @@ the pending list.
 Runs that cover the cases
 -------------------------
 
-The figures below come from the schematic (transistors and kit passives, no
-extracted layout) at the typical corner unless a corner is named, from
-``signoff run signoff/tafnotch.toml`` or from ``signoff sim`` of the named block
-bench.
+Unless a row says otherwise, the figures below come from ``signoff run
+signoff/tafnotch.toml`` with gm_pair, ai24, ai52 and tdac drawn and extracted
+(capacitance only) and every other block from its schematic, after the trim pick
+at each corner. Block-bench figures come from ``make blocks`` (tt, schematic) and
+the crossings from ``make sweep`` (``doc/crossings.md``).
 
 .. list-table::
    :header-rows: 1
@@ -306,40 +307,59 @@ bench.
      - Run
      - Result
    * - 1
-     - ``trap`` bench at tt in ``make test``; at ss_cold outside CI
-     - Least vds - vdsat of a signal device: ai24 123 mV (tt) and 80 mV (ss_cold,
-       xm6); ai52 83 mV (tt, xm4) and -45 mV (ss_cold, xm4 in triode). The
-       cascode-bias feed xpc of ai52 is in triode at tt. At ss_cold trap52 has no
-       reactance zero at code 15, so that run ends without its tuning figures.
-   * - 2
-     - ``compress`` bench
-     - Gain 17.39, 16.47 and 16.58 dB at -29, -26 and -23 dBm against 19.36 dB small
-       signal. Trap ports swing 196 mV (trap24) and 214 mV (trap52) at -23 dBm.
-       ``func``: the 5.25 GHz tone is suppressed by -0.59 dB, the 2.44 GHz tone by
-       12.7 dB.
-   * - 3
-     - ``stage`` bench
-     - Match loss 0.91 dB at 4 GHz; gain at 2.44 GHz 3.8 dB below 4 GHz without the
-       traps.
-   * - 4
-     - ``trap`` bench
-     - L 17.6 / 23.4 nH, X0 266 / 767 ohm, trap cap 248 / 40 fF, port capacitance
-       50 / 44 fF (trap24 / trap52). ``ac``: least gain 14.1 dB from 3.1 to 4.8 GHz.
-   * - 6
-     - ``trap`` bench, all 16 codes
-     - Range -12.8 / +8.7 % (trap24) and -10.4 / +6.2 % (trap52); largest step 2.04
-       and 1.68 %.
-   * - 7
-     - ``noise`` bench
-     - notch_nf_db 1.68 dB, NF 3.71 dB.
+     - ``ref`` bench at tt; ``make sweep`` at the crossings
+     - The trap reference and DACs keep every device 41 mV or more above vdsat at
+       tt, but fall 32 to 127 mV short at four of the five crossings
+       (``vmargin_min_mv``). Listed under ``trap_budgets``.
+   * - 2, 18
+     - ``compress`` and ``func``
+     - gain_dev_db 1.24 / 0.59 / 0.92 / 1.34 dB (tt / ss_hot / ss_cold /
+       ff_cold). Suppression of -40 dBm blockers at 2.44 GHz 3.7 to 11.0 dB and at
+       5.25 GHz 0.1 to 2.2 dB; desense 0.24 to 1.65 dB.
    * - 8
-     - ``kick`` bench
-     - 0.0009 mV at tt, 174 mV at ff_cold: the traps oscillate there.
-   * - 10
-     - ``stab`` and ``ac`` benches
-     - Supply current 9.081 mA in both; port 2 carries 0.005 uA of DC. The four
-       corners agree the same way.
+     - ``kick``, 64 states
+     - Largest ring at most 0.04 mV at every corner.
+   * - 10, 19
+     - ``stab``, 64 states
+     - k_min 16.5 / 23.6 / 21.7 / 8.3. With both port shunts sized for ff_cold the
+       traps keep positive loss there (note "Traps retuned on the drawn leaves").
+   * - 7, 22
+     - ``noise``
+     - nf_4g_db 3.59 / 4.08 / 3.00 / 2.80 dB; the notch adds 0.91 to 1.17 dB
+       against the budget of 0.8 dB.
+   * - 20
+     - ``ac`` after the pick
+     - Codes 8/9, 15/15, 15/0 and 4/4. rej_2g44 19.8 / 8.6 / 5.1 / 23.1 dB and
+       rej_5g25 7.4 / 2.2 / 2.1 / 9.0 dB: the codes cannot bring the notches back at
+       the slow corners, and trap52's shunt leaves Q near 6 at tt.
+   * - 23
+     - ``ac``
+     - rej_above_db 2.25 / 3.27 / 3.30 / 1.34 dB, met at every corner.
+   * - 13
+     - ``midcode``
+     - midcode_2g44 19.1 / 8.1 / 4.9 / 23.2 dB and midcode_5g25 7.3 / 2.3 / 2.3 /
+       8.0 dB, close to the on-grid figures, because the traps' misses come from the
+       spread and the loss rather than the step.
    * - 16
-     - ``ramp`` bench
-     - op_dev_mv 1.1 mV at tt, at most 2.0 mV over the four corners.
-
+     - ``ramp``
+     - op_dev_mv 0.0002 / 0.014 / 0.0009 / 0.0003 mV, from the run's own ramp
+       records measured again after the measurement learnt to leave out nets
+       without a DC path: the extraction gives each rppd body and one piece of the
+       DAC a node tied to ground only through 1e15 ohm, 8 in the whole circuit,
+       whose level after a ramp is arbitrary (332 mV at tt).
+   * - 27
+     - ``ref`` bench, slow ramp, and the planted fault
+     - ref_op_dev_mv 0.0005 mV at every corner. With the start-up device open the
+       reference stays off at ss_cold (1072 mV) and ff_cold (1310 mV), and the
+       fault ``startup_device_open`` is caught on ``ref_startup_state``.
+   * - 15
+     - Drawn leaves
+     - The drawn tdac puts 57 fF on IT, and the drawn inductors 6 to 12 fF on each
+       signal net, against wire-load estimates of 1 to 3 fF (notes "Drawn tuning
+       DAC" and "Drawn active inductors"). The trap caps and port shunts were retuned
+       on the extracted leaves.
+   * - crossings
+     - ``make sweep``
+     - At ff, -40 C with wcs passives the pick chose codes 15/5, which left the
+       least in-band gain at -2.9 dB: the pick ranks the rejection rows only and
+       does not guard the in-band gain. Every crossing misses the rejection rows.

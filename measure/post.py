@@ -193,10 +193,33 @@ def post_kick():
 
 
 # supply ramp: ringing and the state it settles in
+def floating_nets():
+    """Nets that the extracted cells tie to ground only through signoff's 1e15 ohm
+    Rfloat: conductors with no DC path, such as an rppd body's own node."""
+    path = run_file("cells.spice")
+    if not os.path.exists(path):
+        return set()
+    found = set()
+    for line in open(path, errors="replace"):
+        words = line.split()
+        if len(words) >= 4 and words[0].lower().startswith("rfloat") and float(words[3]) >= 1e12:
+            found.add(words[1].lower())
+    return found
+
+
 def post_ramp():
     ring, offset, swept = None, None, None
+    floating = floating_nets()
     for codes in ("0_0", "15_15"):
         time, voltages = node_voltages(run_file(f"ramp_{codes}.raw"))
+
+        # A net with no DC path holds whatever charge the ramp left on it, so it
+        # has no operating point to return to.
+        skipped = sorted(name for name in voltages if name[2:-1].split(".")[-1].lower() in floating)
+        for name in skipped:
+            del voltages[name]
+        if skipped:
+            print(f"ramp: {len(skipped)} nets without a DC path left out at codes {codes}, e.g. {skipped[0]}")
         _, op_vectors, _ = read_raw(run_file(f"ramp_op_{codes}.raw"))
         swing = largest_swing(time, voltages, RAMP_WINDOW)
         if ring is None or swing[0] > ring[0]:
