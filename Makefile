@@ -10,7 +10,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 CROSSINGS := x_ss_cold_bcs,x_ss_hot_bcs,x_ff_hot_low,x_ff_cold_wcs,x_ff_hot_wcs
-SWEEP_BLOCKS := trap24 trap52 ref stage
+SWEEP_BLOCKS := trap24 trap52 ref
 
 .PHONY: deps test pytest blocks traps signoff demo layout layout-png sweep results clean
 
@@ -36,11 +36,11 @@ pytest: deps
 # device's margin above vdsat, which only the schematic names
 blocks: deps
 	@mkdir -p build
-	@set -e; for run in "stage tt" "trap24 tt" "trap52 tt" "ref tt"; do \
-	  set -- $$run; \
-	  echo "== signoff sim $$1 --corner $$2 --schematic --samples 0 --at margins=1"; \
-	  signoff sim signoff/tafnotch.toml $$1 --corner $$2 --schematic --samples 0 --at margins=1 > build/block-$$1-$$2.log 2>&1 || { cat build/block-$$1-$$2.log; exit 1; }; \
-	  head -n 1 build/block-$$1-$$2.log | cut -c 1-400; \
+	@set -e; for run in "stage tt" "trap24 tt --at margins=1" "trap52 tt --at margins=1" "ref tt --at margins=1"; do \
+	  set -- $$run; bench=$$1; corner=$$2; shift 2; \
+	  echo "== signoff sim $$bench --corner $$corner --schematic --samples 0 $$*"; \
+	  signoff sim signoff/tafnotch.toml $$bench --corner $$corner --schematic --samples 0 "$$@" > build/block-$$bench-$$corner.log 2>&1 || { cat build/block-$$bench-$$corner.log; exit 1; }; \
+	  head -n 1 build/block-$$bench-$$corner.log | cut -c 1-400; \
 	done
 
 # committed snapshots of the drawn leaves
@@ -73,8 +73,9 @@ traps: deps
 # each block's shortest bench at the corner crossings, recorded in doc/crossings.md
 sweep: deps layout
 	-signoff sim sweep/crossings.toml $(SWEEP_BLOCKS) --corner $(CROSSINGS) --schematic --samples 0 --at margins=1 -j $(JOBS) --out build/sweep-blocks > build/sweep-blocks.log 2>&1
+	-signoff sim sweep/crossings.toml stage --corner $(CROSSINGS) --schematic --samples 0 -j $(JOBS) --out build/sweep-stage > build/sweep-stage.log 2>&1
 	-signoff sim sweep/crossings.toml ac --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/sweep > build/sweep.log 2>&1
-	$(PYTHON) sweep/record.py doc/crossings.md build/sweep-blocks build/sweep-blocks.log build/sweep build/sweep.log
+	$(PYTHON) sweep/record.py doc/crossings.md build/sweep-blocks build/sweep-blocks.log build/sweep-stage build/sweep-stage.log build/sweep build/sweep.log
 
 # the README's results table, from the last signoff run
 results:
