@@ -43,7 +43,7 @@ def load_rows(config):
 def read_figures(folder):
     """Every 'name = number' line a bench printed in one run folder."""
     figures = {}
-    for log in ("run.log", "command.log"):
+    for log in ("run.log", "command.log", "post.log"):
         path = folder / log
         if path.exists():
             for line in path.read_text(errors="replace").splitlines():
@@ -57,7 +57,8 @@ def row_value(spec_folder, row, corner, reported):
     """The row's figure at a corner as its bench printed it; a sampled row's
     figure is the one signoff reported."""
     if row.get("samples"):
-        return reported.get(f"spec.{row['name']}", {}).get("value")
+        figure = reported.get(f"spec.{row['name']}")
+        return figure.get("value") if isinstance(figure, dict) else figure
     bench, name = row["figure"].split(".", 1)
     return read_figures(spec_folder / bench / corner).get(name)
 
@@ -96,7 +97,8 @@ def main():
     for row in rows:
         cells = []
         for corner in corners:
-            if corner not in row.get("corners", corners):
+            judged = row.get("corners", corners[:1] if row.get("samples") else corners)
+            if corner not in judged:
                 cells.append("")
                 continue
             value = row_value(spec_folder, row, corner, reported)
