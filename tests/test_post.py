@@ -267,17 +267,23 @@ def test_func_desense_is_a_magnitude(tmp_path, monkeypatch, capsys, small, tone)
 
 
 # supply ramp: the fast and the slow ramp's ends against the operating point
-def ramp_records(folder, slow_end):
+def ramp_records(folder, slow_end, stray=None):
+    """Ramp records of a circuit that starts; stray adds a net that sits at that
+    level after every ramp and at 0 V in the operating point."""
     time = np.linspace(0, 200e-9, 2001)
     slow_time = np.linspace(0, 21e-6, 2101)
     for codes in ("0_0", "15_15"):
         op = {"v(vdd)": [1.2], "v(ref)": [0.6]}
-        write_raw(folder / f"ramp_op_{codes}.raw", [0.0], op, plot="Operating Point")
         settled = {"v(vdd)": np.minimum(time / 20e-9, 1) * 1.2, "v(ref)": np.minimum(time / 20e-9, 1) * 0.6}
-        write_raw(folder / f"ramp_{codes}.raw", time, settled)
         rise = np.minimum(slow_time / 20e-6, 1)
-        write_raw(folder / f"ramp_slow_{codes}.raw", slow_time,
-                  {"v(vdd)": rise * 1.2, "v(ref)": rise * slow_end[codes]})
+        slow = {"v(vdd)": rise * 1.2, "v(ref)": rise * slow_end[codes]}
+        if stray is not None:
+            op[STRAY_NODE] = [0.0]
+            settled[STRAY_NODE] = np.full_like(time, stray)
+            slow[STRAY_NODE] = np.full_like(slow_time, stray)
+        write_raw(folder / f"ramp_op_{codes}.raw", [0.0], op, plot="Operating Point")
+        write_raw(folder / f"ramp_{codes}.raw", time, settled)
+        write_raw(folder / f"ramp_slow_{codes}.raw", slow_time, slow)
 
 
 @pytest.mark.parametrize("slow_end", [{"0_0": 0.0, "15_15": 0.6}, {"0_0": 0.6, "15_15": 0.0}])
@@ -291,37 +297,18 @@ def test_ramp_catches_a_dead_slow_ramp_in_either_code_set(tmp_path, monkeypatch,
     assert found["op_dev_mv"] == pytest.approx(600.0, rel=1e-3)
 
 
-def floating_records(folder, listed):
-    ramp_records(folder, {"0_0": 0.6, "15_15": 0.6})
-    time = np.linspace(0, 200e-9, 2001)
-    slow_time = np.linspace(0, 21e-6, 2101)
-    for codes in ("0_0", "15_15"):
-        op = {"v(vdd)": [1.2], "v(ref)": [0.6], "v(xdut.xai.net_1_5_2_0)": [0.0]}
-        write_raw(folder / f"ramp_op_{codes}.raw", [0.0], op, plot="Operating Point")
-        settled = {"v(vdd)": np.minimum(time / 20e-9, 1) * 1.2, "v(ref)": np.minimum(time / 20e-9, 1) * 0.6,
-                   "v(xdut.xai.net_1_5_2_0)": np.full_like(time, 0.3)}
-        write_raw(folder / f"ramp_{codes}.raw", time, settled)
-        rise = np.minimum(slow_time / 20e-6, 1)
-        write_raw(folder / f"ramp_slow_{codes}.raw", slow_time,
-                  {"v(vdd)": rise * 1.2, "v(ref)": rise * 0.6, "v(xdut.xai.net_1_5_2_0)": np.full_like(slow_time, 0.3)})
+STRAY_NODE = "v(xdut.xai.net_1_5_2_0)"
+
+
+@pytest.mark.parametrize("listed, expected_mv", [(True, 0.0), (False, 300.0)])
+def test_ramp_leaves_out_only_a_listed_net_without_dc_path(tmp_path, monkeypatch, capsys, listed, expected_mv):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    ramp_records(tmp_path, {"0_0": 0.6, "15_15": 0.6}, stray=0.3)
     if listed:
-        (folder / "cells.spice").write_text(".subckt xai a b\nRfloat0 net_1_5_2_0 0 1e15\n.ends\n")
-
-
-def test_ramp_leaves_out_a_net_without_dc_path(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    floating_records(tmp_path, listed=True)
+        (tmp_path / "cells.spice").write_text(".subckt xai a b\nRfloat0 net_1_5_2_0 0 1e15\n.ends\n")
     post.post_ramp()
     found = figures(capsys.readouterr().out)
-    assert found["op_dev_mv"] == pytest.approx(0.0, abs=1e-6)
-
-
-def test_ramp_keeps_an_unlisted_net(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    floating_records(tmp_path, listed=False)
-    post.post_ramp()
-    found = figures(capsys.readouterr().out)
-    assert found["op_dev_mv"] == pytest.approx(300.0, rel=1e-3)
+    assert found["op_dev_mv"] == pytest.approx(expected_mv, rel=1e-3, abs=1e-6)
 
 
 def test_ramp_without_its_slow_ramp_fails(tmp_path, monkeypatch):
