@@ -1,4 +1,4 @@
-"""Trim pick: the codes that maximise the least rejection margin"""
+"""Trim pick: the codes that maximise the least rejection margin, in-band gain guarded"""
 
 import numpy as np
 
@@ -18,6 +18,12 @@ ROWS = {
 }
 
 
+# least in-band gain and its limit (dB); the pick must never buy rejection with it
+GAIN_ROW = ("gain_min_db", 3.1e9, 4.8e9, 11.0)
+
+LIMITS = {name: limit for name, (*_, limit) in ROWS.items()} | {GAIN_ROW[0]: GAIN_ROW[3]}
+
+
 def rejection_rows(freq, gain_db):
     """Rejection of each row from one gain curve in dB."""
     reference = measure.value_at(freq, gain_db, F_REF)
@@ -30,9 +36,25 @@ def rejection_rows(freq, gain_db):
     return rows
 
 
+def pick_rows(freq, gain_db):
+    """The rejection rows and the least in-band gain of one gain curve in dB."""
+    rows = rejection_rows(freq, gain_db)
+    name, low, high, _ = GAIN_ROW
+    rows[name] = float(measure.band_min(freq, gain_db, low, high))
+    return rows
+
+
 def margins(rows):
     """Row-minus-limit margins, least first, each with its row."""
-    return sorted((rows[name] - limit, name) for name, (*_, limit) in ROWS.items())
+    return sorted((rows[name] - limit, name) for name, limit in LIMITS.items())
+
+
+def ranking(rows):
+    """Sort key of one code pair: the in-band gain's shortfall below its limit
+    first, then the rejection margins, least first. A pair that keeps the gain
+    always beats one that loses it, whatever the rejection."""
+    shortfall = min(rows[GAIN_ROW[0]] - GAIN_ROW[3], 0.0)
+    return [shortfall] + sorted(rows[name] - limit for name, (*_, limit) in ROWS.items())
 
 
 def better(key, other):
@@ -64,7 +86,8 @@ def node_gain(gain_ref, z_ref, y24_ref, y52_ref, y24, y52):
 
 
 def pick(freq, gain_ref, z_ref, y24, y52, reference=(8, 8)):
-    """Codes (code24, code52) with the largest least margin, the margin, its row and all rows.
+    """Codes (code24, code52) that keep the in-band gain and have the largest
+    least rejection margin; the least margin of all rows, its row and all rows.
 
     gain_ref and z_ref are the whole circuit's output over the source EMF and
     node D's impedance at the reference codes; y24 and y52 hold each trap's
@@ -91,9 +114,9 @@ def pick(freq, gain_ref, z_ref, y24, y52, reference=(8, 8)):
     for code24 in range(CODES):
         for code52 in range(CODES):
             gain = node_gain(gain_ref, z_ref, y24[ref24], y52[ref52], y24[code24], y52[code52])
-            rows = rejection_rows(freq, measure.gain_db(gain))
+            rows = pick_rows(freq, measure.gain_db(gain))
             ranked = margins(rows)
-            key = [margin for margin, _ in ranked]
+            key = ranking(rows)
             if best is None or better(key, best[0]):
                 best = (key, (code24, code52, ranked[0][0], ranked[0][1], rows))
     return best[1]

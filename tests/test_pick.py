@@ -6,7 +6,7 @@ import pytest
 from measure.measure import MeasureError, gain_db
 from model import pick as pick_module
 from model import trim
-from model.pick import CODES, node_gain, pick, rejection_rows
+from model.pick import CODES, node_gain, pick, pick_rows, rejection_rows
 
 FREQ = np.linspace(2e9, 6e9, 4001)
 OMEGA = 2 * np.pi * FREQ
@@ -71,7 +71,7 @@ def test_pick_takes_the_nearer_code(code24, fraction24, code52, fraction52, expe
     gain_ref, z_ref = circuit(y24, y52)
     code_24, code_52, margin, row, rows = pick(FREQ, gain_ref, z_ref, y24, y52)
     assert (code_24, code_52) == expected
-    assert margin == pytest.approx(min(rows[name] - limit for name, (*_, limit) in pick_module.ROWS.items()))
+    assert margin == pytest.approx(min(rows[name] - limit for name, limit in pick_module.LIMITS.items()))
 
 
 def test_pick_prediction_equals_the_direct_network():
@@ -79,7 +79,55 @@ def test_pick_prediction_equals_the_direct_network():
     gain_ref, z_ref = circuit(y24, y52)
     code24, code52, _, _, rows = pick(FREQ, gain_ref, z_ref, y24, y52)
     direct = GM / (1 / R_NODE + 1j * OMEGA * C_NODE + y24[code24] + y52[code52])
-    assert rows == pytest.approx(rejection_rows(FREQ, gain_db(direct)), abs=1e-9)
+    assert rows == pytest.approx(pick_rows(FREQ, gain_db(direct)), abs=1e-9)
+
+
+def test_gain_row_of_a_known_curve():
+    freq = np.array([2.0e9, 3.1e9, 3.5e9, 4.0e9, 4.8e9, 6.0e9])
+    gain = np.array([30.0, 14.0, 12.5, 16.0, 13.0, -5.0])
+    assert pick_rows(freq, gain)["gain_min_db"] == pytest.approx(12.5)
+
+
+def spurious_high_codes(y24, first, f_spur):
+    """trap24 with a second series resonance at f_spur from code `first` up."""
+    y24 = y24.copy()
+    y24[first:] += series_lc(10e-9, f_spur)
+    return y24
+
+
+@pytest.mark.parametrize("guarded", [True, False])
+def test_pick_keeps_the_in_band_gain(guarded, monkeypatch):
+    # target between codes 13 and 14; codes 12 and up also notch the band edge
+    y24, y52 = traps(code0_for(2.44e9, 13, 0.5), code0_for(5.25e9, 8, 0.5))
+    y24 = spurious_high_codes(y24, 12, 4.8e9)
+    gain_ref, z_ref = circuit(y24, y52)
+    if not guarded:
+        monkeypatch.setattr(pick_module, "ranking", lambda rows: sorted(
+            rows[name] - limit for name, (*_, limit) in pick_module.ROWS.items()))
+    code24, code52, _, _, rows = pick(FREQ, gain_ref, z_ref, y24, y52)
+    print(f"guarded {guarded}: codes {code24}/{code52}, least in-band gain {rows['gain_min_db']:.1f} dB")
+    if guarded:
+        assert code24 == 11
+        assert rows["gain_min_db"] >= pick_module.GAIN_ROW[3]
+    else:
+        assert code24 >= 12
+        assert rows["gain_min_db"] < pick_module.GAIN_ROW[3]
+
+
+def rows_of(gain, rejection):
+    rows = {name: limit + rejection for name, (*_, limit) in pick_module.ROWS.items()}
+    rows["gain_min_db"] = gain
+    return rows
+
+
+@pytest.mark.parametrize("winner, loser", [
+    (rows_of(12.0, -5.0), rows_of(10.5, -1.0)),
+    (rows_of(10.0, -8.0), rows_of(9.0, -1.0)),
+    (rows_of(11.5, -1.0), rows_of(16.0, -2.0)),
+])
+def test_ranking_puts_the_gain_first(winner, loser):
+    assert pick_module.better(pick_module.ranking(winner), pick_module.ranking(loser))
+    assert not pick_module.better(pick_module.ranking(loser), pick_module.ranking(winner))
 
 
 def test_pick_rejects_a_short_table():
