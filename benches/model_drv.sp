@@ -20,7 +20,8 @@ vtee tee 0 dc 0
 ltee tee d 1
 
 * Each port is a source behind a noiseless termination (R, series L, series C).
-* The coupling caps are 1 mF, for the reason given in the gain stage deck.
+* The coupling caps are 1 mF, since 1 F would swamp the ports' admittances and
+* cost 1e-4 of the solution's accuracy.
 vp1 e1 0 dc 0 ac 1
 rp1 e1 p1r 1m noisy=0
 lp1 p1r p1l 1f

@@ -129,7 +129,10 @@ def read_two_port(workdir, prefix):
     Fails when the check termination's predicted noise misses its simulated
     noise by more than CHECK_DB."""
     drive1, drive2 = (_ports(workdir, f"{prefix}_y{run}.txt")[:2] for run in (1, 2))
-    y = two_port_y(drive1, drive2)
+    try:
+        y = two_port_y(drive1, drive2)
+    except np.linalg.LinAlgError:
+        y = np.full((GRID.size, 2, 2), np.nan)
     _finite(f"{prefix}_y1.txt and {prefix}_y2.txt", y)
 
     # one equation a termination
@@ -138,7 +141,10 @@ def read_two_port(workdir, prefix):
         v, i, emf = _ports(workdir, f"{prefix}_t{k}.txt")
         y_source = termination_admittance(v[:, 0], i[:, 0], emf[:, 0])
         y_load = termination_admittance(v[:, 1], i[:, 1], emf[:, 1])
-        rows.append(noise_rows(*noise_transfer(y, y_source, y_load)))
+        try:
+            rows.append(noise_rows(*noise_transfer(y, y_source, y_load)))
+        except np.linalg.LinAlgError:
+            rows.append(np.full((GRID.size, 4), np.nan))
         power.append(_noise(workdir, f"{prefix}_n{k}.txt") ** 2)
         _finite(f"{prefix}_t{k}.txt", rows[-1])
     rows = np.stack(rows, axis=1)

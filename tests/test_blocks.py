@@ -322,6 +322,16 @@ def test_real_column_where_complex_is_needed_fails(damaged):
         read_blocks(damaged)
 
 
+def test_port_voltages_of_zero_fail(damaged):
+    path = damaged / "model_stage_y1.txt"
+    table = read_wrdata(path)
+    table["v1"] = table["v1"] * 0
+    table["v2"] = table["v2"] * 0
+    write_table(path, "frequency", table.pop("frequency"), table)
+    with pytest.raises(MeasureError, match="model_stage_y1.txt"):
+        read_blocks(damaged)
+
+
 def scale_check_noise(folder, point, db):
     path = folder / "model_stage_n6.txt"
     table = read_wrdata(path, ["onoise_spectrum"])
