@@ -12,7 +12,7 @@ export KLAYOUT_PATH
 CROSSINGS := x_ss_cold_bcs,x_ss_hot_bcs,x_ff_hot_low,x_ff_cold_wcs,x_ff_hot_wcs
 SWEEP_BLOCKS := trap24 trap52 ref
 
-.PHONY: deps test pytest blocks traps signoff demo layout layout-png sweep results clean
+.PHONY: deps test pytest blocks traps signoff demo layout layout-png sweep results datasheet clean
 
 # Python packages that the measurements import
 deps:
@@ -80,6 +80,16 @@ sweep: deps layout
 # the README's results table, from the last signoff run
 results:
 	$(PYTHON) doc/results.py build/signoff/tafnotch
+
+# the datasheet and its plots from the last signoff run
+datasheet: deps build/signoff/tafnotch/report.json
+	$(PYTHON) doc/datasheet.py build/signoff/tafnotch
+
+# A sign-off run only when there is none. A failing run still goes on to the
+# generator, because the datasheet states its verdict.
+build/signoff/tafnotch/report.json:
+	$(MAKE) layout
+	-signoff run signoff/tafnotch.toml
 
 clean:
 	rm -rf build

@@ -105,6 +105,7 @@ signoff sim signoff/tafnotch.toml trap24 --corner tt --samples 0
 | `make traps` | the trap benches with their linear-range transients at every corner (outside CI) |
 | `make sweep` | each block's shortest bench at the corner crossings, recorded in `doc/crossings.md` (outside CI) |
 | `make results` | writes the results table above from the last `signoff run` |
+| `make datasheet` | writes the [datasheet](doc/datasheet.md) and its plots from the last `signoff run`, which it starts first when there is none |
 
 ## Configurations
 
