@@ -11,6 +11,8 @@ export KLAYOUT_PATH
 
 CROSSINGS := x_ss_cold_bcs,x_ss_hot_bcs,x_ff_hot_low,x_ff_cold_wcs,x_ff_hot_wcs
 SWEEP_BLOCKS := trap24 trap52 ref
+CORNERS := tt,ss_hot,ss_cold,ff_cold
+BLOCKER_LEVELS := -60,-50,-40,-30,-20
 
 .PHONY: deps test pytest blocks traps signoff demo layout layout-png sweep results datasheet clean
 
@@ -70,12 +72,18 @@ traps: deps
 	signoff sim signoff/tafnotch.toml trap24 --corner tt,ss_hot,ss_cold,ff_cold --schematic --at swing=1 --at margins=1 -j $(JOBS) --out build/traps24 | tee build/traps24.log
 	signoff sim signoff/tafnotch.toml trap52 --corner tt,ss_hot,ss_cold,ff_cold --schematic --at lin=1 --at margins=1 -j $(JOBS) --out build/traps52 | tee build/traps52.log
 
-# each block's shortest bench at the corner crossings, recorded in doc/crossings.md
+# records too long for CI: each block's shortest bench at the corner crossings
+# (doc/crossings.md), the model's notch against code and gain against coil Q
+# (doc/model_sweep.md) and the notch depth against blocker level (doc/blocker_sweep.md)
 sweep: deps layout
 	-signoff sim sweep/crossings.toml $(SWEEP_BLOCKS) --corner $(CROSSINGS) --schematic --samples 0 --at margins=1 -j $(JOBS) --out build/sweep-blocks > build/sweep-blocks.log 2>&1
 	-signoff sim sweep/crossings.toml stage --corner $(CROSSINGS) --schematic --samples 0 -j $(JOBS) --out build/sweep-stage > build/sweep-stage.log 2>&1
 	-signoff sim sweep/crossings.toml ac --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/sweep > build/sweep.log 2>&1
 	$(PYTHON) sweep/record.py doc/crossings.md build/sweep-blocks build/sweep-blocks.log build/sweep-stage build/sweep-stage.log build/sweep build/sweep.log
+	-signoff sim signoff/tafnotch.toml model trap24 trap52 --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/sweep-model > build/sweep-model.log 2>&1
+	$(PYTHON) sweep/model_record.py doc/model_sweep.md build/sweep-model build/sweep-model.log
+	-signoff sim signoff/tafnotch.toml func --corner $(CORNERS) --samples 0 --at p_blocker=$(BLOCKER_LEVELS) -j $(JOBS) --out build/sweep-blocker > build/sweep-blocker.log 2>&1
+	$(PYTHON) sweep/blocker.py doc/blocker_sweep.md build/sweep-blocker build/sweep-blocker.log
 
 # the README's results table, from the last signoff run
 results:

@@ -12,22 +12,22 @@ ikick_52 0 xdut.xtrap52.a pulse(0 100u 1n 20p 20p 80p)
 set num_threads=1
 set filetype=ascii
 
-* Trapezoidal integration keeps a ring's amplitude, where Gear at this step
-* would damp it and hide a sustained oscillation.
-option method=trap
-
 * sweep each DAC with the other at both ends
+* Set trapezoidal integration after every reset, because reset restores the
+* header's Gear, which damps a ring of Q 60 at this step a hundredfold.
 foreach fixed 0 15
   foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alterparam code24=$code
     alterparam code52=$fixed
     reset
-    tran 5p 15n 12.5n 10p
+    option method=trap
+    tran 4p 15n 12.5n 8p
     write kick_{$code}_{$fixed}.raw
     alterparam code24=$fixed
     alterparam code52=$code
     reset
-    tran 5p 15n 12.5n 10p
+    option method=trap
+    tran 4p 15n 12.5n 8p
     write kick_{$fixed}_{$code}.raw
   end
 end

@@ -31,7 +31,7 @@ xm7 a y vss vss sg13_lv_nmos w=6u l=0.13u ng=3       $ 1:1 output, drain is the 
 * port damping
 * The mirror's lag makes the series loss negative, growing as f squared; a port
 * shunt adds loss that grows the same way. It is sized for ff_cold, where the
-* drawn cell has least loss, so Q at tt is only near 6.
-xrs a sh vss rppd w=1u l=3.9u                        $ about 1.05 kohm: loss stays positive at ff_cold at every code once drawn
+* drawn cell has least loss, so Q at tt is only near 5.
+xrs a sh vss rppd w=1u l=3.75u                       $ about 1.0 kohm: the ff_cold kick ring at code 15 is 0.3 mV after 11.5 ns
 xcs sh vss cap_cmim w=15u l=15u                      $ ac ground for the shunt above 1 GHz
 .ends ai52

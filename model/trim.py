@@ -47,13 +47,20 @@ def nominal_header(text):
 
 
 def compose(deck, header, netlist, params=""):
-    """A runnable deck: title, models, cells, the bench's own lines, then params."""
+    """A runnable deck: title, models, cells, the bench's own lines, then params.
+
+    The header's own .param lines (the supply and any --at value) are stated
+    again after the bench's lines, since the last definition wins and they must
+    override the deck's defaults, as they do in a plain deck bench."""
     text = (ROOT / deck).read_text()
     title, _, body = text.partition("\n")
     if ".control" not in body:
         raise MeasureError(f"{deck}: no .control block")
     head, control, tail = body.partition(".control")
-    return f"{title}\n.include {header}\n.include {netlist}\n{head}{params}\n{control}{tail}"
+    header_params = "".join(line + "\n" for line in Path(header).read_text().splitlines()
+                            if line.strip().lower().startswith(".param"))
+    return (f"{title}\n.include {header}\n.include {netlist}\n{head}{header_params}"
+            f"{params}\n{control}{tail}")
 
 
 def simulate(name, text, workdir):

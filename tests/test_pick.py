@@ -204,11 +204,28 @@ def test_nominal_header_drops_mismatch_only():
 def test_compose_puts_the_codes_last(tmp_path, monkeypatch):
     deck = tmp_path / "bench.sp"
     deck.write_text("title\n.param code24=8 code52=8\nr1 a 0 1\n.control\nop\n.endc\n.end\n")
+    (tmp_path / "h.spice").write_text("* tt\n.temp 27\n")
     monkeypatch.setattr(trim, "ROOT", tmp_path)
+    monkeypatch.chdir(tmp_path)
     text = trim.compose("bench.sp", "h.spice", "n.spice", ".param code24=3 code52=12")
     assert text.index(".param code24=3") > text.index(".param code24=8")
     assert text.index(".param code24=3") < text.index(".control")
     assert text.splitlines()[:3] == ["title", ".include h.spice", ".include n.spice"]
+
+
+def test_compose_states_the_header_params_after_the_deck(tmp_path, monkeypatch):
+    (tmp_path / "bench.sp").write_text(
+        "title\n.param p_blocker=-40 vdd=1.2\nr1 a 0 1\n.control\nop\n.endc\n.end\n")
+    (tmp_path / "h.spice").write_text("* ss\n.lib m.lib mos_ss\n.param vdd=1.08\n.PARAM p_blocker=-20\n")
+    monkeypatch.setattr(trim, "ROOT", tmp_path)
+    monkeypatch.chdir(tmp_path)
+    text = trim.compose("bench.sp", "h.spice", "n.spice", ".param code24=3 code52=12")
+    lines = text.splitlines()
+    print("composed:", lines)
+    assert lines.index(".param vdd=1.08") > lines.index(".param p_blocker=-40 vdd=1.2")
+    assert lines.index(".PARAM p_blocker=-20") > lines.index(".param p_blocker=-40 vdd=1.2")
+    assert lines.index(".param code24=3 code52=12") < lines.index(".control")
+    assert ".lib m.lib mos_ss" not in lines
 
 
 def test_compose_without_control_fails(tmp_path, monkeypatch):
