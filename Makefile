@@ -59,6 +59,7 @@ signoff: deps layout
 	  log=build/signoff-$$(basename $$config .toml).log; start=$$(date +%s); \
 	  signoff run $$config | tee $$log; \
 	  echo "signoff time, $$config: $$(( $$(date +%s) - start )) s"; \
+	  $(PYTHON) .ci/times.py build/signoff/$$(basename $$config .toml) || true; \
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 

@@ -21,13 +21,13 @@ foreach fixed 0 15
     alterparam code52=$fixed
     reset
     option method=trap
-    tran 4p 15n 12.5n 8p
+    tran 3p 15n 12.5n 6p
     write kick_{$code}_{$fixed}.raw
     alterparam code24=$fixed
     alterparam code52=$code
     reset
     option method=trap
-    tran 4p 15n 12.5n 8p
+    tran 3p 15n 12.5n 6p
     write kick_{$fixed}_{$code}.raw
   end
 end

@@ -236,17 +236,36 @@ budget.
    * - 29
      - The kick bench at a 2 ps Gear step costs 23 minutes a corner.
      - CI time
-     - All 64 states kept, trapezoidal integration at a 10 ps step.
+     - All 64 states kept, trapezoidal integration at a 3 ps step.
      - ``kick`` bench; the step check below.
+   * - 30
+     - The kick bench set trapezoidal integration once, and every ``reset``
+       restored the header's Gear: a ring of Q 60 in trap52 at ff_cold read
+       0.035 mV where it is 3.45 mV.
+     - stability_kick at ff_cold
+     - The method is set after every reset; ai52's port shunt shortened from
+       3.9 to 3.75 um, so the ring is 0.30 mV (note "The kick bench passed on
+       Gear's damping").
+     - ``kick`` bench, ``stability_kick`` row; the step check below.
+   * - 31
+     - The pick ranked the rejection rows alone: at ff, -40 C with wcs passives it
+       chose codes 15/5 and the least in-band gain fell to -2.9 dB.
+     - gain at a crossing
+     - The pick ranks the in-band gain's shortfall below 11 dB first, then the
+       rejection margins (note "The pick traded in-band gain for rejection").
+     - ``tests/test_pick.py`` (a trap whose best-rejection codes notch the band
+       edge, with and without the guard); ``make sweep``.
 
 Transient step checks
 ---------------------
 
-Each transient bench was run once at tt with its step halved and once with its
-settling time doubled, beside the run it checks (``signoff sim
-signoff/tafnotch.toml func compress kick ramp --corner tt --samples 0`` on copies
-of the decks). These runs used the schematic of every block, before the inductors
-and the DAC were drawn, with the codes the pick chose (9/9).
+Each transient bench was run once with its step halved and once with its settling
+time doubled, beside the run it checks, on copies of the decks. func, compress and
+ramp were run at tt on the schematic of every block, before the inductors and the
+DAC were drawn, with the codes the pick chose (9/9) (``signoff sim
+signoff/tafnotch.toml func compress ramp --corner tt --samples 0``). kick was run
+at ff_cold, where its ring is largest, with the drawn leaves extracted: first the
+64 states of the deck as it then was, then the worst state (codes 0/15) alone.
 
 .. list-table::
    :header-rows: 1
@@ -272,23 +291,37 @@ and the DAC were drawn, with the codes the pick chose (9/9).
      - 0.00004 / 0.0002
      - 0.00004 / 0.0002
      - 0.0000003 / 0.000001 (codes 0/0; the 15/15 run did not finish)
-   * - kick
+   * - kick, 64 states, Gear after reset (old deck)
      - ring_pp_mv
-     - 0.0009
-     - did not finish in 30 minutes
-     - did not finish in 30 minutes
+     - 0.035
+     - 1.81
+     - 0.00001
+   * - kick, codes 0/15, ai52 shunt 3.9 um
+     - ring_pp_mv
+     - 3.90 (trapezoidal, 5 ps)
+     - 3.51 (2.5 ps); 3.45 (1.25 ps)
+     - not run
+   * - kick, codes 0/15, ai52 shunt 3.75 um (as committed)
+     - ring_pp_mv
+     - 0.288 (trapezoidal, 3 ps)
+     - 0.265 (1.5 ps)
+     - 0.00066 (23 ns)
 
-Every figure that finished moved by less than 0.2 dB, the largest being the
-5.25 GHz suppression in ``func`` with the step halved (0.195 dB). The halved
-``func`` step was 1.25 ps against 2.5 ps, ``compress`` 0.5 ps against 1 ps,
-``ramp`` 25 ps against 50 ps on the fast ramp and 10 ns against 20 ns on the slow
-one, and ``kick`` 2.5 ps against 5 ps. The doubled settling was 40 ns against
-20 ns before the ``func`` window, 10 ns against 5 ns before each ``compress``
-plateau's window, 3 us against 1.5 us after the fast ramp and 2 us against 1 us
-after the slow ramp, and 23 ns against 11.5 ns between the kick and its window.
-The two kick runs were stopped by the 30-minute limit while other runs shared the
-machine, so the kick step is not checked yet; it stands under ``trap_budgets`` on
-the pending list.
+The halved ``func`` step was 1.25 ps against 2.5 ps, ``compress`` 0.5 ps against
+1 ps and ``ramp`` 25 ps against 50 ps on the fast ramp and 10 ns against 20 ns on
+the slow one. The doubled settling was 40 ns against 20 ns before the ``func``
+window, 10 ns against 5 ns before each ``compress`` plateau's window, 3 us against
+1.5 us after the fast ramp and 2 us against 1 us after the slow ramp, and 23 ns
+against 11.5 ns between the kick and its window. Every func, compress and ramp
+figure moved by less than 0.2 dB, the largest being the 5.25 GHz suppression in
+``func`` with the step halved (0.195 dB).
+
+The kick check showed that the old deck ran on Gear (case 30): halving its step
+moved the figure fiftyfold. With trapezoidal integration a 4 ps step read 0.301 mV
+against 0.268 mV at 2 ps, 12 % apart, so the deck uses 3 ps, which moves by 8.8 %
+when halved; the coarser step reads high, because its phase error slows the decay. A kick ring that decays is expected to fall when the
+settling is doubled, so for ``kick`` the settling check shows only that the ring
+decays and is not sustained; the step check is the one that must hold.
 
 Runs that cover the cases
 -------------------------
@@ -358,8 +391,9 @@ the crossings from ``make sweep`` (``doc/crossings.md``).
        signal net, against wire-load estimates of 1 to 3 fF (notes "Drawn tuning
        DAC" and "Drawn active inductors"). The trap caps and port shunts were retuned
        on the extracted leaves.
-   * - crossings
+   * - crossings, 31
      - ``make sweep``
-     - At ff, -40 C with wcs passives the pick chose codes 15/5, which left the
-       least in-band gain at -2.9 dB: the pick ranks the rejection rows only and
-       does not guard the in-band gain. Every crossing misses the rejection rows.
+     - Every crossing misses the rejection rows. At ff, -40 C with wcs passives
+       the pick first chose codes 15/5, which left the least in-band gain at
+       -2.9 dB; with the gain ranked first it chooses 15/11 and keeps 13.8 dB
+       (``signoff sim sweep/crossings.toml ac --corner x_ff_cold_wcs``).

@@ -29,6 +29,12 @@ Every block is hand-written SPICE in `ip/`, one subcircuit a file, with the reas
 
 The notch frequencies move with process and temperature, so the codes are set for the part in hand. `model/pick.py` picks them: from the trap block simulations at the corner it finds the code pair that maximises the least margin of the four rejection rows and of the least in-band gain (at least 11 dB from 3.1 to 4.8 GHz, so that rejection is never bought with gain), and every bench that needs trimmed codes (func, ac, noise, sp, compress, midcode) runs that pick first through `model/trim.py` and prints the codes it used. The pick runs on the corner's nominal models, and every mismatch sample keeps the corner's codes, as a part trimmed once at test would.
 
+## The model
+
+`model/` holds a small-signal model of the whole chain that reads like its equations, one module a block: the input match as a series resonator whose coil Q is a parameter (`match.py`), the gain stage and the follower as noisy two-ports, node D with both traps as shunt admittances at each code (`node.py`), and the cascade from a 50 ohm source at 290 K to the mixer input (`lna.py`, on the two-port algebra of `twoport.py`). Noise is cascaded as correlation matrices in chain form (Hillbrand and Russer, "An efficient method for computer aided noise analysis of linear amplifier networks", the chain representation). The model gives gain, NF and the rejection rows at any code pair, and each notch's position and depth against its code.
+
+Its parameters come from block simulations that run at the corner through signoff's header and netlist (`model/blocks.py`, decks `benches/model_*.sp`): the gain stage's and the follower's Y parameters and noise correlation (from four noise terminations, checked against a fifth), each trap's admittance and noise current at all 16 codes, the match's blocking capacitor and the corner temperature. The `model` bench builds the model, picks the codes, runs the whole circuit at those codes and prints `gain_err_db` for the specification's row `model_gain`, with the model's NF and notch positions beside the transistors'. `signoff sim signoff/tafnotch.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, with the drawn leaves extracted, gave a gain error at 4 GHz of 0.058 / 0.073 / 0.049 / 0.026 dB and an NF error of 0.011 / 0.014 / 0.007 / 0.010 dB (tt / ss_hot / ss_cold / ff_cold). The records that CI cannot hold (notch against all 16 codes, gain and NF against coil Q from 8 to 12, notch depth against blocker level) are written by `make sweep`, and the [datasheet](doc/datasheet.md) is drawn from the model and the last sign-off run.
+
 ## Results
 
 The table gives every row of the specification's locked limits and of the project's own rows at each corner. The figures come from `signoff run signoff/tafnotch.toml`, with the drawn leaves extracted and every other block from its schematic. Rows that are not met at every corner stand in `signoff/pending`, a row each with its worst figure and reason; `.ci/run` prints that list first.
@@ -103,7 +109,7 @@ signoff sim signoff/tafnotch.toml trap24 --corner tt --samples 0
 | `make layout-png` | redraws the snapshots `doc/layout_*.png` |
 | `make blocks` | the block benches (stage, trap24, trap52, ref) at tt on the schematic |
 | `make traps` | the trap benches with their linear-range transients at every corner (outside CI) |
-| `make sweep` | each block's shortest bench at the corner crossings, recorded in `doc/crossings.md` (outside CI) |
+| `make sweep` | records outside CI: each block's shortest bench at the corner crossings (`doc/crossings.md`), the model's notch against code and gain and NF against coil Q beside the trap benches (`doc/model_sweep.md`), and the notch depth against blocker level from -60 to -20 dBm (`doc/blocker_sweep.md`) |
 | `make results` | writes the results table above from the last `signoff run` |
 | `make datasheet` | writes the [datasheet](doc/datasheet.md) and its plots from the last `signoff run`, which it starts first when there is none |
 
@@ -111,7 +117,7 @@ signoff sim signoff/tafnotch.toml trap24 --corner tt --samples 0
 
 | configuration | judges |
 |---|---|
-| `signoff/tafnotch.toml` | the whole circuit at the four corners of the specification, the mismatch rows, the project's rows and the start-up fault |
+| `signoff/tafnotch.toml` | the whole circuit and the model at the four corners of the specification, the mismatch rows, the project's rows, and two planted circuit faults: the trap reference's start-up device left open, and trap24's upper code bits swapped |
 | `signoff/gm_pair.toml` | the drawn gain pair: DRC, LVS and its transconductance, with a planted layout fault |
 | `signoff/ai24.toml`, `signoff/ai52.toml` | the drawn active inductors: DRC, LVS and the inductance at 2 GHz, each with a planted layout fault |
 | `signoff/tdac.toml` | the drawn DAC: DRC, LVS and its least code step |
@@ -130,10 +136,11 @@ signoff sim signoff/tafnotch.toml trap24 --corner tt --samples 0
 | kick | current kicks into node D and each trap port, 64 code states | ring_pp_mv |
 | ramp | VDD ramped from 0 in 20 ns and in 20 us, codes 0/0 and 15/15 | ring_pp_mv, op_dev_mv |
 | power | transient at codes 15/15 | power_mw |
+| model | block simulations, the model, the pick, then .ac and .noise of the whole circuit at the picked codes | gain_err_db, nf_err_db, model and transistor gain, NF and notch positions |
 | stage, trap24, trap52, ref | block benches | operating points and device margins; trap L, loss, Q and f0 at all 16 codes; reference currents and start-up |
 | pair, ai24, ai52, dac | drawn leaves alone | transconductance, inductance, DAC steps |
 
-Every whole-circuit bench drives RFIN from 50 ohm, loads OUT with the mixer-input model, feeds IREF from a current source with 200 kohm in parallel, and sets the code pins through 1 kohm. Noise figure is referred to a 290 K source at every corner: the source resistor is noiseless and its 290 K noise is added in the measurement (`measure/measure.py`). Gain is the voltage at OUT over the source's available voltage. The transients use trapezoidal integration, which keeps a trap's ring where Gear would damp it, and their steps and settling times were checked by halving and doubling them (`doc/design_review.rst`).
+Every whole-circuit bench drives RFIN from 50 ohm, loads OUT with the mixer-input model, feeds IREF from a current source with 200 kohm in parallel, and sets the code pins through 1 kohm. Noise figure is referred to a 290 K source at every corner: the source resistor is noiseless and its 290 K noise is added in the measurement (`measure/measure.py`). Gain is the voltage at OUT over the source's available voltage. func, kick and ramp integrate trapezoidally, which keeps a trap's ring where Gear would damp it; kick sets the method again after every `reset`, because a reset restores the header's Gear. compress keeps Gear at a 1 ps step. The steps and settling times were checked by halving and doubling them (`doc/design_review.rst`).
 
 ## Layout of the project
 
@@ -142,9 +149,9 @@ Every whole-circuit bench drives RFIN from 50 ohm, loads OUT with the mixer-inpu
 | ip/ | one subcircuit a file, the top `tafnotch` included |
 | benches/ | ngspice decks and the shared harness |
 | measure/ | the measurements that turn bench output into figures (Python) |
-| model/ | the trim pick and the command that runs it before a bench |
+| model/ | the model of the chain, its block simulations and bench, the trim pick and the command that runs it before a bench |
 | layout/ | the drawing script and the snapshot script |
 | signoff/ | the configurations, the locked limits they include, `pending` |
-| sweep/ | the corner-crossing configuration and its record script |
+| sweep/ | the corner-crossing configuration and the scripts that write the sweep records |
 | tests/ | pytest on the measurements and the pick; `tests/cases/` holds their decks, `tests/faults/` the planted faults |
 | doc/ | `design_review.rst`, layout snapshots, the results generator and a note for each design failure in `doc/notes/` |
