@@ -22,7 +22,7 @@ foreach code 0 15
   * Fast ramp, long enough for the trap reference to settle. Trapezoidal
   * integration keeps a trap's ring, which Gear would damp.
   option method=trap
-  tran 50p 1.5u 1.45u 50p
+  tran 100p 1.5u 1.45u 100p
   write ramp_{$code}_{$code}.raw
   option method=gear
 

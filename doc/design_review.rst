@@ -291,6 +291,11 @@ at ff_cold, where its ring is largest, with the drawn leaves extracted: first th
      - 0.00004 / 0.0002
      - 0.00004 / 0.0002
      - 0.0000003 / 0.000001 (codes 0/0; the 15/15 run did not finish)
+   * - ramp at ff_cold, drawn leaves, 100 ps fast-ramp step (as committed)
+     - ring_pp_mv / op_dev_mv
+     - 0.0000495 / 0.000252
+     - 0.0000496 / 0.000252 (50 ps)
+     - not run
    * - kick, 64 states, Gear after reset (old deck)
      - ring_pp_mv
      - 0.035
@@ -312,7 +317,9 @@ The halved ``func`` step was 1.25 ps against 2.5 ps, ``compress`` 0.5 ps against
 the slow one. The doubled settling was 40 ns against 20 ns before the ``func``
 window, 10 ns against 5 ns before each ``compress`` plateau's window, 3 us against
 1.5 us after the fast ramp and 2 us against 1 us after the slow ramp, and 23 ns
-against 11.5 ns between the kick and its window. Every func, compress and ramp
+against 11.5 ns between the kick and its window. The fast ramp's step was later raised to 100 ps, which halves the
+ramp bench's time, and checked again at ff_cold with the drawn leaves against
+50 ps. Every func, compress and ramp
 figure moved by less than 0.2 dB, the largest being the 5.25 GHz suppression in
 ``func`` with the step halved (0.195 dB).
 
