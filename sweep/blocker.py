@@ -55,7 +55,7 @@ def main(argv):
                      f"{figures['sup_5g25_db']:.2f} | {figures['desense_db']:.2f} | "
                      f"{figures['gain_4g_db']:.2f} | {figures['code24']:g}/{figures['code52']:g} |")
     failures = [line.strip()[:300] for line in log.read_text(errors="replace").splitlines()
-                if any(word in line for word in ("Error", "failed", "exited with", "not finished"))]
+                if any(word in line for word in ("Error", "failed", "exited with", "not finished", "found nothing"))]
     lines += ["", "## Runs that failed", ""]
     lines += [f"- no figures: {name}" for name in missing]
     lines += [f"- {line}" for line in failures]

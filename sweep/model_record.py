@@ -75,7 +75,7 @@ def main(argv):
         except (OSError, ValueError) as error:
             failed.append(f"{corner}: {error}")
     failed += [line.strip()[:300] for line in log.read_text(errors="replace").splitlines()
-               if any(word in line for word in ("Error", "failed", "exited with", "not finished"))]
+               if any(word in line for word in ("Error", "failed", "exited with", "not finished", "found nothing"))]
     lines += ["## Runs that failed", ""] + ([f"- {line}" for line in failed] or ["None."])
     record.write_text("\n".join(lines) + "\n")
     print(f"model record: wrote {record}, {len(corners)} corners, {len(failed)} failures")

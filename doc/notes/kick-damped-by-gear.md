@@ -25,4 +25,4 @@ The deck set `option method=trap` once, before its loop, and every `reset` in th
 
 ## Fix
 
-The deck sets the method after every reset, with a 3 ps step and a 6 ps largest step (0.288 mV at 0/15 against 0.265 mV at 1.5 ps). ai52's port shunt was shortened from 3.9 um to 3.75 um (about 1.05 to 1.0 kohm), so trap52's Q at code 15 falls from 100 to 18 at ff_cold. The ring at 0/15 is then 0.30 mV at a 4 ps step (three states, 0/15, 13/0 and 13/15, run alone at each corner; a 3.8 um shunt gave 0.72 mV and 3.6 um left trap52 with Q 3.8 at tt). The price is trap52's Q at code 8 at tt, 6.2 before and 4.8 after, about 0.7 dB less depth at 5.25 GHz, where the rejection rows were missed already.
+The deck sets the method after every reset, with a 3 ps step and a 6 ps largest step (0.288 mV at 0/15 against 0.265 mV at 1.5 ps). ai52's port shunt was shortened from 3.9 um to 3.75 um (about 1.05 to 1.0 kohm), so trap52's Q at code 15 falls from 100 to 18 at ff_cold. The ring at 0/15 is then 0.30 mV at a 4 ps step (three states, 0/15, 13/0 and 13/15, run alone at each corner; a 3.8 um shunt gave 0.72 mV and 3.6 um left trap52 with Q 3.8 at tt). All 64 states at ff_cold at a 4 ps step (`signoff sim signoff/tafnotch.toml kick --corner ff_cold --samples 0`) gave 0.301 mV at worst, again at 0/15. The price is trap52's Q at code 8 at tt, 6.2 before and 4.8 after, about 0.7 dB less depth at 5.25 GHz, where the rejection rows were missed already.
