@@ -403,4 +403,5 @@ the crossings from ``make sweep`` (``doc/crossings.md``).
      - Every crossing misses the rejection rows. At ff, -40 C with wcs passives
        the pick first chose codes 15/5, which left the least in-band gain at
        -2.9 dB; with the gain ranked first it chooses 15/11 and keeps 13.8 dB
-       (``signoff sim sweep/crossings.toml ac --corner x_ff_cold_wcs``).
+       (``signoff sim sweep/crossings.toml ac --corner x_ff_cold_wcs``). With
+       ai52's shorter port shunt every crossing keeps at least 13.7 dB.

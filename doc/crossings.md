@@ -6,7 +6,7 @@ the drawn leaves extracted. Do not edit by hand.
 
 ## trap24
 
-| figure | x_ff_cold_wcs | x_ff_hot_low | x_ff_hot_wcs | x_ss_cold_bcs | x_ss_hot_bcs |
+| figure | x_ff_cold_wcs_margins_1.0 | x_ff_hot_low_margins_1.0 | x_ff_hot_wcs_margins_1.0 | x_ss_cold_bcs_margins_1.0 | x_ss_hot_bcs_margins_1.0 |
 |---|---|---|---|---|---|
 | notch_found_c0 | 1 | 1 | 1 | 1 | 1 |
 | notch_found_c1 | 1 | 1 | 1 | 1 | 1 |
@@ -31,7 +31,7 @@ the drawn leaves extracted. Do not edit by hand.
 
 ## trap52
 
-| figure | x_ff_cold_wcs | x_ff_hot_low | x_ff_hot_wcs | x_ss_cold_bcs | x_ss_hot_bcs |
+| figure | x_ff_cold_wcs_margins_1.0 | x_ff_hot_low_margins_1.0 | x_ff_hot_wcs_margins_1.0 | x_ss_cold_bcs_margins_1.0 | x_ss_hot_bcs_margins_1.0 |
 |---|---|---|---|---|---|
 | notch_found_c0 | 1 | 0 | 1 | 0 | 0 |
 | notch_found_c1 | 1 | 0 | 1 | 0 | 0 |
@@ -49,15 +49,15 @@ the drawn leaves extracted. Do not edit by hand.
 | notch_found_c7 | 1 | 0 | 1 | 0 | 0 |
 | notch_found_c8 | 1 | 0 | 1 | 0 | 0 |
 | notch_found_c9 | 1 | 0 | 1 | 0 | 0 |
-| q_c8 | -7.786 | not printed | 2.942 | not printed | not printed |
-| range_hi_pct | 10.24 | not printed | 6.796 | not printed | not printed |
-| range_lo_pct | -13.79 | not printed | -9.827 | not printed | not printed |
-| re_d_min_c8 | -407.3 | 15.98 | 17.83 | 15.55 | 15.57 |
-| step_max_pct | 2.186 | not printed | 1.583 | not printed | not printed |
+| q_c8 | -11.1 | not printed | 2.605 | not printed | not printed |
+| range_hi_pct | 10.25 | not printed | 7.119 | not printed | not printed |
+| range_lo_pct | -13.75 | not printed | -9.85 | not printed | not printed |
+| re_d_min_c8 | -219.4 | 15.98 | 17.84 | 15.56 | 15.57 |
+| step_max_pct | 2.173 | not printed | 1.576 | not printed | not printed |
 
 ## ref
 
-| figure | x_ff_cold_wcs | x_ff_hot_low | x_ff_hot_wcs | x_ss_cold_bcs | x_ss_hot_bcs |
+| figure | x_ff_cold_wcs_margins_1.0 | x_ff_hot_low_margins_1.0 | x_ff_hot_wcs_margins_1.0 | x_ss_cold_bcs_margins_1.0 | x_ss_hot_bcs_margins_1.0 |
 |---|---|---|---|---|---|
 | dc_ir24_ua | 34.22 | 71.77 | 55.34 | 42.99 | 62.11 |
 | dc_ir52_ua | 34.22 | 71.77 | 55.34 | 42.99 | 62.11 |
@@ -84,14 +84,14 @@ the drawn leaves extracted. Do not edit by hand.
 | figure | x_ff_cold_wcs | x_ff_hot_low | x_ff_hot_wcs | x_ss_cold_bcs | x_ss_hot_bcs |
 |---|---|---|---|---|---|
 | code24 | 15 | 0 | 7 | 11 | 8 |
-| code52 | 5 | 3 | 15 | 12 | 14 |
-| gain_min_db | -2.889 | 13.7 | 14.42 | 14.95 | 13.7 |
-| rej_2g44_db | 11.28 | 7.517 | 5.3 | 19.98 | 9.989 |
-| rej_5g25_db | 1.519 | 2.367 | 3.617 | 1.301 | 1.546 |
-| rej_above_db | 2.866 | 2.964 | 3.717 | 2.415 | 2.691 |
-| rej_wlan24_db | 9.684 | 7.338 | 5.032 | 14.49 | 9.644 |
-| rej_wlan52_db | 1.016 | 2.113 | 3.498 | 0.9228 | 1.131 |
-| tilt_db | 22.46 | 3.288 | 2.078 | 3.803 | 3.821 |
+| code52 | 15 | 3 | 15 | 12 | 8 |
+| gain_min_db | 16.21 | 13.7 | 14.46 | 14.95 | 13.7 |
+| rej_2g44_db | 11.21 | 7.512 | 5.296 | 19.98 | 9.927 |
+| rej_5g25_db | 3.42 | 2.316 | 3.548 | 1.319 | 1.472 |
+| rej_above_db | 0.6838 | 2.962 | 3.742 | 2.438 | 2.598 |
+| rej_wlan24_db | 9.615 | 7.333 | 5.027 | 14.5 | 9.582 |
+| rej_wlan52_db | -1.201 | 2.048 | 3.4 | 0.9372 | 1.067 |
+| tilt_db | 3.025 | 3.284 | 2.029 | 3.836 | 3.756 |
 
 ## Runs that failed
 

@@ -23,3 +23,5 @@ The second form still lost the gain, because the rejection margin at 5.25 GHz (â
 ## Fix
 
 The pick now ranks a code pair first by how far its least in-band gain falls below 11 dB (zero when it keeps the limit) and only then by its rejection margins, least first. A pair that keeps the gain always wins over one that loses it. At the four corners the rejection rows read exactly as before (`signoff sim signoff/tafnotch.toml ac --corner tt,ss_hot,ss_cold,ff_cold --samples 0`: codes 8/9, 15/15, 15/0 and 4/4, least in-band gain 14.4 to 16.3 dB), because no pair the rejection rows favour loses the gain there. Tests in tests/test_pick.py cover a trap whose best-rejection codes also notch the band edge, with and without the guard.
+
+After ai52's port shunt was shortened (note "The kick bench passed on Gear's damping"), `make sweep` keeps at least 13.7 dB of in-band gain at every crossing, with codes 15/15 at x_ff_cold_wcs (doc/crossings.md).
