@@ -1,12 +1,9 @@
 """LNA model blocks at one corner"""
 
-import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-from measure import post
 from measure.measure import MeasureError, read_wrdata
 from model import trim
 from model.pick import CODES
@@ -222,36 +219,3 @@ def simulate_blocks(workdir, header, netlist):
 def run_blocks(workdir, header, netlist):
     simulate_blocks(workdir, header, netlist)
     return read_blocks(workdir)
-
-
-def main():
-    try:
-        workdir = trim.environment("SIGNOFF_DIR")
-        header = trim.environment("SIGNOFF_HEADER")
-        netlist = trim.environment("SIGNOFF_NETLIST")
-        start = time.monotonic()
-        simulate_blocks(workdir, header, netlist)
-        blocks, checks = _read(workdir)
-        seconds = time.monotonic() - start
-
-        # figures at 4 GHz and the traps' codes 8 at their notches
-        at_4g = int(np.argmin(np.abs(blocks["freq"] - 4e9)))
-        at_2g44 = int(np.argmin(np.abs(blocks["freq"] - 2.44e9)))
-        at_5g25 = int(np.argmin(np.abs(blocks["freq"] - 5.25e9)))
-        post.emit("temp_c", blocks["temp_c"])
-        post.emit("cblock_4g_pf", -1e12 / (2 * np.pi * 4e9 * blocks["z_block"][at_4g].imag))
-        post.emit("stage_y21_4g_ms", 1e3 * abs(blocks["stage_y"][at_4g, 1, 0]))
-        post.emit("drv_y21_4g_ms", 1e3 * abs(blocks["drv_y"][at_4g, 1, 0]))
-        post.emit("stage_fit_check_db", checks["stage"])
-        post.emit("drv_fit_check_db", checks["drv"])
-        post.emit("trap24_in_c8_2g44_pa2", 1e24 * blocks["trap24_in"][8, at_2g44])
-        post.emit("trap52_in_c8_5g25_pa2", 1e24 * blocks["trap52_in"][8, at_5g25])
-        post.emit("blocks_s", seconds)
-    except MeasureError as error:
-        print(f"blocks: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
