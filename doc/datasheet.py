@@ -35,6 +35,13 @@ MODEL_BENCH = "model"
 TRAP_BENCHES = {"trap24": "f0_c{code}_ghz", "trap52": "f0_ghz_c{code}"}
 CODES = 16
 MODEL_COLUMNS = ("code", "f24_ghz", "depth24_db", "f52_ghz", "depth52_db")
+# the model bench's figures beside the transistors': name, title, decimals
+MODEL_FIGURES = (
+    ("gain_4g_db", "gain at 4 GHz (dB)", 2),
+    ("nf_4g_db", "NF at 4 GHz (dB)", 2),
+    ("trap24_f0_ghz", "trap24 notch (GHz)", 3),
+    ("trap52_f0_ghz", "trap52 notch (GHz)", 3),
+)
 BLOCKER_COLUMNS = ("corner", "source", "level_dbm", "depth24_db", "depth52_db")
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
@@ -378,8 +385,11 @@ def trap_curves(run, config):
     return curves, joined(sources)
 
 
-def read_table(path, lines, columns):
-    """Rows of named numeric columns from whitespace-separated lines with a header."""
+def read_table(path, lines, columns, may_be_nan=()):
+    """Rows of named numeric columns from whitespace-separated lines with a header.
+
+    Columns in may_be_nan may hold nan, which the model writes for a code whose
+    notch lies outside its search window; infinities fail everywhere."""
     header = [name.lower() for name in lines[0].split()]
     missing = [name for name in columns if name not in header]
     if missing:
@@ -393,7 +403,8 @@ def read_table(path, lines, columns):
             values = {name: float(field) for name, field in zip(header, fields) if name in columns}
         except ValueError:
             raise MeasureError(f"{path}: line {number} is not numeric: {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values.values()):
+        if not all(math.isfinite(value) or (name in may_be_nan and math.isnan(value))
+                   for name, value in values.items()):
             raise MeasureError(f"{path}: line {number} is not finite")
         rows.append(values)
     if len(rows) < 2:
@@ -415,7 +426,7 @@ def model_curves(run, config):
             raise MeasureError(f"{path}: missing") from None
         if not lines:
             raise MeasureError(f"{path}: empty")
-        rows = read_table(path, lines, MODEL_COLUMNS)
+        rows = read_table(path, lines, MODEL_COLUMNS, may_be_nan=MODEL_COLUMNS[1:])
         codes = [row["code"] for row in rows]
         if any(code != int(code) or not 0 <= code < CODES for code in codes) or len(set(codes)) != len(codes):
             raise MeasureError(f"{path}: codes must be distinct integers from 0 to {CODES - 1}")
@@ -658,8 +669,9 @@ def write_datasheet(args, run, config, data):
         "",
         "The notch frequencies move with process and temperature, so you must set both codes for the "
         "part in hand. Each trimmed bench first picks, from the trap block simulations at the corner, "
-        "the code pair that maximises the least margin of the four rejection rows, and then runs at "
-        "those codes. The table gives the codes (code24/code52) that each bench picked and used.",
+        "the code pair that keeps the least in-band gain at 11 dB or more and then maximises the least "
+        "margin of the four rejection rows, and runs at those codes. The table gives the codes "
+        "(code24/code52) that each bench picked and used.",
         "",
         "| bench | " + " | ".join(names) + " |",
         "|---|" + "---|" * len(names),
@@ -667,6 +679,30 @@ def write_datasheet(args, run, config, data):
     for bench, codes in data["codes"].items():
         lines.append(f"| {bench} | " + " | ".join(
             f"{codes[name][0]}/{codes[name][1]}" if name in codes else "" for name in names) + " |")
+
+    # model against the transistors
+    lines += ["", "## The model against the transistors", ""]
+    if not data["model_figures"]:
+        lines.append("The model bench is not run in this sign-off run.")
+    else:
+        lines += [
+            "The model bench builds the model from block simulations at each corner, picks the codes, and "
+            "runs the whole circuit at those codes. Each cell gives the model's figure, then the "
+            "transistors' (extracted core, schematic periphery).",
+            "",
+            "| figure | " + " | ".join(names) + " |",
+            "|---|" + "---|" * len(names),
+        ]
+        for name, title, digits in MODEL_FIGURES:
+            cells = []
+            for corner in names:
+                figures = data["model_figures"].get(corner)
+                if figures is None:
+                    cells.append("")
+                    continue
+                pair = [figures.get(f"model_{name}"), figures.get(name)]
+                cells.append(" / ".join("no notch" if value is None else f"{value:.{digits}f}" for value in pair))
+            lines.append(f"| {title} | " + " | ".join(cells) + " |")
 
     # plots
     def figure(number, title, name, source, text=""):
@@ -740,6 +776,9 @@ def main(argv=None):
         nf, nf_source = corner_curves(run, config, "noise", read_nf)
         traps, trap_source = trap_curves(run, config)
         model = model_curves(run, config)
+        model_figures = {corner["name"]: run.figures_of(run.spec / MODEL_BENCH / corner["name"])
+                         for corner in config["corners"]
+                         if (run.spec / MODEL_BENCH / corner["name"]).is_dir()}
         blocker = blocker_record(args.blocker)
         pending = read_pending(args.pending)
         layouts = []
@@ -773,7 +812,7 @@ def main(argv=None):
     data = {
         "ports": ports, "pins": pins, "rows": rows, "codes": codes, "gain_source": gain_source,
         "s11_source": s11_source, "nf_source": nf_source, "traps": traps, "trap_source": trap_source,
-        "model": model, "blocker": blocker, "blocker_name": blocker_name, "pending": pending, "layouts": layouts,
+        "model": model, "model_figures": model_figures, "blocker": blocker, "blocker_name": blocker_name, "pending": pending, "layouts": layouts,
     }
     write_datasheet(args, run, config, data)
     not_run = sum(value is None for values, _ in rows for value in values.values())

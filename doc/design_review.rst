@@ -334,7 +334,8 @@ Runs that cover the cases
 -------------------------
 
 Unless a row says otherwise, the figures below come from ``signoff run
-signoff/tafnotch.toml`` with gm_pair, ai24, ai52 and tdac drawn and extracted
+signoff/tafnotch.toml`` in the CI run of the results table (README), with gm_pair,
+ai24, ai52 and tdac drawn and extracted
 (capacitance only) and every other block from its schematic, after the trim pick
 at each corner. Block-bench figures come from ``make blocks`` (tt, schematic) and
 the crossings from ``make sweep`` (``doc/crossings.md``).
@@ -353,38 +354,40 @@ the crossings from ``make sweep`` (``doc/crossings.md``).
        (``vmargin_min_mv``). Listed under ``trap_budgets``.
    * - 2, 18
      - ``compress`` and ``func``
-     - gain_dev_db 1.24 / 0.59 / 0.92 / 1.34 dB (tt / ss_hot / ss_cold /
+     - gain_dev_db 1.20 / 0.58 / 0.90 / 1.29 dB (tt / ss_hot / ss_cold /
        ff_cold). Suppression of -40 dBm blockers at 2.44 GHz 3.7 to 11.0 dB and at
-       5.25 GHz 0.1 to 2.2 dB; desense 0.24 to 1.65 dB.
+       5.25 GHz 0.4 to 2.3 dB; desense 0.24 to 1.65 dB. ``make sweep`` records the
+       suppression from -60 to -20 dBm (``doc/blocker_sweep.md``).
    * - 8
      - ``kick``, 64 states
-     - Largest ring at most 0.04 mV at every corner.
+     - ring_pp_mv 0.0008 / 0.009 / 0.010 / 0.288 mV, the last at codes 0/15
+       (case 30).
    * - 10, 19
      - ``stab``, 64 states
-     - k_min 16.5 / 23.6 / 21.7 / 8.3. With both port shunts sized for ff_cold the
-       traps keep positive loss there (note "Traps retuned on the drawn leaves").
+     - k_min 16.9 / 23.7 / 21.8 / 14.2. With both port shunts sized for ff_cold the
+       traps keep positive loss there (notes "Traps retuned on the drawn leaves" and
+       "The kick bench passed on Gear's damping").
    * - 7, 22
      - ``noise``
-     - nf_4g_db 3.59 / 4.08 / 3.00 / 2.80 dB; the notch adds 0.91 to 1.17 dB
+     - nf_4g_db 3.59 / 4.09 / 2.98 / 2.80 dB; the notch adds 0.91 to 1.17 dB
        against the budget of 0.8 dB.
    * - 20
      - ``ac`` after the pick
-     - Codes 8/9, 15/15, 15/0 and 4/4. rej_2g44 19.8 / 8.6 / 5.1 / 23.1 dB and
-       rej_5g25 7.4 / 2.2 / 2.1 / 9.0 dB: the codes cannot bring the notches back at
-       the slow corners, and trap52's shunt leaves Q near 6 at tt.
+     - Codes 8/9, 15/14, 15/0 and 4/4. rej_2g44 19.8 / 8.6 / 5.1 / 23.1 dB and
+       rej_5g25 6.4 / 2.2 / 2.1 / 6.9 dB: the codes cannot bring the notches back at
+       the slow corners, and trap52's shunt leaves Q near 5 at tt.
    * - 23
      - ``ac``
-     - rej_above_db 2.25 / 3.27 / 3.30 / 1.34 dB, met at every corner.
+     - rej_above_db 2.57 / 3.25 / 3.30 / 1.83 dB, met at every corner.
    * - 13
      - ``midcode``
-     - midcode_2g44 19.1 / 8.1 / 4.9 / 23.2 dB and midcode_5g25 7.3 / 2.3 / 2.3 /
-       8.0 dB, close to the on-grid figures, because the traps' misses come from the
+     - midcode_2g44 19.1 / 8.0 / 4.9 / 23.2 dB and midcode_5g25 6.4 / 2.3 / 2.3 /
+       6.9 dB, close to the on-grid figures, because the traps' misses come from the
        spread and the loss rather than the step.
    * - 16
      - ``ramp``
-     - op_dev_mv 0.0002 / 0.014 / 0.0009 / 0.0003 mV, from the run's own ramp
-       records measured again after the measurement learnt to leave out nets
-       without a DC path: the extraction gives each rppd body and one piece of the
+     - op_dev_mv 0.0002 / 0.014 / 0.0009 / 0.0003 mV. The measurement leaves out
+       nets without a DC path: the extraction gives each rppd body and one piece of the
        DAC a node tied to ground only through 1e15 ohm, 8 in the whole circuit,
        whose level after a ramp is arbitrary (332 mV at tt).
    * - 27
@@ -405,3 +408,17 @@ the crossings from ``make sweep`` (``doc/crossings.md``).
        -2.9 dB; with the gain ranked first it chooses 15/11 and keeps 13.8 dB
        (``signoff sim sweep/crossings.toml ac --corner x_ff_cold_wcs``). With
        ai52's shorter port shunt every crossing keeps at least 13.7 dB.
+   * - faults
+     - ``signoff run`` faults check
+     - Both planted circuit faults are caught: ``startup_device_open`` on
+       ``ref_startup_state`` and ``trap24_dac_bits_swapped`` on
+       ``trap24_monotonic`` (least step -8.6 to -11.6 % over the corners, from a
+       run with the patch applied). With the same patch, the ``model`` bench at tt
+       puts trap24's notch at code 8 at 2.286 GHz (2.447 GHz without it) and at
+       code 4 at 2.447 GHz, so the model's notch against code turns back between
+       codes 7 and 8, and its pick moves from 8/9 to 11/9 (``signoff sim
+       signoff/tafnotch.toml model --corner tt`` on a patched copy).
+   * - model
+     - ``model`` bench
+     - gain_err_db 0.058 / 0.073 / 0.049 / 0.026 dB against the limit of 1 dB;
+       nf_err_db 0.011 / 0.014 / 0.007 / 0.010 dB.

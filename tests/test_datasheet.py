@@ -314,5 +314,21 @@ def test_garbled_model_notches_fail(project, capsys):
     wrdata(folder / "model_notches.txt", datasheet.MODEL_COLUMNS,
            [(code, 2.1, 25.0, 4.6, 18.0) for code in (0, 1, 1)])
     assert "codes must be distinct" in failure(arguments, capsys)
+    wrdata(folder / "model_notches.txt", datasheet.MODEL_COLUMNS,
+           [(code, 2.1, 25.0, float("inf"), 18.0) for code in range(16)])
+    assert "line 2 is not finite" in failure(arguments, capsys)
     (folder / "model_notches.txt").unlink()
     assert "model_notches.txt: missing" in failure(arguments, capsys)
+
+
+def test_model_codes_without_a_notch_read_as_gaps(project):
+    run, out, arguments = project
+    folder = run / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    folder.joinpath("command.log").write_text("gain_err_db = 0.42\n")
+    wrdata(folder / "model_notches.txt", datasheet.MODEL_COLUMNS,
+           [(code, 2.1 + 0.04 * code, 25.0, float("nan") if code > 12 else 4.6 + 0.06 * code,
+             float("nan") if code > 12 else 18.0) for code in range(16)])
+    generate(arguments)
+    print("a model table with no notch above code 12 gives a datasheet")
+    assert (out / "datasheet_notch.png").exists()

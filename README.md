@@ -33,7 +33,7 @@ The notch frequencies move with process and temperature, so the codes are set fo
 
 `model/` holds a small-signal model of the whole chain that reads like its equations, one module a block: the input match as a series resonator whose coil Q is a parameter (`match.py`), the gain stage and the follower as noisy two-ports, node D with both traps as shunt admittances at each code (`node.py`), and the cascade from a 50 ohm source at 290 K to the mixer input (`lna.py`, on the two-port algebra of `twoport.py`). Noise is cascaded as correlation matrices in chain form (Hillbrand and Russer, "An efficient method for computer aided noise analysis of linear amplifier networks", the chain representation). The model gives gain, NF and the rejection rows at any code pair, and each notch's position and depth against its code.
 
-Its parameters come from block simulations that run at the corner through signoff's header and netlist (`model/blocks.py`, decks `benches/model_*.sp`): the gain stage's and the follower's Y parameters and noise correlation (from four noise terminations, checked against a fifth), each trap's admittance and noise current at all 16 codes, the match's blocking capacitor and the corner temperature. The `model` bench builds the model, picks the codes, runs the whole circuit at those codes and prints `gain_err_db` for the specification's row `model_gain`, with the model's NF and notch positions beside the transistors'. `signoff sim signoff/tafnotch.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, with the drawn leaves extracted, gave a gain error at 4 GHz of 0.058 / 0.073 / 0.049 / 0.026 dB and an NF error of 0.011 / 0.014 / 0.007 / 0.010 dB (tt / ss_hot / ss_cold / ff_cold). The records that CI cannot hold (notch against all 16 codes, gain and NF against coil Q from 8 to 12, notch depth against blocker level) are written by `make sweep`, and the [datasheet](doc/datasheet.md) is drawn from the model and the last sign-off run.
+Its parameters come from block simulations that run at the corner through signoff's header and netlist (`model/blocks.py`, decks `benches/model_*.sp`): the gain stage's and the follower's Y parameters and noise correlation (from four noise terminations, checked against a fifth), each trap's admittance and noise current at all 16 codes, the match's blocking capacitor and the corner temperature. The `model` bench builds the model, picks the codes, runs the whole circuit at those codes and prints `gain_err_db` for the specification's row `model_gain`, with the model's NF and notch positions beside the transistors'. In the sign-off run of the results table below, with the drawn leaves extracted, the model's gain at 4 GHz was within 0.058 / 0.073 / 0.049 / 0.026 dB of the transistors' and its NF within 0.011 / 0.014 / 0.007 / 0.010 dB (tt / ss_hot / ss_cold / ff_cold). The records that CI cannot hold (notch against all 16 codes, gain and NF against coil Q from 8 to 12, notch depth against blocker level) are written by `make sweep`, and the [datasheet](doc/datasheet.md) is drawn from the model and the last sign-off run.
 
 ## Results
 
@@ -44,38 +44,40 @@ The table gives every row of the specification's locked limits and of the projec
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | function_tt | ≥ 11 dB | 17.13 |  |  |  |
-| function | ≥ 11 dB | 17.13 | 16.50 | 17.44 | 17.36 |
-| gain | ≥ 11 dB | 14.54 | 14.43 | 16.27 | 15.26 |
-| nf | ≤ 5 dB | 3.59 | 4.08 | 3.00 | 2.80 |
-| s11 | ≤ -7 dB | -10.30 | -10.21 | -10.37 | -10.15 |
-| rej_2g44 | ≥ 20 dB | 19.77 | 8.57 | 5.12 | 23.08 |
-| rej_wlan24 | ≥ 10 dB | 16.54 | 7.78 | 4.72 | 17.25 |
-| rej_5g25 | ≥ 15 dB | 7.38 | 2.18 | 2.08 | 8.96 |
-| rej_wlan52 | ≥ 8 dB | 5.08 | 1.79 | 1.62 | 3.83 |
-| compression | ≤ 1 dB | 1.24 | 0.585 | 0.917 | 1.34 |
-| stability | ≥ 1 | 16.52 | 23.57 | 21.69 | 8.27 |
-| stability_kick | ≤ 1 mV | 0.000817 | 0.00942 | 0.011 | 0.0349 |
-| startup | ≤ 1 mV | 4.26e-05 | 0.00191 | 0.000148 | 4.97e-05 |
+| function | ≥ 11 dB | 17.13 | 16.49 | 17.42 | 17.35 |
+| gain | ≥ 11 dB | 14.54 | 14.43 | 16.44 | 15.26 |
+| nf | ≤ 5 dB | 3.59 | 4.09 | 2.98 | 2.80 |
+| s11 | ≤ -7 dB | -10.30 | -10.20 | -10.38 | -10.16 |
+| rej_2g44 | ≥ 20 dB | 19.76 | 8.55 | 5.10 | 23.07 |
+| rej_wlan24 | ≥ 10 dB | 16.53 | 7.77 | 4.70 | 17.24 |
+| rej_5g25 | ≥ 15 dB | 6.35 | 2.16 | 2.08 | 6.89 |
+| rej_wlan52 | ≥ 8 dB | 4.82 | 1.77 | 1.62 | 3.93 |
+| compression | ≤ 1 dB | 1.20 | 0.577 | 0.904 | 1.29 |
+| stability | ≥ 1 | 16.95 | 23.67 | 21.85 | 14.20 |
+| stability_kick | ≤ 1 mV | 0.000818 | 0.00932 | 0.0098 | 0.288 |
+| startup | ≤ 1 mV | 4.26e-05 | 0.00191 | 0.000148 | 4.95e-05 |
 | power | ≤ 13 mW | 11.52 |  |  |  |
-| model_gain | ≤ 1 dB | not run | not run | not run | not run |
-| rej_2g44_mc, 10 samples | ≥ 20 dB | 16.82 |  |  |  |
-| rej_wlan24_mc, 10 samples | ≥ 10 dB | 14.78 |  |  |  |
-| rej_5g25_mc, 10 samples | ≥ 15 dB | 4.39 |  |  |  |
-| rej_wlan52_mc, 10 samples | ≥ 8 dB | 3.21 |  |  |  |
-| rej_5g25_stretch | ≥ 40 dB | 7.38 | 2.18 | 2.08 | 8.96 |
-| notch_nf_cost | ≤ 0.3 dB | 1.17 | 1.16 | 1.11 | 0.905 |
-| startup_state | ≤ 10 mV | 0.000241 | 0.0137 | 0.000855 | 0.000252 |
-| blocker_2g44 | ≥ 20 dB | 10.98 | 6.96 | 3.71 | 8.49 |
-| blocker_5g25 | ≥ 15 dB | 2.13 | 2.16 | 1.46 | 0.108 |
-| desense | ≤ 1 dB | 1.10 | 0.244 | 0.799 | 1.65 |
-| rej_above | ≥ 0 dB | 2.25 | 3.27 | 3.30 | 1.34 |
-| compress_reference | ≤ 0.2 dB | 0.00212 | 0.000475 | 0.00824 | 0.00439 |
-| midcode_2g44 | ≥ 20 dB | 19.11 | 8.06 | 4.93 | 23.17 |
-| midcode_wlan24 | ≥ 10 dB | 16.24 | 7.33 | 4.56 | 15.65 |
-| midcode_5g25 | ≥ 15 dB | 7.27 | 2.29 | 2.28 | 8.04 |
-| midcode_wlan52 | ≥ 8 dB | 5.55 | 1.89 | 1.81 | 2.79 |
+| model_gain | ≤ 1 dB | 0.0577 | 0.0731 | 0.0491 | 0.0262 |
+| rej_2g44_mc, 10 samples | ≥ 20 dB | 16.81 |  |  |  |
+| rej_wlan24_mc, 10 samples | ≥ 10 dB | 14.77 |  |  |  |
+| rej_5g25_mc, 10 samples | ≥ 15 dB | 4.10 |  |  |  |
+| rej_wlan52_mc, 10 samples | ≥ 8 dB | 3.25 |  |  |  |
+| rej_5g25_stretch | ≥ 40 dB | 6.35 | 2.16 | 2.08 | 6.89 |
+| notch_nf_cost | ≤ 0.3 dB | 1.17 | 1.17 | 1.08 | 0.906 |
+| startup_state | ≤ 10 mV | 0.000241 | 0.0137 | 0.000854 | 0.000252 |
+| blocker_2g44 | ≥ 20 dB | 11.01 | 6.94 | 3.69 | 8.50 |
+| blocker_5g25 | ≥ 15 dB | 2.33 | 2.13 | 1.46 | 0.397 |
+| desense | ≤ 1 dB | 1.09 | 0.244 | 0.8 | 1.65 |
+| rej_above | ≥ 0 dB | 2.57 | 3.25 | 3.30 | 1.83 |
+| compress_reference | ≤ 0.2 dB | 0.00204 | 0.000473 | 0.00797 | 0.00435 |
+| midcode_2g44 | ≥ 20 dB | 19.10 | 8.04 | 4.91 | 23.16 |
+| midcode_wlan24 | ≥ 10 dB | 16.23 | 7.31 | 4.54 | 15.64 |
+| midcode_5g25 | ≥ 15 dB | 6.41 | 2.27 | 2.27 | 6.91 |
+| midcode_wlan52 | ≥ 8 dB | 5.26 | 1.87 | 1.81 | 4.55 |
 | trap24_sigma, 30 samples | ≤ 0.003 | 0.00685 |  |  |  |
-| trap52_sigma, 30 samples | ≤ 0.003 | 0.00732 |  |  |  |
+| trap52_sigma, 30 samples | ≤ 0.003 | 0.00734 |  |  |  |
+| trap24_step | ≤ 2.4 % | 2.22 | 1.95 | 2.28 | 2.35 |
+| trap24_monotonic | ≥ 0 % | 1.16 | 0.83 | 1.35 | 1.34 |
 | ref_startup_state | ≤ 10 mV | 0.0005 | 0.0005 | 0.0004 | 0.0005 |
 | ref_chain_24, 30 samples | ≤ 0.006 | 0.004 |  |  |  |
 | ref_chain_52, 30 samples | ≤ 0.006 | 0.00528 |  |  |  |
@@ -95,7 +97,7 @@ make demo    # every whole-circuit bench at the typical corner, side by side, th
 make test    # what CI runs: pytest, the block benches at tt, then signoff run on every configuration
 ```
 
-`.ci/run` is the CI entry point. It checks the tools, prints `signoff/pending`, runs `make test` and prints its wall time and the time of each step. On 8 cores it took 3293 s, of which 3116 s were the whole-circuit `signoff run`; the kick and ramp benches, at about 25 minutes a corner on one core each, set that time.
+`.ci/run` is the CI entry point. It checks the tools, prints `signoff/pending`, runs `make test` and prints its wall time, the time of each step and the core-seconds of each whole-circuit bench. On 8 cores, from a clean clone with an empty HOME, it took 1852 s, of which 1719 s were the whole-circuit `signoff run`. The kick bench sets that time: 64 transients of 15 ns at a 3 ps step take 20 to 25 minutes a corner on one core (5191 core-seconds over the four corners, against 1128 for func, the next).
 
 While you design, run one bench at one corner:
 
