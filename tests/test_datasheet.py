@@ -233,11 +233,17 @@ def test_codes_plots_and_open_items(project):
         assert Image.open(path).size == (640, 400) and path.stat().st_size < 60_000
 
 
-def test_model_folder_adds_its_figure_and_notch_curve(project):
-    run, out, arguments = project
+def model_folder(run):
+    """The model bench's folder at tt with its gain error printed."""
     folder = run / "spec" / "model" / "tt"
     folder.mkdir(parents=True)
     folder.joinpath("command.log").write_text("gain_err_db = 0.42\n")
+    return folder
+
+
+def test_model_folder_adds_its_figure_and_notch_curve(project):
+    run, out, arguments = project
+    folder = model_folder(run)
     wrdata(folder / "model_notches.txt", datasheet.MODEL_COLUMNS,
            [(code, 2.1 + 0.04 * code, 25.0, 4.6 + 0.06 * code, 18.0) for code in range(16)])
     generate(arguments)
@@ -308,9 +314,7 @@ def test_garbled_blocker_record_fails(project, capsys):
 
 def test_garbled_model_notches_fail(project, capsys):
     run, _, arguments = project
-    folder = run / "spec" / "model" / "tt"
-    folder.mkdir(parents=True)
-    folder.joinpath("command.log").write_text("gain_err_db = 0.42\n")
+    folder = model_folder(run)
     wrdata(folder / "model_notches.txt", datasheet.MODEL_COLUMNS,
            [(code, 2.1, 25.0, 4.6, 18.0) for code in (0, 1, 1)])
     assert "codes must be distinct" in failure(arguments, capsys)
@@ -323,9 +327,7 @@ def test_garbled_model_notches_fail(project, capsys):
 
 def test_model_codes_without_a_notch_read_as_gaps(project):
     run, out, arguments = project
-    folder = run / "spec" / "model" / "tt"
-    folder.mkdir(parents=True)
-    folder.joinpath("command.log").write_text("gain_err_db = 0.42\n")
+    folder = model_folder(run)
     wrdata(folder / "model_notches.txt", datasheet.MODEL_COLUMNS,
            [(code, 2.1 + 0.04 * code, 25.0, float("nan") if code > 12 else 4.6 + 0.06 * code,
              float("nan") if code > 12 else 18.0) for code in range(16)])
