@@ -99,7 +99,7 @@ make demo    # every whole-circuit bench at the typical corner, side by side, th
 make test    # what CI runs: pytest, the block benches at tt, then signoff run on every configuration
 ```
 
-`.ci/run` is the CI entry point. It checks the tools, prints `signoff/pending`, runs `make test` and prints its wall time, the time of each step and the core-seconds of each whole-circuit bench. On 8 cores, from a clean clone with an empty HOME, it took 1852 s, of which 1719 s were the whole-circuit `signoff run`. The kick bench sets that time: 64 transients of 15 ns at a 3 ps step take 20 to 25 minutes a corner on one core (5191 core-seconds over the four corners, against 1128 for func, the next).
+`.ci/run` is the CI entry point. It checks the tools, prints `signoff/pending`, runs `make test` and prints its wall time, the time of each step and the core-seconds of each whole-circuit bench. On 8 cores, from a clean clone with an empty HOME, it took 1792 s, of which 1672 s were the whole-circuit `signoff run`. The kick bench sets that time: 64 transients of 15 ns at a 3 ps step take 20 to 25 minutes a corner on one core (5013 core-seconds over the four corners, against 980 for func, the next).
 
 While you design, run one bench at one corner:
 
