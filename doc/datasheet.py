@@ -498,6 +498,15 @@ def shade(axes, span, color="0.9"):
     axes.axvspan(span[0] / GHZ, span[1] / GHZ, color=color, zorder=0)
 
 
+def dress(axes, xlabel, ylabel, title, legend_size=8):
+    axes.set_xlabel(xlabel)
+    if ylabel:
+        axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=legend_size)
+
+
 def plot_gain(path, curves, codes, colors, footer):
     figure, axes = new_plot()
     shade(axes, post.BAND)
@@ -505,11 +514,7 @@ def plot_gain(path, curves, codes, colors, footer):
         shade(axes, span, "mistyrose")
     for corner, (freq, gain) in curves.items():
         axes.plot(freq / GHZ, gain, color=colors[corner], label=f"{corner}, codes {codes[corner][0]}/{codes[corner][1]}")
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("gain (dB)")
-    axes.set_title("Gain after trim")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
+    dress(axes, "frequency (GHz)", "gain (dB)", "Gain after trim")
     finish(figure, path, footer)
 
 
@@ -518,11 +523,7 @@ def plot_s11(path, curves, colors, footer):
     shade(axes, post.BAND)
     for corner, (freq, s11) in curves.items():
         axes.plot(freq / GHZ, s11, color=colors[corner], label=corner)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("S11 (dB)")
-    axes.set_title("Input match after trim")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
+    dress(axes, "frequency (GHz)", "S11 (dB)", "Input match after trim")
     finish(figure, path, footer)
 
 
@@ -532,11 +533,7 @@ def plot_nf(path, curves, colors, footer):
         axes.plot(freq / GHZ, nf, color=colors[corner], label=corner)
         axes.plot(freq_bare / GHZ, nf_bare, color=colors[corner], linestyle="--", linewidth=1)
     axes.plot([], [], color="0.4", linestyle="--", linewidth=1, label="without traps")
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("noise figure (dB)")
-    axes.set_title("Noise figure after trim, 290 K source")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
+    dress(axes, "frequency (GHz)", "noise figure (dB)", "Noise figure after trim, 290 K source")
     finish(figure, path, footer)
 
 
@@ -556,10 +553,7 @@ def plot_notches(path, traps, model, colors, footer):
         for corner, table in model.items():
             axes.plot(table["code"], table[column], color=colors[corner], linestyle="--",
                       label=f"{corner}, model")
-        axes.set_xlabel("code")
-        axes.set_title(bench)
-        axes.grid(alpha=0.3)
-        axes.legend(fontsize=7)
+        dress(axes, "code", None, bench, legend_size=7)
     low.set_ylabel("notch frequency (GHz)")
     finish(figure, path, footer)
 
@@ -577,11 +571,7 @@ def plot_blocker(path, rows, colors, footer):
                   label=f"trap24, {corner}, {source}")
         axes.plot(level, [row["depth52_db"] for row in group], color=color, marker="s", markersize=3,
                   linestyle="--", label=f"trap52, {corner}, {source}")
-    axes.set_xlabel("blocker level at RFIN (dBm)")
-    axes.set_ylabel("notch depth (dB)")
-    axes.set_title("Notch depth under a blocker")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
+    dress(axes, "blocker level at RFIN (dBm)", "notch depth (dB)", "Notch depth under a blocker", legend_size=7)
     finish(figure, path, footer)
 
 

@@ -1,6 +1,5 @@
 """Model bench: the model from block simulations against the whole circuit"""
 
-import os
 import sys
 from pathlib import Path
 
@@ -18,6 +17,16 @@ BAND = (3.1e9, 4.8e9)
 COIL_QS = (8, 9, 10, 11, 12)
 
 
+def notch_figures(freq, gain_db):
+    """Each trap's notch frequency and depth in one gain curve, NaN where its window holds none."""
+    figures = {}
+    for trap, (low, high) in WINDOWS.items():
+        found = notch(freq, gain_db, low, high, F_REF)
+        figures[f"{trap}_f0_ghz"] = found.freq / 1e9 if found.found else np.nan
+        figures[f"{trap}_depth_db"] = found.depth_db if found.found else np.nan
+    return figures
+
+
 def transistor_figures(workdir, header, netlist, code24, code52):
     """Gain at 4 GHz, notch positions and NF of the whole circuit at the codes."""
     params = f".param code24={code24} code52={code52}"
@@ -27,15 +36,11 @@ def transistor_figures(workdir, header, netlist, code24, code52):
     data = measure.read_wrdata(Path(workdir) / "ac.txt", ["frequency", "v(out)"])
     freq, gain_db = data["frequency"], measure.gain_db(data["v(out)"])
     noise = measure.read_wrdata(Path(workdir) / "noise.txt", ["frequency", "inoise_spectrum"])
-    figures = {
+    return {
         "gain_4g_db": measure.value_at(freq, gain_db, F_REF),
         "nf_4g_db": measure.nf_added_db(measure.value_at(noise["frequency"], noise["inoise_spectrum"], F_REF)),
+        **notch_figures(freq, gain_db),
     }
-    for trap, (low, high) in WINDOWS.items():
-        found = notch(freq, gain_db, low, high, F_REF)
-        figures[f"{trap}_f0_ghz"] = found.freq / 1e9 if found.found else np.nan
-        figures[f"{trap}_depth_db"] = found.depth_db if found.found else np.nan
-    return figures
 
 
 def model_figures(blocks, code24, code52):
@@ -45,11 +50,8 @@ def model_figures(blocks, code24, code52):
     figures = {
         "gain_4g_db": measure.value_at(freq, result["gain_db"], F_REF),
         "nf_4g_db": measure.value_at(freq, result["nf_db"], F_REF),
+        **notch_figures(freq, result["gain_db"]),
     }
-    for trap, (low, high) in WINDOWS.items():
-        found = notch(freq, result["gain_db"], low, high, F_REF)
-        figures[f"{trap}_f0_ghz"] = found.freq / 1e9 if found.found else np.nan
-        figures[f"{trap}_depth_db"] = found.depth_db if found.found else np.nan
     return result, figures
 
 
