@@ -9,23 +9,7 @@ vsrc src 0 dc 0 ac 1
 rsrc src rfin 50 noisy=0
 
 * the same IP without its traps, to take their noise cost
-vsrcn srcn 0 dc 0 ac 1
-rsrcn srcn rfinn 50 noisy=0
-irefn vdd irefn 100u
-rirefn vdd irefn 200k
-xmatchn rfinn gn 0 inmatch
-xstagen gn dn vb1n vcasn vdd 0 gainstage
-xdrvn dn outn vbsfn vdd 0 sfdrv
-xbiasn irefn vb1n vcasn ir24n ir52n vbsfn vdd 0 bias
-xwire_gn gn 0 cparasitic c=4f
-xwire_dn dn 0 cparasitic c=15f
-xwire_outn outn 0 cparasitic c=8f
-cmixn outn 0 200f
-rmixn outn 0 2k noisy=0
-
-* bias outputs of the copy go to stand-ins for the DAC references
-xrefn24 ir24n ir24n 0 0 sg13_lv_nmos w=2u l=1u
-xrefn52 ir52n ir52n 0 0 sg13_lv_nmos w=2u l=1u
+.include $ROOT/benches/notrap.sp
 
 .control
 set num_threads=1

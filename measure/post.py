@@ -71,18 +71,29 @@ def tone_gain_db(data, freqs, t_start, t_stop):
 
 
 # small-signal gain and rejection
-def post_ac():
-    data = measure.read_wrdata(run_file("ac.txt"), ["frequency", "v(out)"])
-    freq, gain = data["frequency"], measure.gain_db(data["v(out)"])
+def band_rows(name, column, prefix):
+    """Gain at 4 GHz and across the band, and each WLAN row below the 4 GHz gain."""
+    data = measure.read_wrdata(run_file(name), ["frequency", column])
+    freq, gain = data["frequency"], measure.gain_db(data[column])
     reference = measure.value_at(freq, gain, F_REF)
     emit("gain_4g_db", reference)
     emit("gain_min_db", measure.band_min(freq, gain, *BAND))
-    emit("rej_2g44_db", measure.rejection_db(reference, measure.value_at(freq, gain, F_WLAN24)))
-    emit("rej_wlan24_db", measure.rejection_db(reference, measure.band_max(freq, gain, *WLAN24)))
-    emit("rej_5g25_db", measure.rejection_db(reference, measure.value_at(freq, gain, F_WLAN52)))
-    emit("rej_wlan52_db", measure.rejection_db(reference, measure.band_max(freq, gain, *WLAN52)))
+    emit(f"{prefix}_2g44_db", measure.rejection_db(reference, measure.value_at(freq, gain, F_WLAN24)))
+    emit(f"{prefix}_wlan24_db", measure.rejection_db(reference, measure.band_max(freq, gain, *WLAN24)))
+    emit(f"{prefix}_5g25_db", measure.rejection_db(reference, measure.value_at(freq, gain, F_WLAN52)))
+    emit(f"{prefix}_wlan52_db", measure.rejection_db(reference, measure.band_max(freq, gain, *WLAN52)))
+    return freq, gain, reference
+
+
+def post_ac():
+    freq, gain, reference = band_rows("ac.txt", "v(out)", "rej")
     emit("rej_above_db", measure.rejection_db(reference, measure.band_max(freq, gain, *ABOVE_BAND)))
     emit("tilt_db", measure.band_max(freq, gain, *BAND) - measure.band_min(freq, gain, *BAND))
+
+
+# the circuit without its traps against its own 4 GHz gain
+def post_relief():
+    band_rows("relief.txt", "v(outn)", "relief")
 
 
 # noise figure and the notch's cost
@@ -263,6 +274,7 @@ TRIMMED = ("func", "ac", "noise", "sp", "compress", "midcode")
 BENCHES = {
     "ac": post_ac,
     "midcode": post_ac,
+    "relief": post_relief,
     "noise": post_noise,
     "sp": post_sp,
     "func": post_func,

@@ -244,6 +244,79 @@ def test_ac_rows_above_the_band(tmp_path, monkeypatch, capsys):
     assert found["tilt_db"] == pytest.approx(3.0, abs=0.01)
 
 
+# passive relief: a 4 GHz tank alone and with series traps, against the closed form
+TANK = (200.0, 1e-9, 1.58e-12)
+TRAPS = ((5.0, 10e-9, 0.4152e-12), (5.0, 5e-9, 0.1895e-12))
+
+
+def network_gain_db(f, traps):
+    """Gain over the available voltage of a 50 ohm source into the shunt network."""
+    omega = 2 * np.pi * f
+    resistance, inductance, capacitance = TANK
+    admittance = 1 / resistance + 1j * omega * capacitance + 1 / (1j * omega * inductance)
+    for r, l, c in traps:
+        admittance = admittance + 1 / (r + 1j * omega * l + 1 / (1j * omega * c))
+    impedance = 1 / admittance
+    return 20 * np.log10(np.abs(2 * impedance / (impedance + 50)))
+
+
+def write_relief(folder, freq, gain_db, column="v(outn)"):
+    volts = 0.5 * 10 ** (np.asarray(gain_db) / 20)
+    lines = [f"frequency {column} {column}"] + [f"{f:.9e} {v:.12e} 0" for f, v in zip(freq, volts)]
+    (folder / "relief.txt").write_text("\n".join(lines) + "\n")
+
+
+# the worst of each band lies at opposite edges in the two networks
+@pytest.mark.parametrize("deck, traps, worst", [
+    ("relief_tank.cir", (), {"gain_min_db": 3.1e9, "relief_wlan24_db": 2.48e9, "relief_wlan52_db": 5.15e9}),
+    ("relief_traps.cir", TRAPS, {"gain_min_db": 4.8e9, "relief_wlan24_db": 2.40e9, "relief_wlan52_db": 5.35e9}),
+])
+def test_relief_of_a_passive_network(run_deck, monkeypatch, capsys, deck, traps, worst):
+    print(f"relief of {deck}")
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_deck(deck)))
+    post.post_relief()
+    found = figures(capsys.readouterr().out)
+    reference = network_gain_db(4e9, traps)
+    expected = {
+        "gain_4g_db": reference,
+        "gain_min_db": network_gain_db(worst["gain_min_db"], traps),
+        "relief_2g44_db": reference - network_gain_db(2.44e9, traps),
+        "relief_wlan24_db": reference - network_gain_db(worst["relief_wlan24_db"], traps),
+        "relief_5g25_db": reference - network_gain_db(5.25e9, traps),
+        "relief_wlan52_db": reference - network_gain_db(worst["relief_wlan52_db"], traps),
+    }
+    assert sorted(found) == sorted(expected)
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, abs=1e-3), name
+
+
+def test_relief_reads_the_copy_not_the_whole_circuit(tmp_path, monkeypatch):
+    freq = np.linspace(1e9, 8e9, 701)
+    write_relief(tmp_path, freq, network_gain_db(freq, ()), column="v(out)")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="v\\(outn\\)"):
+        post.post_relief()
+
+
+@pytest.mark.parametrize("damage", ["missing", "empty", "garbled", "short"])
+def test_relief_with_unusable_input_fails(tmp_path, monkeypatch, capsys, damage):
+    freq = np.linspace(1e9, 8e9, 701)
+    if damage == "short":
+        freq = freq[freq <= 5.3e9]
+    if damage != "missing":
+        write_relief(tmp_path, freq, network_gain_db(freq, ()))
+    path = tmp_path / "relief.txt"
+    if damage == "empty":
+        path.write_text("")
+    if damage == "garbled":
+        lines = path.read_text().splitlines()
+        lines[300] = lines[300].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "relief"]) == 1
+    assert "post relief: " in capsys.readouterr().err
+
+
 # blocker desense: small-signal minus the wanted tone, as a magnitude
 @pytest.mark.parametrize("small, tone", [(20.0, 19.3), (19.3, 20.0)])
 def test_func_desense_is_a_magnitude(tmp_path, monkeypatch, capsys, small, tone):

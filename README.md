@@ -140,6 +140,7 @@ signoff sim signoff/tafnotch.toml trap24 --corner tt --samples 0
 | kick | current kicks into node D and each trap port, 64 code states | ring_pp_mv |
 | ramp | VDD ramped from 0 in 20 ns and in 20 us, codes 0/0 and 15/15 | ring_pp_mv, op_dev_mv |
 | power | transient at codes 15/15 | power_mw |
+| relief | .ac 1 to 8 GHz of the circuit without its traps (the noise bench's copy), so node D's own load is judged against the WLAN bands | gain_4g_db, gain_min_db, relief_* |
 | model | block simulations, the model, the pick, then .ac and .noise of the whole circuit at the picked codes | gain_err_db, nf_err_db, model and transistor gain, NF and notch positions |
 | stage, trap24, trap52, ref | block benches | operating points and device margins; trap L, loss, Q and f0 at all 16 codes; reference currents and start-up |
 | pair, ai24, ai52, dac | drawn leaves alone | transconductance, inductance, DAC steps |
