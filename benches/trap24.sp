@@ -193,6 +193,11 @@ while k < 16
   let zai = v(xt.a) / i(vm)
   let xt = imag(z)
 
+  * trap cap reactance, reactance slope (w/2)dX/dw and the port susceptance
+  let xcv = imag(z - zai)
+  let slv = fr / 2 * deriv(xt)
+  let ba = imag(1 / zai)
+
   * notch: first rise of the trap reactance through zero; a step of the reactance
   * above 200 ohm is the self-resonance pole, not a notch
   let xa = xt[0, n - 2]
@@ -217,9 +222,15 @@ while k < 16
     let fb = fr[i0 + 1]
     let w = - xa[i0] / (xb[i0] - xa[i0])
     let fz = fa + w * (fb - fa)
+    let wz = 2 * pi * fz
     let rz = real(z[i0]) + w * (real(z[i0 + 1]) - real(z[i0]))
-    let xz = imag(zai[i0]) + w * (imag(zai[i0 + 1]) - imag(zai[i0]))
+    let xcap = xcv[i0] + w * (xcv[i0 + 1] - xcv[i0])
+    let ccz = -1 / (wz * xcap)
+    let xz = 1 / (wz * ccz)
     let qz = xz / rz
+    let slz = slv[i0] + w * (slv[i0 + 1] - slv[i0])
+    let mnz = mag(zn[i0]) + w * (mag(zn[i0 + 1]) - mag(zn[i0]))
+    let rnz = real(zn[i0]) + w * (real(zn[i0 + 1]) - real(zn[i0]))
     let fg = 1e-9 * fz
     let const.f0[k] = fz
     let const.found[k] = 1
@@ -228,15 +239,32 @@ while k < 16
     echo "notch_found_c{$kk} = 1"
     echo "f0_c{$kk}_ghz = $&fg"
     echo "r0_c{$kk}_ohm = $&rz"
+    echo "zd_c{$kk}_ohm = $&mnz"
+    echo "rd_c{$kk}_ohm = $&rnz"
     echo "x0_c{$kk}_ohm = $&xz"
     echo "q_c{$kk} = $&qz"
+    echo "slope_c{$kk}_ohm = $&slz"
+
+    * find the self-resonance as the port susceptance rising through zero above f0
+    * The susceptance passes zero smoothly where a nearly lossless pole makes
+    * the reactance jump between two points. None below 30 GHz is a result.
+    let bl = ba[0, n - 2]
+    let bh = ba[1, n - 1]
+    let up = (bl lt 0) and (bh ge 0) and (idx gt i0)
+    let js = vecmin(up * idx + (1 - up) * 1e9)
+    let self_found = js lt 1e9
+    echo "f_self_found_c{$kk} = $&self_found"
+    if self_found > 0
+      let fself = fr[js] + (fr[js + 1] - fr[js]) * bl[js] / (bl[js] - bh[js])
+      let fsg = 1e-9 * fself
+      echo "f_self_c{$kk}_ghz = $&fsg"
+    end
 
     * inductor, trap cap and port capacitance at the nominal code
     if $kk = $cnom
-      let wz = 2 * pi * fz
       let lz = 1e9 * xz / wz
-      let xcap = imag(z[i0] - zai[i0]) + w * (imag(z[i0 + 1] - zai[i0 + 1]) - imag(z[i0] - zai[i0]))
-      let cz = -1e15 / (wz * xcap)
+      let cz = 1e15 * ccz
+      let slope_ratio = slz / xz
       let i19 = vecmin((fr lt 19e9) * 1e9 + idx)
       let cp = -1e15 / (2 * pi * fr[i19] * imag(zai[i19]))
       let wlo = xz / 80
@@ -250,8 +278,16 @@ while k < 16
       echo "q = $&qz"
       echo "win_lo_ohm = $&wlo"
       echo "win_hi_ohm = $&whi"
-      let rn = real(zn[i0])
-      echo "rd_f0_ohm = $&rn"
+      echo "zd_f0_ohm = $&mnz"
+      echo "rd_f0_ohm = $&rnz"
+      echo "slope_ohm = $&slz"
+      echo "slope_ratio = $&slope_ratio"
+      echo "f_self_found = $&self_found"
+      if self_found > 0
+        let self_ratio = fself / fz
+        echo "f_self_ghz = $&fsg"
+        echo "f_self_ratio = $&self_ratio"
+      end
     end
   else
     echo "notch_found_c{$kk} = 0"

@@ -139,6 +139,8 @@ while k < 16
 
   * take the trap, the whole node, the inductor and the node without the trap
   ac dec 200 0.3e9 30e9
+  let fr = real(frequency)
+  let n = length(fr)
   let zt = v(d) / i(vm)
   let zd = v(d)
   let zai = v(xt.a) / i(vm)
@@ -147,10 +149,14 @@ while k < 16
   let rt = real(zt)
   let rd = real(zd)
   let md = mag(zd)
-  let xa = imag(zai)
-  let xc = imag(zt - zai)
   let rn = real(zn)
+  let mn = mag(zn)
   let dep = 20 * log10(mag(zn) / mag(zd))
+
+  * trap cap from its own voltage and current, reactance slope, port susceptance
+  let cap = -1 / (2 * pi * fr * imag(zt - zai))
+  let slope = fr / 2 * deriv(xt)
+  let ba = imag(1 / zai)
 
   * find the notch as the first rising zero of the trap reactance
   let fz = 0
@@ -174,34 +180,57 @@ while k < 16
     let const.pkmax = pk
   end
   if fz > 0
-    let rz = 0
-    let x0 = 0
-    let xcz = 0
-    let dp = 0
-    meas ac rz find rt at=$&fz
-    meas ac x0 find xa at=$&fz
-    meas ac xcz find xc at=$&fz
-    meas ac dp find dep at=$&fz
+    * read the trap and node D at f0
+    * Each result goes to a name that does not exist yet, so a failed meas
+    * leaves it undefined and its first use is an ngspice error, which voids
+    * the run instead of printing an older value.
+    meas ac rz_f0 find rt at=$&fz
+    meas ac c_f0 find cap at=$&fz
+    meas ac slope_f0 find slope at=$&fz
+    meas ac zn_f0 find mn at=$&fz
+    meas ac rn_f0 find rn at=$&fz
+    meas ac dep_f0 find dep at=$&fz
+    let rz = rz_f0
+    let x0 = 1 / (2 * pi * fz * c_f0)
     let q = x0 / rz
+    let slope0 = slope_f0
+    let zd0 = zn_f0
+    let rd0 = rn_f0
+    let dp = dep_f0
     let fg = fz / 1e9
     echo "notch_found_c$kk = 1"
     echo "f0_ghz_c$kk = $&fg"
     echo "rz_ohm_c$kk = $&rz"
+    echo "zd_ohm_c$kk = $&zd0"
+    echo "rd_ohm_c$kk = $&rd0"
     echo "x0_ohm_c$kk = $&x0"
     echo "q_c$kk = $&q"
+    echo "slope_ohm_c$kk = $&slope0"
     echo "depth_db_c$kk = $&dp"
     let const.f0[k] = fz
     let const.qk[k] = q
     let const.nfound = const.nfound + 1
 
+    * find the self-resonance as the port susceptance rising through zero above f0
+    * The susceptance passes zero smoothly where a nearly lossless pole makes
+    * the reactance jump between two points. None below 30 GHz is a result,
+    * not a failure, so the meas runs only when a crossing is there.
+    let up = (ba[0, n - 2] lt 0) and (ba[1, n - 1] ge 0) and (fr[0, n - 2] gt fz)
+    let self_found = vecmax(up)
+    echo "f_self_found_c$kk = $&self_found"
+    if self_found > 0
+      meas ac fsr find frequency when ba=0 rise=1 from=$&fz
+      let fsg = fsr / 1e9
+      echo "f_self_ghz_c$kk = $&fsg"
+    end
+
     * read the inductor, trap cap and port capacitance at code 8
     if $kk = 8
-      let fsr = 0
-      meas ac fsr find frequency when xa=0 fall=1
-      let rn5 = 0
-      meas ac rn5 find rn at=5.25e9
+      meas ac rn_5g25 find rn at=5.25e9
+      let rn5 = rn_5g25
       let lnh = 1e9 * x0 / (2 * pi * fz)
-      let cff = -1e15 / (2 * pi * fz * xcz)
+      let cff = 1e15 * c_f0
+      let slope_ratio = slope0 / x0
       let wlo = x0 / 80
       let whi = x0 / 30
       echo "l_nh = $&lnh"
@@ -209,19 +238,23 @@ while k < 16
       echo "x0_ohm = $&x0"
       echo "rz_ohm = $&rz"
       echo "q = $&q"
+      echo "zd_f0_ohm = $&zd0"
+      echo "rd_f0_ohm = $&rd0"
+      echo "slope_ohm = $&slope0"
+      echo "slope_ratio = $&slope_ratio"
       echo "win_lo_ohm = $&wlo"
       echo "win_hi_ohm = $&whi"
       echo "r_d_5g25_ohm = $&rn5"
+      echo "f_self_found = $&self_found"
 
       * Take the port capacitance with the inductance below the self-resonance,
       * not with the raised one at f0.
-      if fsr > 0
+      if self_found > 0
         let cport = 1e15 / ((2 * pi * fsr)^2 * lnh * 1e-9 * (1 - (fz / fsr)^2))
-        let fsrg = fsr / 1e9
-        echo "f_self_ghz = $&fsrg"
+        let self_ratio = fsr / fz
+        echo "f_self_ghz = $&fsg"
+        echo "f_self_ratio = $&self_ratio"
         echo "cport_ff = $&cport"
-      else
-        echo "f_self_ghz = 0"
       end
       let rat = mag(zai) / mag(150 + zt)
       let rat0 = 0

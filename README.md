@@ -141,7 +141,7 @@ signoff sim signoff/tafnotch.toml trap24 --corner tt --samples 0
 | ramp | VDD ramped from 0 in 20 ns and in 20 us, codes 0/0 and 15/15 | ring_pp_mv, op_dev_mv |
 | power | transient at codes 15/15 | power_mw |
 | model | block simulations, the model, the pick, then .ac and .noise of the whole circuit at the picked codes | gain_err_db, nf_err_db, model and transistor gain, NF and notch positions |
-| stage, trap24, trap52, ref | block benches | operating points and device margins; trap L, loss, Q and f0 at all 16 codes; reference currents and start-up |
+| stage, trap24, trap52, ref | block benches | operating points and device margins; trap f0, Re Z beside node D's impedance, X0 = 1/(ω0·C), Q = X0/Re Z, reactance slope and self-resonance at all 16 codes; reference currents and start-up |
 | pair, ai24, ai52, dac | drawn leaves alone | transconductance, inductance, DAC steps |
 
 Every whole-circuit bench drives RFIN from 50 ohm, loads OUT with the mixer-input model, feeds IREF from a current source with 200 kohm in parallel, and sets the code pins through 1 kohm. Noise figure is referred to a 290 K source at every corner: the source resistor is noiseless and its 290 K noise is added in the measurement (`measure/measure.py`). Gain is the voltage at OUT over the source's available voltage. func, kick and ramp integrate trapezoidally, which keeps a trap's ring where Gear would damp it; kick sets the method again after every `reset`, because a reset restores the header's Gear. compress keeps Gear at a 1 ps step. The steps and settling times were checked by halving and doubling them (`doc/design_review.rst`).

@@ -10,6 +10,8 @@ Add `--at vdd=1.08,1.32` for both supply ends at a corner. The swing transients 
 
 A 1 A AC current is injected into D and a 0 V source between D and the trap reads the trap current. For every code the sweep runs from 0.3 to 30 GHz at 400 points a decade. The notch is the first rise of the trap reactance through zero. A step of more than 200 ohm between two points is taken as the inductor's self-resonance, not as a notch. When no notch is found the bench prints `notch_found_cN = 0` and goes on with the next code. The step and range figures are printed only when all 16 codes have a notch. The node impedance without the trap is computed from the node and trap impedances (Y_D - Y_trap), so the droop and suppression figures need no second circuit.
 
+X0 is 1/(ω0·C), with C read from the voltage across the trap cap and the trap current at f0, so no cap size is typed into the bench. At f0 the trap's reactance is zero, so the inductor's reactance there equals X0, its own resonance included, and Q = X0/Re Z is the Q that the loss window is written in. The reactance slope (ω/2)·dX/dω at f0 comes from ngspice's deriv on the sweep. It is X0 for a plain series LC and 4/3·X0 with f_self = 2·f0. f_self is the first point above f0 where the port's reactance falls through zero, found as the port's susceptance rising through zero, which stays smooth where a nearly lossless pole makes the reactance jump. When there is none below 30 GHz, `f_self_found_cN = 0` is printed.
+
 ## Swing part
 
 An inductor copy (its own bias block, tdac and ai24) is driven at its port through 10 pF by a sine source. The fundamentals of the port voltage and current come from a Fourier sum over whole cycles in a 4 ns window after 10 ns of settling. The notch shift at a swing is the trap reactance left at the small-signal f0 (the copy's reactance plus the trap cap's), divided by the slope of the trap reactance at f0 from the sweep. The step is 4 ps. The 150 mV case is repeated with 2 ps and with 20 ns of settling, and the differences are printed.
@@ -21,7 +23,10 @@ An inductor copy (its own bias block, tdac and ai24) is driven at its port throu
 | `qmin`, `f0_target_ghz` | settings: the Q that the loss window's upper edge uses, and 2.44 GHz |
 | `notch_found_cN` | 1 when code N has a notch in 0.3 to 30 GHz |
 | `f0_cN_ghz` | notch frequency at code N |
-| `r0_cN_ohm`, `x0_cN_ohm`, `q_cN` | Re Z of the trap at f0, the inductor's reactance at f0, and their ratio |
+| `r0_cN_ohm`, `x0_cN_ohm`, `q_cN` | Re Z of the trap at f0, X0 = 1/(ω0·C), and Q = X0/Re Z |
+| `zd_cN_ohm`, `rd_cN_ohm` | magnitude and real part of node D's impedance at f0 without the trap |
+| `slope_cN_ohm` | reactance slope (ω/2)·dX/dω of the trap at f0 |
+| `f_self_found_cN`, `f_self_cN_ghz` | inductor self-resonance found below 30 GHz (1/0), and its frequency |
 | `red_min_cN_ohm`, `red_min_cN_ghz` | least real part of node D with the trap, 0.5 to 15 GHz, and where it falls |
 | `sup_2g44_cN_db`, `sup_band_cN_db` | suppression of node D by the trap at 2.44 GHz and the least across 2.40 to 2.48 GHz |
 | `l_nh`, `c_ff`, `cport_ff` | inductance at f0, trap cap, port capacitance (from the inductor at 19 GHz), nominal code |
@@ -30,7 +35,9 @@ An inductor copy (its own bias block, tdac and ai24) is driven at its port throu
 | `win_lo_margin_ohm`, `win_hi_margin_ohm` | least of Re Z - X0/80 and of X0/qmin - Re Z over the codes that have a notch |
 | `red_min_ohm` | least node real part over every code |
 | `ren_min_ohm` | least real part of node D without the trap, 0.5 to 15 GHz |
-| `rd_f0_ohm`, `rd_2g44_ohm`, `xd_2g44_ohm` | node D without the trap: real part at f0, real and imaginary part at 2.44 GHz |
+| `zd_f0_ohm`, `rd_f0_ohm`, `rd_2g44_ohm`, `xd_2g44_ohm` | node D without the trap: magnitude and real part at f0, real and imaginary part at 2.44 GHz |
+| `slope_ohm`, `slope_ratio` | reactance slope at f0 and its ratio to X0, nominal code |
+| `f_self_found`, `f_self_ghz`, `f_self_ratio` | inductor self-resonance and f_self/f0, nominal code |
 | `droop_3g1_db`, `droop_4g_db`, `droop_4g8_db` | change of the node voltage caused by the trap at 3.1, 4.0 and 4.8 GHz, nominal code |
 | `notch_codes` | codes that have a notch |
 | `step_max_pct`, `step_min_pct` | largest and least f0 step between adjacent codes (a negative least step means f0 is not monotonic) |

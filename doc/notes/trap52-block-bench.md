@@ -16,6 +16,10 @@ The .ac part takes about 25 s. The linear-range transients take 10 to 30 minutes
 2. An .ac sweep from 0.3 to 30 GHz at each of the 16 codes, with a 1 A probe current into D and a 0 V source in series with the trap. The notch is the first rising zero of the trap's reactance. When there is none, `notch_found_cK = 0` is printed and the run goes on to the next code.
 3. The linear range at code 8 (unless `lin=0`). A second trap52 with its own bias block is driven at its D pin from a sine source through 150 ohm, which stands in for R_D. The fundamentals of the port voltage, the trap voltage and the trap current are taken over eight whole cycles after 5 ns of settling. Each level is run twice, and the second run scales the drive to the swing the first one reached. The step is 1/200 of a period at f0 and 1/100 at 4 GHz. The judged level (150 mV at f0, 250 mV at 4 GHz) is run again with the step halved and with the settling doubled.
 
+X0 is 1/(ω0·C), with C read from the voltage across the trap cap and the trap current at f0, so the bench takes the capacitance from the same netlist as the whole circuit. Because f0 is where the trap's reactance is zero, the inductor's reactance at f0 equals X0, its own resonance included, and Q = X0/Re Z is the Q that the loss window is written in. How much the self-resonance sharpens the notch shows in the reactance slope (ω/2)·dX/dω at f0. It is X0 for a plain series LC and 4/3·X0 with f_self = 2·f0. The slope comes from ngspice's deriv on the sweep. f_self is where the port's reactance falls through zero above f0. It is found as the port's susceptance rising through zero, which passes zero smoothly where a nearly lossless pole makes the reactance jump between two points.
+
+A failed meas of a figure at f0 is an ngspice error, which voids the run. A missing self-resonance below 30 GHz is printed as `f_self_found_cK = 0`.
+
 The f0 shift under swing is read from the trap's reactance at the small-signal f0, as −ΔX/(2·X0). This avoids a frequency search in the transient.
 
 ## Figures
@@ -23,15 +27,19 @@ The f0 shift under swing is read from the trap's reactance at the small-signal f
 | figure | meaning |
 |---|---|
 | notch_found_cK, f0_ghz_cK | notch found (1/0) and its frequency at code K |
-| rz_ohm_cK, x0_ohm_cK, q_cK | Re Z of the trap at f0, inductor reactance at f0, Q = X0/Re Z |
+| rz_ohm_cK, x0_ohm_cK, q_cK | Re Z of the trap at f0, X0 = 1/(ω0·C), Q = X0/Re Z |
+| zd_ohm_cK, rd_ohm_cK | magnitude and real part of node D's impedance at f0 without the trap |
+| slope_ohm_cK | reactance slope (ω/2)·dX/dω of the trap at f0 |
+| f_self_found_cK, f_self_ghz_cK | inductor self-resonance found below 30 GHz (1/0), and its frequency |
 | depth_db_cK | notch depth at f0 in node D's voltage, against the same node without the trap |
 | re_d_min_cK, re_n_min_cK | least real part of node D from 0.5 to 15 GHz, with and without the trap |
 | peak_db_cK | largest node impedance from 5.5 to 6.0 GHz, relative to 4 GHz |
 | idd_ma_cK, ir52_ua_cK | trap supply current and IR52 at codes 0, 8, 15 |
 | id_DEV_ua_cK, vm_DEV_mv_cK | current and vds − vdsat of each ai52 device at codes 0, 8, 15 |
 | l_nh, c_ff, x0_ohm, rz_ohm, q | inductance, trap capacitance, X0, Re Z and Q at code 8 |
+| zd_f0_ohm, rd_f0_ohm, slope_ohm, slope_ratio | node D without the trap and the reactance slope at code 8, and the slope over X0 |
 | win_lo_ohm, win_hi_ohm | the loss window X0/80 and X0/Q_min at code 8 |
-| f_self_ghz, cport_ff | inductor self-resonance, and the port capacitance that sets it with the inductance below the self-resonance |
+| f_self_found, f_self_ghz, f_self_ratio, cport_ff | inductor self-resonance at code 8, f_self/f0, and the port capacitance that sets it with the inductance below the self-resonance |
 | r_d_5g25_ohm | real part of node D without the trap at 5.25 GHz |
 | notch_found_all, vm_min_mv, re_d_min, peak_db_max | counts and extremes over all codes |
 | step_max_pct, step_min_pct | largest and least f0 step between adjacent codes |
