@@ -8,7 +8,8 @@ from measure.measure import MeasureError, read_wrdata
 from model import trim
 from model.pick import CODES
 
-DECKS = ("model_match", "model_stage", "model_drv", "model_traps")
+CHAIN_DECKS = ("model_match", "model_stage", "model_drv")
+DECKS = CHAIN_DECKS + ("model_traps",)
 TWO_PORTS = {"stage": "model_stage", "drv": "model_drv"}
 TRAPS = ("24", "52")
 
@@ -186,7 +187,7 @@ def read_temperature(workdir):
     return float(temperature[0])
 
 
-def _read(workdir):
+def _read_chain(workdir):
     cblock = _table(workdir, "model_cblock.txt", ["e1", "i1"], ["e1", "i1"])
     blocks = {"freq": GRID.copy(), "temp_c": read_temperature(workdir),
               "z_block": cblock["e1"] / cblock["i1"]}
@@ -194,6 +195,11 @@ def _read(workdir):
     checks = {}
     for block, prefix in TWO_PORTS.items():
         blocks[f"{block}_y"], blocks[f"{block}_cy"], checks[block] = read_two_port(workdir, prefix)
+    return blocks, checks
+
+
+def _read(workdir):
+    blocks, checks = _read_chain(workdir)
     admittance, noise = read_traps(workdir)
     for trap in TRAPS:
         blocks[f"trap{trap}_y"] = admittance[trap]
@@ -206,13 +212,18 @@ def read_blocks(workdir):
     return _read(workdir)[0]
 
 
+def read_chain(workdir):
+    """The match, stage, follower and temperature, without the trap tables."""
+    return _read_chain(workdir)[0]
+
+
 # Running
 
-def simulate_blocks(workdir, header, netlist):
+def simulate_blocks(workdir, header, netlist, decks=DECKS):
     """Run the model decks on the corner's nominal models, one at a time."""
     nominal = Path(workdir) / "header_nominal.spice"
     nominal.write_text(trim.nominal_header(Path(header).read_text()))
-    for deck in DECKS:
+    for deck in decks:
         trim.simulate(deck, trim.compose(f"benches/{deck}.sp", nominal, netlist), workdir)
 
 

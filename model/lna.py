@@ -29,6 +29,9 @@ BLOCK_KEYS = {
     "trap52_in": ("noise power", (CODES, "N")),
 }
 
+# the blocks on either side of node D, without the trap tables
+CHAIN_KEYS = {key: value for key, value in BLOCK_KEYS.items() if not key.startswith("trap")}
+
 
 def _entry(key, value, kind, shape, points):
     try:
@@ -47,11 +50,11 @@ def _entry(key, value, kind, shape, points):
     return array
 
 
-def check_blocks(blocks):
-    """The block dict with every entry checked and converted."""
+def check_blocks(blocks, keys=BLOCK_KEYS):
+    """The block dict with every entry of `keys` checked and converted."""
     if not isinstance(blocks, dict):
         raise MeasureError(f"blocks: need a dict, got {type(blocks).__name__}")
-    missing = [key for key in BLOCK_KEYS if key not in blocks]
+    missing = [key for key in keys if key not in blocks]
     if missing:
         raise MeasureError(f"blocks: missing {', '.join(missing)}")
 
@@ -67,7 +70,7 @@ def check_blocks(blocks):
         raise MeasureError(f"temp_c: {temp_c} C is not a temperature")
 
     checked = {"freq": freq, "temp_c": temp_c}
-    for key, (kind, shape) in BLOCK_KEYS.items():
+    for key, (kind, shape) in keys.items():
         if shape is not None:
             checked[key] = _entry(key, blocks[key], kind, shape, freq.size)
     return checked
@@ -85,19 +88,29 @@ def load(freq):
     return 2j * np.pi * freq * (WIRE_OUT + MIXER_C) + 1 / MIXER_R
 
 
+def front(blocks, coil_q=COIL_Q):
+    """RFIN to node D: the match and the gain stage, from checked blocks."""
+    return twoport.cascade(
+        match(blocks["freq"], blocks["z_block"], blocks["temp_c"] + zero_Celsius, coil_q=coil_q),
+        twoport.from_y(blocks["stage_y"], blocks["stage_cy"], "stage_y", "stage_cy"))
+
+
+def back(blocks):
+    """Node D to OUT: the follower, from checked blocks."""
+    return twoport.from_y(blocks["drv_y"], blocks["drv_cy"], "drv_y", "drv_cy")
+
+
 def chain(blocks, code24, code52, coil_q=COIL_Q, checked=False):
     """RFIN to OUT as one two-port at the given codes."""
     if not checked:
         blocks = check_blocks(blocks)
     code24 = _code("code24", code24)
     code52 = _code("code52", code52)
-    freq = blocks["freq"]
     return twoport.cascade(
-        match(freq, blocks["z_block"], blocks["temp_c"] + zero_Celsius, coil_q=coil_q),
-        twoport.from_y(blocks["stage_y"], blocks["stage_cy"], "stage_y", "stage_cy"),
-        node.shunts(freq, blocks["trap24_y"][code24], blocks["trap52_y"][code52],
+        front(blocks, coil_q),
+        node.shunts(blocks["freq"], blocks["trap24_y"][code24], blocks["trap52_y"][code52],
                     blocks["trap24_in"][code24], blocks["trap52_in"][code52]),
-        twoport.from_y(blocks["drv_y"], blocks["drv_cy"], "drv_y", "drv_cy"))
+        back(blocks))
 
 
 def _gain(blocks, code24, code52, coil_q):
