@@ -255,6 +255,89 @@ budget.
        rejection margins (note "The pick traded in-band gain for rejection").
      - ``tests/test_pick.py`` (a trap whose best-rejection codes notch the band
        edge, with and without the guard); ``make sweep``.
+   * - 32
+     - The notch tolerance, not the code range alone, bounds every trap budget.
+       Ideal traps on the previous node D hold the rows only within 1.05 to 1.35 %
+       of their targets at the worst corner, where the present traps would need
+       about 4 %.
+     - every rejection row at the corners and under mismatch
+     - A ``tolerance`` bench on the model gives d_max at the corner for fixed trap
+       points, so that half a DAC step plus 3 sigma can be held against it (note
+       "Node D: the peaked load and the notch tolerance it leaves").
+     - ``tolerance`` bench in ``signoff run``; ``tests/test_tolerance.py``;
+       ``make sweep`` writes ``doc/tolerance_scan.md``.
+   * - 33
+     - trap52's loss at its notch exceeds node D's impedance there, and the bench's
+       Q divided by the inductor's own reactance.
+     - rej_5g25
+     - The trap benches print Re Z at f0 beside node D's impedance at f0 without the
+       trap, X0 = 1/(w0 C) with C read from the trap's own cap, Q on that X0, the
+       reactance slope (w/2) dX/dw and f_self. At f0 the inductor's reactance
+       equals the cap's, so the two Q figures are one. With the present C52 both
+       give 1301 ohm at tt; the plan's 753 ohm belongs to an earlier, larger C52.
+       The loss itself is not mended yet.
+     - ``trap24`` and ``trap52`` benches (``rz_ohm_c8``, ``zd_f0_ohm``,
+       ``rd_f0_ohm``, ``x0_ohm``, ``q``, ``slope_ohm``, ``f_self_ratio``);
+       ``trap_budgets`` on the pending list.
+   * - 34
+     - The drawn DAC is one row 883 um long, which spreads its units along one
+       long gradient and outgrows the rest of the drawn core.
+     - layout
+     - A two-dimensional common-centroid array with dummies, aspect at most 3:1.
+       Not drawn yet.
+     - ``tdac_array`` on the pending list.
+   * - 35
+     - The reference bench's operating point came from ngspice's transient
+       fallback, which leaves a self-biased cell wherever the fallback put it.
+     - the ref rows
+     - See the runs below.
+     - ``ref`` bench in ``signoff run``, whose notes no longer name the fallback.
+   * - 36
+     - A spread of about 13 % does not fit codes 1 to 14 of a 4-bit DAC under
+       square-root tuning, and the slow corners sit on its compressed upper codes.
+     - every rejection row at the slow corners
+     - The target must lie between codes 1 and 14 at every corner and crossing.
+       Not met yet.
+     - Trap benches (``spare_lo_pct``, ``spare_hi_pct``); ``trap_budgets`` on
+       the pending list.
+   * - 37
+     - The linear range asks for class-A current that the power row cannot hold.
+     - power, or compression
+     - A current line from the swing. The ``tolerance`` bench prints each ideal
+       trap's peak current at 4 GHz for node D's swing at -23 dBm, so the line
+       follows the built node. Not built yet.
+     - ``tolerance`` bench (``trap24_peak_ma``, ``trap52_peak_ma``);
+       ``trap_budgets`` on the pending list.
+   * - 38
+     - The relief was booked at no cost to the gain and S11 rows.
+     - gain, s11
+     - The relief counts only with the traps in place: the load was chosen on the
+       whole circuit after the pick, with S11 and the least in-band gain, and the
+       ``tolerance`` bench's d_max includes the gain row.
+     - ``relief_wlan24`` and ``relief_wlan52`` rows; ``gain`` and ``s11`` rows;
+       ``tolerance`` bench.
+   * - 39
+     - trap52's port cannot hold f_self at twice f0 and a DC feed device of its
+       own.
+     - f_self, so the loss window
+     - A port with no DC feed device of its own. Not built yet.
+     - ``trap52`` bench (``f_self_ratio``, ``cport_ff``); ``trap_budgets`` on the
+       pending list.
+   * - 40
+     - A loss window that allows Q 80 lets an internal ring outlast the kick's
+       window.
+     - stability_kick
+     - The kick bench judges the inductors' internal modes, with its limit never
+       eased; node D holds the trap's own ring to a Q near 11 to 14.
+     - ``kick`` bench, ``stability_kick`` row.
+   * - 41
+     - A peaked load raises node D's in-band swing, and with it the traps'
+       current and compression.
+     - compression
+     - The load's impedance level, not the pair's current, holds node D within
+       0.3 V peak at -23 dBm at every corner. The traps still set the compression.
+     - ``compress`` bench (``swing_m23_d_mv``, ``gain_dev_db``); ``tolerance``
+       bench (``node_d_peak_mv``); ``compression`` on the pending list.
 
 Transient step checks
 ---------------------

@@ -1,11 +1,11 @@
 # tafnotch
 
-tafnotch is a 3.1 to 4.8 GHz low-noise amplifier IP for an ultra-wideband receiver on IHP SG13G2 (sg13_lv MOS, rppd, cap_cmim), for a 1.2 V ±10 % supply and −40 to 85 °C. A series LC input match feeds a source-degenerated cascode. Two series traps at the cascode's drain (node D) hold 2.4 GHz and 5.2 GHz WLAN down. Each trap is a cap_cmim in series with a gain-boosted active inductor, biased by its own 4-bit current DAC from a constant-gm trap reference, so each notch can be retuned from pins. A source follower drives the mixer input.
+tafnotch is a 3.1 to 4.8 GHz low-noise amplifier IP for an ultra-wideband receiver on IHP SG13G2 (sg13_lv MOS, rppd, cap_cmim), for a 1.2 V ±10 % supply and −40 to 85 °C. A series LC input match feeds a source-degenerated cascode. Its load at the drain (node D) is a tank peaked near 4 GHz, which already holds both WLAN bands 5 to 9 dB down, and two series traps at node D take them further down. Each trap is a cap_cmim in series with a gain-boosted active inductor, biased by its own 4-bit current DAC from a constant-gm trap reference, so each notch can be retuned from pins. A source follower drives the mixer input.
 
 ```
              inmatch               gainstage                      sfdrv
  RFIN ──┤├──(2.9 nH)──┬── M1 ── M2 ──┬── node D ──┬──────────────── follower ── OUT ── mixer input
- 50 ohm   5 pF    G   │  Ls 0.8 nH   │ 4 nH + R_L │                               (200 fF || 2 kohm)
+ 50 ohm   5 pF    G   │  Ls 0.8 nH   │ 2.4 nH+R_L │                               (200 fF || 2 kohm)
                       │              │            ├── trap24: C24 ── ai24 ── tdac ── C24_0..3
                    VB1 (bias)     VCAS (bias)     └── trap52: C52 ── ai52 ── tdac ── C52_0..3
 
@@ -34,6 +34,17 @@ The notch frequencies move with process and temperature, so the codes are set fo
 `model/` holds a small-signal model of the whole chain that reads like its equations, one module a block: the input match as a series resonator whose coil Q is a parameter (`match.py`), the gain stage and the follower as noisy two-ports, node D with both traps as shunt admittances at each code (`node.py`), and the cascade from a 50 ohm source at 290 K to the mixer input (`lna.py`, on the two-port algebra of `twoport.py`). Noise is cascaded as correlation matrices in chain form (Hillbrand and Russer, "An efficient method for computer aided noise analysis of linear amplifier networks", the chain representation). The model gives gain, NF and the rejection rows at any code pair, and each notch's position and depth against its code.
 
 Its parameters come from block simulations that run at the corner through signoff's header and netlist (`model/blocks.py`, decks `benches/model_*.sp`): the gain stage's and the follower's Y parameters and noise correlation (from four noise terminations, checked against a fifth), each trap's admittance and noise current at all 16 codes, the match's blocking capacitor and the corner temperature. The `model` bench builds the model, picks the codes, runs the whole circuit at those codes and prints `gain_err_db` for the specification's row `model_gain`, with the model's NF and notch positions beside the transistors'. In the sign-off run of the results table below, with the drawn leaves extracted, the model's gain at 4 GHz was within 0.058 / 0.073 / 0.049 / 0.026 dB of the transistors' and its NF within 0.011 / 0.014 / 0.007 / 0.010 dB (tt / ss_hot / ss_cold / ff_cold). The records that CI cannot hold (notch against all 16 codes, gain and NF against coil Q from 8 to 12, notch depth against blocker level) are written by `make sweep`, and the [datasheet](doc/datasheet.md) is drawn from the model and the last sign-off run.
+
+## Notch tolerance
+
+Each rejection row holds only while its notch sits close to its target, so the trim step and the traps' mismatch are budgeted against a tolerance. The `tolerance` bench (`model/tolerance.py`) takes the model's blocks at the corner, hangs ideal series traps on node D (a capacitor of reactance X0 at the target, a series loss of X0/Q, and an inductor whose own resonance sits at twice the notch), and moves both notches by ±d in all four sign pairs. d_max is the largest d, in steps of 0.05 %, at which the four rejection rows and the in-band gain row all hold. The bench also prints node D's relief without traps and, with both notches on target, the least in-band gain, S11, NF, node D's peak swing at a −23 dBm 4 GHz input and each trap's current there.
+
+| node D load | X0 265 / 767 Ω, Q 20 / 30 / 40, worst corner | least in-band gain on target, worst corner | relief 2.4 / 5.2 GHz, worst corner |
+|---|---|---|---|
+| before: 4 nH coil + 45 Ω | 1.05 / 1.25 / 1.35 % (ss_hot, the gain row binds) | 11.7 dB | 2.9 / −0.5 dB |
+| built: 2.4 nH coil + 7 Ω, 370 fF | rows missed on target at every corner | 8.3 dB | 8.6 / 5.7 dB |
+
+Both rows are model figures with the drawn leaves extracted, from `signoff sim` runs of the `model` blocks (before) and of the `tolerance` bench (built) at the four corners. The built node holds node D at 0.28 V peak for −23 dBm and gives today's traps three of the four rejection rows at tt, but it leaves ideal traps inside the plan's reactance box no tolerance: the peaked load and ideal traps of that X0 together take the band edges below 11 dB. The note "Node D: the peaked load and the notch tolerance it leaves" gives the scans behind this, and the choices left for the traps.
 
 ## Results
 
@@ -113,7 +124,7 @@ signoff sim signoff/tafnotch.toml trap24 --corner tt --samples 0
 | `make layout-png` | redraws the snapshots `doc/layout_*.png` |
 | `make blocks` | the block benches (stage, trap24, trap52, ref) at tt on the schematic |
 | `make traps` | the trap benches with their linear-range transients at every corner (outside CI) |
-| `make sweep` | records outside CI: each block's shortest bench at the corner crossings (`doc/crossings.md`), the model's notch against code and gain and NF against coil Q beside the trap benches (`doc/model_sweep.md`), and the notch depth against blocker level from -60 to -20 dBm (`doc/blocker_sweep.md`) |
+| `make sweep` | records outside CI: each block's shortest bench at the corner crossings (`doc/crossings.md`), the model's notch against code and gain and NF against coil Q beside the trap benches (`doc/model_sweep.md`), the notch depth against blocker level from -60 to -20 dBm (`doc/blocker_sweep.md`), and the notch tolerance with ideal shunts added at node D (`doc/tolerance_scan.md`) |
 | `make results` | writes the results table above from the last `signoff run` |
 | `make datasheet` | writes the [datasheet](doc/datasheet.md) and its plots from the last `signoff run`, which it starts first when there is none |
 
@@ -140,6 +151,7 @@ signoff sim signoff/tafnotch.toml trap24 --corner tt --samples 0
 | kick | current kicks into node D and each trap port, 64 code states | ring_pp_mv |
 | ramp | VDD ramped from 0 in 20 ns and in 20 us, codes 0/0 and 15/15 | ring_pp_mv, op_dev_mv |
 | power | transient at codes 15/15 | power_mw |
+| tolerance | command: the model's blocks at the corner with ideal series traps at node D, both notches moved by ±d in all four sign pairs | dmax_*_pct, relief_*, node D's swing and each trap's current at −23 dBm |
 | relief | .ac 1 to 8 GHz of the circuit without its traps (the noise bench's copy), so node D's own load is judged against the WLAN bands | gain_4g_db, gain_min_db, relief_* |
 | model | block simulations, the model, the pick, then .ac and .noise of the whole circuit at the picked codes | gain_err_db, nf_err_db, model and transistor gain, NF and notch positions |
 | stage, trap24, trap52, ref | block benches | operating points and device margins; trap f0, Re Z beside node D's impedance, X0 = 1/(ω0·C), Q = X0/Re Z, reactance slope and self-resonance at all 16 codes; reference currents and start-up |
