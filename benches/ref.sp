@@ -195,8 +195,14 @@ alter vb2 dc = 0
 alter vb3 dc = $vs
 
 * sweep the supply from 0 V at code 8
+* Loosen vntol to 10 uV for the sweep alone. At a supply of a few tens of mV every
+* device is off and the DAC and core nodes are held by leakage only, so Newton can
+* miss 1 uV there (10 mV at ss_cold), and ngspice's transient fallback then returns
+* the full-supply on-state as that sweep point.
 echo "ref bench: supply sweep from 0 V"
+option vntol=1e-5
 dc vdd 0 $vs 5m
+option vntol=1e-6
 let last = length(v(ir24)) - 1
 let a = 1e6 * i(vr24)[last]
 let b = 1e6 * i(vr52)[last]
