@@ -255,6 +255,15 @@ budget.
        rejection margins (note "The pick traded in-band gain for rejection").
      - ``tests/test_pick.py`` (a trap whose best-rejection codes notch the band
        edge, with and without the guard); ``make sweep``.
+   * - 32
+     - The ref bench's supply sweep missed Newton's 1 uV test at 10 mV at ss_cold,
+       where every node is held by leakage, and ngspice's transient fallback put
+       the full-supply on-state in that row.
+     - start-up figures of the ref bench
+     - vntol of 10 uV for the sweep alone (note "The reference bench's supply
+       sweep fell back on a transient operating point").
+     - ``ref`` bench at the four corners, ``dc_op_dev_mv``; its log shows no
+       transient operating point.
 
 Transient step checks
 ---------------------

@@ -10,6 +10,8 @@ The start-up device xst takes the cell out of its zero-current state. While the 
 
 benches/ref.sp shows the start-up in two ways at every corner: a .dc sweep of the supply from 0 V in 5 mV steps, and a 20 us supply ramp with steps of at most 20 ns, whose last microsecond is averaged and compared, node by node, with the operating point. The compared nodes are every node of the trap reference (n1, p, s, su), both reference outputs, each DAC's bias nodes (vcb, cbn, cdm, bs) and both DAC outputs. ref_op_dev_mv is the largest difference.
 
+The sweep runs at a vntol of 10 uV, because at a few millivolts of supply the leakage-held nodes can miss the 1 uV default and ngspice then takes a transient operating point (note "The reference bench's supply sweep fell back on a transient operating point").
+
 | corner | IR24 at the operating point | IR24 after the slow ramp | IR24 at the end of .dc | supply at which .dc reaches 90 % | ref_op_dev_mv |
 |---|---|---|---|---|---|
 | tt | 51.54 uA | 51.54 uA | 51.55 uA | 0.95 V | 0.0005 |
