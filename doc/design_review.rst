@@ -273,8 +273,8 @@ budget.
      - The trap benches print Re Z at f0 beside node D's impedance at f0 without the
        trap, X0 = 1/(w0 C) with C read from the trap's own cap, Q on that X0, the
        reactance slope (w/2) dX/dw and f_self. At f0 the inductor's reactance
-       equals the cap's, so the two Q figures are one. With the present C52 both
-       give 1301 ohm at tt; the plan's 753 ohm belongs to an earlier, larger C52.
+       equals the cap's, so the two Q figures are one. With C52 at 3.9 um both
+       gave 1301 ohm at tt; the plan's 753 ohm belongs to an earlier, larger C52.
        The loss itself is not mended yet.
      - ``trap24`` and ``trap52`` benches (``rz_ohm_c8``, ``zd_f0_ohm``,
        ``rd_f0_ohm``, ``x0_ohm``, ``q``, ``slope_ohm``, ``f_self_ratio``);
@@ -288,10 +288,14 @@ budget.
      - ``tdac_array`` on the pending list.
    * - 35
      - The reference bench's operating point came from ngspice's transient
-       fallback, which leaves a self-biased cell wherever the fallback put it.
-     - the ref rows
-     - See the runs below.
-     - ``ref`` bench in ``signoff run``, whose notes no longer name the fallback.
+       fallback, which leaves a self-biased cell wherever the fallback put it. The
+       fallback was one point of the supply sweep, at 10 mV at ss_cold, where every
+       node is held by leakage, and it put the full-supply on-state in that row.
+     - start-up figures of the ref bench
+     - vntol of 10 uV for the sweep alone (note "The reference bench's supply
+       sweep fell back on a transient operating point").
+     - ``ref`` bench at the four corners, ``dc_op_dev_mv``; its log shows no
+       transient operating point.
    * - 36
      - A spread of about 13 % does not fit codes 1 to 14 of a 4-bit DAC under
        square-root tuning, and the slow corners sit on its compressed upper codes.
