@@ -4,6 +4,8 @@ vdd vdd 0 {vdd}
 rsrc rfin 0 50
 
 * 10 fC kicks into node D and into each trap's inductor port
+* The peaked node D damps the traps' loop modes less than a resistive load, so a
+* ring of Q near 80 at ff_cold needs 21.5 ns after the kick to fall below 1 mV.
 ikick_d 0 xdut.d pulse(0 100u 1n 20p 20p 80p)
 ikick_24 0 xdut.xtrap24.a pulse(0 100u 1n 20p 20p 80p)
 ikick_52 0 xdut.xtrap52.a pulse(0 100u 1n 20p 20p 80p)
@@ -21,13 +23,13 @@ foreach fixed 0 15
     alterparam code52=$fixed
     reset
     option method=trap
-    tran 3p 15n 12.5n 6p
+    tran 3p 25n 22.5n 6p
     write kick_{$code}_{$fixed}.raw
     alterparam code24=$fixed
     alterparam code52=$code
     reset
     option method=trap
-    tran 3p 15n 12.5n 6p
+    tran 3p 25n 22.5n 6p
     write kick_{$fixed}_{$code}.raw
   end
 end

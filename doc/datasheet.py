@@ -610,8 +610,9 @@ def write_datasheet(args, run, config, data):
         "",
         "tafnotch is a low-noise amplifier for the 3.1 to 4.8 GHz band of an ultra-wideband receiver, "
         "built on IHP SG13G2. A series LC match takes the 50 ohm input to a source-degenerated cascode, "
-        "and a source follower drives the mixer input. Two series traps at the cascode's drain hold the "
-        "2.4 GHz and 5.2 GHz WLAN bands down. Each trap is a MIM capacitor in series with a gain-boosted "
+        "and a source follower drives the mixer input. The cascode's load is a tank peaked near 4 GHz, "
+        "which holds the 2.4 GHz and 5.2 GHz WLAN bands down before two series traps at the same node "
+        "take them further down. Each trap is a MIM capacitor in series with a gain-boosted "
         "active inductor biased by its own 4-bit current DAC, so you move each notch with four code pins.",
         "",
         "## Pins",
