@@ -342,6 +342,16 @@ budget.
        0.3 V peak at -23 dBm at every corner. The traps still set the compression.
      - ``compress`` bench (``swing_m23_d_mv``, ``gain_dev_db``); ``tolerance``
        bench (``node_d_peak_mv``); ``compression`` on the pending list.
+   * - 42
+     - The peaked node D damps the traps' loop modes less than the resistive load
+       did: after 11.5 ns the kick left 5.78 mV at ff_cold (trap52, 6.3 GHz, Q near
+       77) and 2.37 mV at ss_cold (trap24, 1.95 GHz).
+     - stability_kick
+     - The kick runs 21.5 ns after the kick, as the plan allows, with its limit
+       kept; the rings decay as the circuit's own. Damping them at node D or with
+       the port shunts cost the relief or a rejection row (note "The kick rings
+       longer on the peaked node D").
+     - ``kick`` bench, ``stability_kick`` row; the step check below.
 
 Transient step checks
 ---------------------
@@ -393,11 +403,21 @@ at ff_cold, where its ring is largest, with the drawn leaves extracted: first th
      - 3.90 (trapezoidal, 5 ps)
      - 3.51 (2.5 ps); 3.45 (1.25 ps)
      - not run
-   * - kick, codes 0/15, ai52 shunt 3.75 um (as committed)
+   * - kick, codes 0/15, ai52 shunt 3.75 um (previous node D)
      - ring_pp_mv
      - 0.288 (trapezoidal, 3 ps)
      - 0.265 (1.5 ps)
      - 0.00066 (23 ns)
+   * - kick at ff_cold, codes 15/15, peaked node D, 25 ns (as committed)
+     - ring_pp_mv
+     - 0.447 (trapezoidal, 3 ps)
+     - 0.421 (1.5 ps)
+     - 0.002 (47 ns)
+   * - kick at ss_cold, codes 12/15, peaked node D, 25 ns (as committed)
+     - ring_pp_mv
+     - 0.078
+     - 0.077 (1.5 ps)
+     - 0.000 (47 ns)
 
 The halved ``func`` step was 1.25 ps against 2.5 ps, ``compress`` 0.5 ps against
 1 ps and ``ramp`` 25 ps against 50 ps on the fast ramp and 10 ns against 20 ns on
@@ -413,7 +433,7 @@ figure moved by less than 0.2 dB, the largest being the 5.25 GHz suppression in
 The kick check showed that the old deck ran on Gear (case 30): halving its step
 moved the figure fiftyfold. With trapezoidal integration a 4 ps step read 0.301 mV
 against 0.268 mV at 2 ps, 12 % apart, so the deck uses 3 ps, which moves by 8.8 %
-when halved; the coarser step reads high, because its phase error slows the decay. A kick ring that decays is expected to fall when the
+when halved (5.8 % on the peaked node D's worst state, 25 ns); the coarser step reads high, because its phase error slows the decay. A kick ring that decays is expected to fall when the
 settling is doubled, so for ``kick`` the settling check shows only that the ring
 decays and is not sustained; the step check is the one that must hold.
 
@@ -441,9 +461,10 @@ the crossings from ``make sweep`` (``doc/crossings.md``).
        (``vmargin_min_mv``). Listed under ``trap_budgets``.
    * - 2, 18
      - ``compress`` and ``func``
-     - gain_dev_db 1.20 / 0.58 / 0.90 / 1.29 dB (tt / ss_hot / ss_cold /
-       ff_cold). Suppression of -40 dBm blockers at 2.44 GHz 3.7 to 11.0 dB and at
-       5.25 GHz 0.4 to 2.3 dB; desense 0.24 to 1.65 dB. ``make sweep`` records the
+     - gain_dev_db 1.50 / 0.97 / 1.24 / 1.26 dB (tt / ss_hot / ss_cold /
+       ff_cold), with node D at 229 / 211 / 235 / 240 mV peak at -23 dBm.
+       Suppression of -40 dBm blockers at 2.44 GHz 9.8 to 15.8 dB and at 5.25 GHz
+       7.0 to 9.4 dB; desense 0.25 to 1.09 dB. ``make sweep`` records the
        suppression from -60 to -20 dBm (``doc/blocker_sweep.md``).
    * - 8
      - ``kick``, 64 states
@@ -451,26 +472,28 @@ the crossings from ``make sweep`` (``doc/crossings.md``).
        (case 30).
    * - 10, 19
      - ``stab``, 64 states
-     - k_min 16.9 / 23.7 / 21.8 / 14.2. With both port shunts sized for ff_cold the
+     - k_min 19.3 / 28.6 / 26.7 / 14.4. With both port shunts sized for ff_cold the
        traps keep positive loss there (notes "Traps retuned on the drawn leaves" and
        "The kick bench passed on Gear's damping").
    * - 7, 22
      - ``noise``
-     - nf_4g_db 3.59 / 4.09 / 2.98 / 2.80 dB; the notch adds 0.91 to 1.17 dB
+     - nf_4g_db 3.47 / 3.92 / 2.88 / 2.72 dB; the notch adds 0.89 to 1.16 dB
        against the budget of 0.8 dB.
    * - 20
      - ``ac`` after the pick
-     - Codes 8/9, 15/14, 15/0 and 4/4. rej_2g44 19.8 / 8.6 / 5.1 / 23.1 dB and
-       rej_5g25 6.4 / 2.2 / 2.1 / 6.9 dB: the codes cannot bring the notches back at
-       the slow corners, and trap52's shunt leaves Q near 5 at tt.
+     - Codes 8/9, 15/15, 15/0 and 4/4. rej_2g44 21.3 / 12.4 / 10.6 / 24.5 dB and
+       rej_5g25 10.7 / 9.4 / 9.8 / 10.0 dB: the codes cannot bring the notches back
+       at the slow corners, and trap52's shunt leaves Q near 5 at tt. rej_wlan24
+       (10.1 dB at worst) and rej_wlan52 (8.6 dB at worst) are met at every corner
+       since the peaked load.
    * - 23
      - ``ac``
-     - rej_above_db 2.57 / 3.25 / 3.30 / 1.83 dB, met at every corner.
+     - rej_above_db 10.0 / 11.1 / 11.5 / 8.5 dB, met at every corner.
    * - 13
      - ``midcode``
-     - midcode_2g44 19.1 / 8.0 / 4.9 / 23.2 dB and midcode_5g25 6.4 / 2.3 / 2.3 /
-       6.9 dB, close to the on-grid figures, because the traps' misses come from the
-       spread and the loss rather than the step.
+     - midcode_2g44 21.0 / 12.0 / 10.4 / 23.8 dB and midcode_5g25 10.8 / 9.4 /
+       9.8 / 10.1 dB, close to the on-grid figures, because the traps' misses come
+       from the spread and the loss rather than the step.
    * - 16
      - ``ramp``
      - op_dev_mv 0.0002 / 0.014 / 0.0009 / 0.0003 mV. The measurement leaves out
@@ -490,22 +513,49 @@ the crossings from ``make sweep`` (``doc/crossings.md``).
        on the extracted leaves.
    * - crossings, 31
      - ``make sweep``
-     - Every crossing misses the rejection rows. At ff, -40 C with wcs passives
-       the pick first chose codes 15/5, which left the least in-band gain at
-       -2.9 dB; with the gain ranked first it chooses 15/11 and keeps 13.8 dB
-       (``signoff sim sweep/crossings.toml ac --corner x_ff_cold_wcs``). With
-       ai52's shorter port shunt every crossing keeps at least 13.7 dB.
+     - With the peaked node D, rej_5g25 is missed at every crossing, rej_2g44 and
+       rej_wlan52 at four of five and rej_wlan24 at one. At ff, -40 C with wcs
+       passives the pick once chose codes 15/5, which left the least in-band gain
+       at -2.9 dB; with the gain ranked first it keeps at least 11.1 dB at every
+       crossing (``doc/crossings.md``).
    * - faults
      - ``signoff run`` faults check
      - Both planted circuit faults are caught: ``startup_device_open`` on
        ``ref_startup_state`` and ``trap24_dac_bits_swapped`` on
        ``trap24_monotonic`` (least step -8.6 to -11.6 % over the corners, from a
-       run with the patch applied). With the same patch, the ``model`` bench at tt
+       run with the patch applied). With the same patch and the previous node D load, the ``model`` bench at tt
        puts trap24's notch at code 8 at 2.286 GHz (2.447 GHz without it) and at
        code 4 at 2.447 GHz, so the model's notch against code turns back between
        codes 7 and 8, and its pick moves from 8/9 to 11/9 (``signoff sim
        signoff/tafnotch.toml model --corner tt`` on a patched copy).
    * - model
      - ``model`` bench
-     - gain_err_db 0.058 / 0.073 / 0.049 / 0.026 dB against the limit of 1 dB;
-       nf_err_db 0.011 / 0.014 / 0.007 / 0.010 dB.
+     - gain_err_db 0.066 / 0.084 / 0.054 / 0.022 dB against the limit of 1 dB;
+       nf_err_db 0.012 / 0.016 / 0.008 / 0.010 dB.
+   * - 32, 37, 38
+     - ``tolerance`` and ``relief`` benches
+     - With ideal traps of X0 265 / 767 ohm (Q 20 to 40, f_self twice f0) the
+       peaked node misses the in-band gain row with both notches on target at tt,
+       ss_hot and ss_cold (least in-band gain 9.7 / 8.3 / 9.4 dB), so d_max reads
+       0 there and 0.10 % at ff_cold; the
+       previous load gave 1.05 / 1.25 / 1.35 % at Q 20 / 30 / 40 at its worst
+       corner. The ideal traps carry 0.32 / 0.53 mA peak at 4 GHz at tt for node D's
+       262 mV at -23 dBm. Without traps the circuit holds 2.40 to 2.48 GHz 8.7 dB
+       and 5.15 to 5.35 GHz 5.5 dB below its 4 GHz gain at the worst corner.
+   * - 33
+     - ``trap24`` and ``trap52`` benches at tt, ss_cold and ff_cold, before C52's
+       last retune
+     - trap52 at code 8, tt: Re Z 273 ohm against node D's 253 ohm, X0 1301 ohm,
+       Q 4.8, slope 3.6 X0, f_self 1.17 f0. trap24: Re Z 17.7 ohm against 101 ohm,
+       X0 337 ohm, Q 19, slope 1.4 X0, f_self 1.88 f0. A plain series RLC in place
+       of either trap, in a scratch copy of the bench, gave the expected X0, Q,
+       a slope of X0 and no f_self.
+   * - 35
+     - ``ref`` bench at the four corners and 30 samples at tt
+     - No sweep point falls back on a transient operating point. dc_op_dev_mv and
+       the reference currents did not move; ref_chain_24 0.0040 and ref_chain_52
+       0.0053.
+   * - 41
+     - ``compress`` bench, and copies of it with traps taken out (tt)
+     - Without traps the gain drops 0.13 dB at -23 dBm; with trap24 alone 1.04 dB,
+       with trap52 alone 0.60 dB (note "Compression with the peaked node D").

@@ -33,18 +33,22 @@ The notch frequencies move with process and temperature, so the codes are set fo
 
 `model/` holds a small-signal model of the whole chain that reads like its equations, one module a block: the input match as a series resonator whose coil Q is a parameter (`match.py`), the gain stage and the follower as noisy two-ports, node D with both traps as shunt admittances at each code (`node.py`), and the cascade from a 50 ohm source at 290 K to the mixer input (`lna.py`, on the two-port algebra of `twoport.py`). Noise is cascaded as correlation matrices in chain form (Hillbrand and Russer, "An efficient method for computer aided noise analysis of linear amplifier networks", the chain representation). The model gives gain, NF and the rejection rows at any code pair, and each notch's position and depth against its code.
 
-Its parameters come from block simulations that run at the corner through signoff's header and netlist (`model/blocks.py`, decks `benches/model_*.sp`): the gain stage's and the follower's Y parameters and noise correlation (from four noise terminations, checked against a fifth), each trap's admittance and noise current at all 16 codes, the match's blocking capacitor and the corner temperature. The `model` bench builds the model, picks the codes, runs the whole circuit at those codes and prints `gain_err_db` for the specification's row `model_gain`, with the model's NF and notch positions beside the transistors'. In the sign-off run of the results table below, with the drawn leaves extracted, the model's gain at 4 GHz was within 0.058 / 0.073 / 0.049 / 0.026 dB of the transistors' and its NF within 0.011 / 0.014 / 0.007 / 0.010 dB (tt / ss_hot / ss_cold / ff_cold). The records that CI cannot hold (notch against all 16 codes, gain and NF against coil Q from 8 to 12, notch depth against blocker level) are written by `make sweep`, and the [datasheet](doc/datasheet.md) is drawn from the model and the last sign-off run.
+Its parameters come from block simulations that run at the corner through signoff's header and netlist (`model/blocks.py`, decks `benches/model_*.sp`): the gain stage's and the follower's Y parameters and noise correlation (from four noise terminations, checked against a fifth), each trap's admittance and noise current at all 16 codes, the match's blocking capacitor and the corner temperature. The `model` bench builds the model, picks the codes, runs the whole circuit at those codes and prints `gain_err_db` for the specification's row `model_gain`, with the model's NF and notch positions beside the transistors'. In the sign-off run of the results table below, with the drawn leaves extracted, the model's gain at 4 GHz was within 0.066 / 0.084 / 0.054 / 0.022 dB of the transistors' and its NF within 0.012 / 0.016 / 0.008 / 0.010 dB (tt / ss_hot / ss_cold / ff_cold). The records that CI cannot hold (notch against all 16 codes, gain and NF against coil Q from 8 to 12, notch depth against blocker level, the notch tolerance against a shunt at node D) are written by `make sweep`, and the [datasheet](doc/datasheet.md) is drawn from the model and the last sign-off run.
 
 ## Notch tolerance
 
 Each rejection row holds only while its notch sits close to its target, so the trim step and the traps' mismatch are budgeted against a tolerance. The `tolerance` bench (`model/tolerance.py`) takes the model's blocks at the corner, hangs ideal series traps on node D (a capacitor of reactance X0 at the target, a series loss of X0/Q, and an inductor whose own resonance sits at twice the notch), and moves both notches by ±d in all four sign pairs. d_max is the largest d, in steps of 0.05 %, at which the four rejection rows and the in-band gain row all hold. The bench also prints node D's relief without traps and, with both notches on target, the least in-band gain, S11, NF, node D's peak swing at a −23 dBm 4 GHz input and each trap's current there.
 
-| node D load | X0 265 / 767 Ω, Q 20 / 30 / 40, worst corner | least in-band gain on target, worst corner | relief 2.4 / 5.2 GHz, worst corner |
-|---|---|---|---|
-| before: 4 nH coil + 45 Ω | 1.05 / 1.25 / 1.35 % (ss_hot, the gain row binds) | 11.7 dB | 2.9 / −0.5 dB |
-| built: 2.4 nH coil + 7 Ω, 370 fF | rows missed on target at every corner | 8.3 dB | 8.6 / 5.7 dB |
+| node D load | figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| before: 4 nH coil + 45 Ω | d_max, X0 265 / 767 Ω, Q 20 / 30 / 40 | 1.30 / 1.85 / 2.00 % | 1.05 / 1.25 / 1.35 % | 1.25 / 1.80 / 1.95 % | 1.45 / 1.95 / 2.10 % |
+| | least in-band gain on target, Q 20 | 12.8 dB | 11.7 dB | 12.8 dB | 13.7 dB |
+| | relief 2.4 / 5.2 GHz | 3.4 / 0.1 dB | 2.9 / 0.8 dB | 3.0 / 0.5 dB | 3.9 / −0.5 dB |
+| built: 2.4 nH coil + 7 Ω, 370 fF | d_max, X0 265 / 767 Ω, Q 20 / 30 / 40 | missed on target | missed on target | missed on target | 0.10 / 0.15 / 0.20 % |
+| | least in-band gain on target, Q 20 | 9.7 dB | 8.3 dB | 9.4 dB | 11.1 dB |
+| | relief 2.4 / 5.2 GHz | 9.3 / 7.3 dB | 8.6 / 8.3 dB | 8.7 / 8.4 dB | 9.5 / 5.7 dB |
 
-Both rows are model figures with the drawn leaves extracted, from `signoff sim` runs of the `model` blocks (before) and of the `tolerance` bench (built) at the four corners. The built node holds node D at 0.28 V peak for −23 dBm and gives today's traps three of the four rejection rows at tt, but it leaves ideal traps inside the plan's reactance box no tolerance: the peaked load and ideal traps of that X0 together take the band edges below 11 dB. The note "Node D: the peaked load and the notch tolerance it leaves" gives the scans behind this, and the choices left for the traps.
+Every figure is the model's, with the drawn leaves extracted: before, from the blocks of `signoff sim` runs of the `model` bench; built, from the `tolerance` bench of the sign-off run. The bench prints 0 where the rows miss with both notches on target. The built node holds node D at 0.28 V peak for −23 dBm and gives today's traps three of the four rejection rows at tt, but it leaves ideal traps inside the plan's reactance box no tolerance: the peaked load and ideal traps of that X0 together take the band edges below 11 dB. The note "Node D: the peaked load and the notch tolerance it leaves" gives the scans behind this, and the choices left for the traps.
 
 ## Results
 
@@ -148,7 +152,7 @@ signoff sim signoff/tafnotch.toml trap24 --corner tt --samples 0
 | compress | one transient, plateaus at −50, −29, −26 and −23 dBm | gain_dev_db, ref_dev_db, node D and trap port swing |
 | midcode | .ac with each notch moved half a DAC step off the code grid, after the pick | rej_* |
 | stab | .sp with port 2 at OUT's own DC level, 64 code states | k_min |
-| kick | current kicks into node D and each trap port, 64 code states | ring_pp_mv |
+| kick | current kicks into node D and each trap port, 64 code states, judged 21.5 ns after the kick | ring_pp_mv |
 | ramp | VDD ramped from 0 in 20 ns and in 20 us, codes 0/0 and 15/15 | ring_pp_mv, op_dev_mv |
 | power | transient at codes 15/15 | power_mw |
 | tolerance | command: the model's blocks at the corner with ideal series traps at node D, both notches moved by ±d in all four sign pairs | dmax_*_pct, relief_*, node D's swing and each trap's current at −23 dBm |

@@ -8,26 +8,26 @@ wanted tone. Do not edit by hand.
 
 | corner | source | level_dbm | depth24_db | depth52_db | desense_db | gain_4g_db | codes |
 |---|---|---|---|---|---|---|---|
-| ff_cold | extracted core | -60 | 22.38 | 6.51 | 0.01 | 18.99 | 4/4 |
-| ff_cold | extracted core | -50 | 19.08 | 4.89 | 0.18 | 18.82 | 4/4 |
-| ff_cold | extracted core | -40 | 8.50 | 0.40 | 1.65 | 17.35 | 4/4 |
-| ff_cold | extracted core | -30 | 8.85 | 5.59 | 3.32 | 22.31 | 4/4 |
-| ff_cold | extracted core | -20 | 3.25 | 1.97 | 1.63 | 17.37 | 4/4 |
-| ss_cold | extracted core | -60 | 5.07 | 2.14 | 0.00 | 18.23 | 15/0 |
-| ss_cold | extracted core | -50 | 4.92 | 2.07 | 0.07 | 18.15 | 15/0 |
-| ss_cold | extracted core | -40 | 3.69 | 1.46 | 0.80 | 17.42 | 15/0 |
-| ss_cold | extracted core | -30 | 4.89 | 4.14 | 1.19 | 19.41 | 15/0 |
-| ss_cold | extracted core | -20 | 2.67 | 3.43 | 1.87 | 16.35 | 15/0 |
-| ss_hot | extracted core | -60 | 8.50 | 2.22 | 0.00 | 16.73 | 15/14 |
-| ss_hot | extracted core | -50 | 8.30 | 2.21 | 0.03 | 16.71 | 15/14 |
-| ss_hot | extracted core | -40 | 6.94 | 2.13 | 0.24 | 16.49 | 15/14 |
-| ss_hot | extracted core | -30 | 3.79 | 1.98 | 0.95 | 15.78 | 15/14 |
-| ss_hot | extracted core | -20 | 1.81 | 2.31 | 2.15 | 14.59 | 15/14 |
-| tt | extracted core | -60 | 19.75 | 6.22 | 0.00 | 18.22 | 8/9 |
-| tt | extracted core | -50 | 18.92 | 5.65 | 0.12 | 18.10 | 8/9 |
-| tt | extracted core | -40 | 11.01 | 2.33 | 1.09 | 17.13 | 8/9 |
-| tt | extracted core | -30 | 3.97 | 0.33 | 2.24 | 15.98 | 8/9 |
-| tt | extracted core | -20 | 3.93 | 2.98 | 0.80 | 17.42 | 8/9 |
+| ff_cold | extracted core | -60 | 23.89 | 10.14 | 0.01 | 19.93 | 4/4 |
+| ff_cold | extracted core | -50 | 21.46 | 9.83 | 0.14 | 19.78 | 4/4 |
+| ff_cold | extracted core | -40 | 14.11 | 6.99 | 1.09 | 18.82 | 4/4 |
+| ff_cold | extracted core | -30 | 6.85 | 3.13 | 4.60 | 15.31 | 4/4 |
+| ff_cold | extracted core | -20 | 8.30 | 6.78 | 1.79 | 18.12 | 4/4 |
+| ss_cold | extracted core | -60 | 10.53 | 9.84 | 0.01 | 19.52 | 15/0 |
+| ss_cold | extracted core | -50 | 10.46 | 9.80 | 0.05 | 19.47 | 15/0 |
+| ss_cold | extracted core | -40 | 9.82 | 9.40 | 0.47 | 19.06 | 15/0 |
+| ss_cold | extracted core | -30 | 5.88 | 6.41 | 3.64 | 15.88 | 15/0 |
+| ss_cold | extracted core | -20 | 11.09 | 12.83 | 2.21 | 21.74 | 15/0 |
+| ss_hot | extracted core | -60 | 12.35 | 9.45 | 0.01 | 18.03 | 15/15 |
+| ss_hot | extracted core | -50 | 12.26 | 9.43 | 0.04 | 18.00 | 15/15 |
+| ss_hot | extracted core | -40 | 11.56 | 9.25 | 0.25 | 17.79 | 15/15 |
+| ss_hot | extracted core | -30 | 9.08 | 8.51 | 1.17 | 16.87 | 15/15 |
+| ss_hot | extracted core | -20 | 7.07 | 8.39 | 1.84 | 16.20 | 15/15 |
+| tt | extracted core | -60 | 21.35 | 10.80 | 0.00 | 19.55 | 8/9 |
+| tt | extracted core | -50 | 20.91 | 10.61 | 0.14 | 19.41 | 8/9 |
+| tt | extracted core | -40 | 15.76 | 9.13 | 1.03 | 18.52 | 8/9 |
+| tt | extracted core | -30 | 8.31 | 5.38 | 3.72 | 15.83 | 8/9 |
+| tt | extracted core | -20 | 8.41 | 7.92 | 1.71 | 17.84 | 8/9 |
 
 ## Runs that failed
 

@@ -8,6 +8,8 @@ the drawn leaves extracted. Do not edit by hand.
 
 | figure | x_ff_cold_wcs_margins_1.0 | x_ff_hot_low_margins_1.0 | x_ff_hot_wcs_margins_1.0 | x_ss_cold_bcs_margins_1.0 | x_ss_hot_bcs_margins_1.0 |
 |---|---|---|---|---|---|
+| f0_c8_ghz | 2.301 | 2.95 | 2.377 | 2.638 | 2.694 |
+| f_self_ratio | 2.01 | 1.835 | 2.015 | 1.869 | 1.865 |
 | notch_found_c0 | 1 | 1 | 1 | 1 | 1 |
 | notch_found_c1 | 1 | 1 | 1 | 1 | 1 |
 | notch_found_c10 | 1 | 1 | 1 | 1 | 1 |
@@ -25,14 +27,21 @@ the drawn leaves extracted. Do not edit by hand.
 | notch_found_c8 | 1 | 1 | 1 | 1 | 1 |
 | notch_found_c9 | 1 | 1 | 1 | 1 | 1 |
 | q_c8 | 198.1 | 1.91 | 2.162 | 41.68 | 5.692 |
+| r0_c8_ohm | 1.643 | 162.1 | 145.7 | 8.314 | 59.57 |
 | range_hi_pct | 4.817 | 31.3 | 5.09 | 18.5 | 16.78 |
 | range_lo_pct | -19.69 | 8.17 | -12.88 | -6.632 | -1.107 |
+| rd_f0_ohm | 30.81 | 44.92 | 32.81 | 33.33 | 34.66 |
+| red_min_ohm | -1.36 | 2.765 | 2.394 | 2.268 | 2.622 |
+| slope_ratio | 1.321 | 1.331 | 1.286 | 1.403 | 1.392 |
 | step_max_pct | 2.325 | 1.649 | 1.699 | 2.155 | 1.746 |
+| vm_min_mv | 109.6 | -99.78 | -96.11 | -2.423 | -14.31 |
 
 ## trap52
 
 | figure | x_ff_cold_wcs_margins_1.0 | x_ff_hot_low_margins_1.0 | x_ff_hot_wcs_margins_1.0 | x_ss_cold_bcs_margins_1.0 | x_ss_hot_bcs_margins_1.0 |
 |---|---|---|---|---|---|
+| f0_ghz_c8 | 5.53 | not printed | 5.82 | not printed | not printed |
+| f_self_ratio | 1.18 | not printed | 1.166 | not printed | not printed |
 | notch_found_c0 | 1 | 0 | 1 | 0 | 0 |
 | notch_found_c1 | 1 | 0 | 1 | 0 | 0 |
 | notch_found_c10 | 1 | 0 | 1 | 0 | 0 |
@@ -49,11 +58,15 @@ the drawn leaves extracted. Do not edit by hand.
 | notch_found_c7 | 1 | 0 | 1 | 0 | 0 |
 | notch_found_c8 | 1 | 0 | 1 | 0 | 0 |
 | notch_found_c9 | 1 | 0 | 1 | 0 | 0 |
-| q_c8 | -11.1 | not printed | 2.605 | not printed | not printed |
-| range_hi_pct | 10.25 | not printed | 7.119 | not printed | not printed |
-| range_lo_pct | -13.75 | not printed | -9.85 | not printed | not printed |
-| re_d_min_c8 | -219.4 | 15.98 | 17.84 | 15.56 | 15.57 |
-| step_max_pct | 2.173 | not printed | 1.576 | not printed | not printed |
+| q_c8 | -8.807 | not printed | 2.421 | not printed | not printed |
+| range_hi_pct | 10.27 | not printed | 7.582 | not printed | not printed |
+| range_lo_pct | -13.81 | not printed | -9.868 | not printed | not printed |
+| rd_f0_ohm | 28.68 | not printed | 21.49 | not printed | not printed |
+| re_d_min_c8 | -32.77 | 2.744 | 2.355 | 2.647 | 2.642 |
+| rz_ohm_c8 | -144.8 | not printed | 500.5 | not printed | not printed |
+| slope_ratio | 3.418 | not printed | 3.191 | not printed | not printed |
+| step_max_pct | 2.186 | not printed | 1.569 | not printed | not printed |
+| vm_min_mv | -20.98 | -307.4 | -266.8 | -163 | -296.2 |
 
 ## ref
 
@@ -75,23 +88,23 @@ the drawn leaves extracted. Do not edit by hand.
 
 | figure | x_ff_cold_wcs | x_ff_hot_low | x_ff_hot_wcs | x_ss_cold_bcs | x_ss_hot_bcs |
 |---|---|---|---|---|---|
-| gain_4g_db | 18.42 | 17.33 | 17.23 | 18.49 | 17.53 |
-| nf_4g_db | 1.853 | 2.752 | 2.792 | 1.787 | 2.716 |
-| s11_max_db | -10.58 | -9.515 | -10.08 | -9.588 | -8.941 |
+| gain_4g_db | 20.1 | 18.37 | 18.92 | 19.55 | 18.64 |
+| nf_4g_db | 1.736 | 2.641 | 2.608 | 1.714 | 2.6 |
+| s11_max_db | -10.13 | -8.885 | -9.337 | -9.021 | -8.386 |
 
 ## ac
 
 | figure | x_ff_cold_wcs | x_ff_hot_low | x_ff_hot_wcs | x_ss_cold_bcs | x_ss_hot_bcs |
 |---|---|---|---|---|---|
-| code24 | 15 | 0 | 7 | 11 | 8 |
-| code52 | 15 | 3 | 15 | 12 | 8 |
-| gain_min_db | 16.21 | 13.7 | 14.46 | 14.95 | 13.7 |
-| rej_2g44_db | 11.21 | 7.512 | 5.296 | 19.98 | 9.927 |
-| rej_5g25_db | 3.42 | 2.316 | 3.548 | 1.319 | 1.472 |
-| rej_above_db | 0.6838 | 2.962 | 3.742 | 2.438 | 2.598 |
-| rej_wlan24_db | 9.615 | 7.333 | 5.027 | 14.5 | 9.582 |
-| rej_wlan52_db | -1.201 | 2.048 | 3.4 | 0.9372 | 1.067 |
-| tilt_db | 3.025 | 3.284 | 2.029 | 3.836 | 3.756 |
+| code24 | 15 | 0 | 6 | 10 | 7 |
+| code52 | 11 | 2 | 13 | 12 | 12 |
+| gain_min_db | 11.4 | 11.4 | 11.08 | 12.46 | 11.46 |
+| rej_2g44_db | 14.9 | 11.02 | 9.404 | 21.58 | 13.01 |
+| rej_5g25_db | 8.501 | 7.315 | 9.195 | 7.506 | 7.392 |
+| rej_above_db | 11.09 | 8.901 | 10.41 | 9.381 | 9.246 |
+| rej_wlan24_db | 13.64 | 10.91 | 9.107 | 18.31 | 12.72 |
+| rej_wlan52_db | 6.533 | 6.646 | 8.703 | 6.703 | 6.593 |
+| tilt_db | 8.738 | 6.674 | 6.477 | 7.6 | 7.22 |
 
 ## Runs that failed
 

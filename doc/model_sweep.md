@@ -9,69 +9,69 @@ Q 10. Do not edit by hand.
 
 ## ff_cold
 
-Codes picked: 4/4; model gain error at 4 GHz 0.026 dB.
+Codes picked: 4/4; model gain error at 4 GHz 0.022 dB.
 
 | code | trap24 f0, model (GHz) | trap24 f0, trap bench (GHz) | trap24 depth, model (dB) | trap52 f0, model (GHz) | trap52 f0, trap bench (GHz) | trap52 depth, model (dB) |
 |---|---|---|---|---|---|---|
-| 0 | 2.227 | 2.224 | 18.5 | 4.832 | 4.869 | 4.3 |
-| 1 | 2.279 | 2.276 | 19.7 | 4.935 | 4.969 | 4.98 |
-| 2 | 2.33 | 2.327 | 21 | 5.035 | 5.067 | 5.68 |
-| 3 | 2.38 | 2.378 | 22.4 | 5.134 | 5.164 | 6.39 |
-| 4 | 2.429 | 2.427 | 23.9 | 5.231 | 5.259 | 7.1 |
-| 5 | 2.477 | 2.475 | 25.4 | 5.325 | 5.352 | 7.82 |
-| 6 | 2.524 | 2.522 | 27.1 | 5.419 | 5.444 | 8.55 |
-| 7 | 2.57 | 2.569 | 28.7 | 5.51 | 5.534 | 9.27 |
-| 8 | 2.615 | 2.614 | 30.4 | 5.6 | 5.622 | 10 |
-| 9 | 2.659 | 2.658 | 31.9 | 5.688 | 5.709 | 10.8 |
-| 10 | 2.703 | 2.702 | 33.3 | 5.775 | 5.794 | 11.5 |
-| 11 | 2.745 | 2.744 | 34.4 | 5.861 | 5.878 | 12.3 |
-| 12 | 2.786 | 2.786 | 35.1 | 5.945 | 5.96 | 13.2 |
-| 13 | 2.827 | 2.826 | 35.1 | no notch | 6.041 | no notch |
-| 14 | 2.866 | 2.865 | 34.6 | no notch | 6.121 | no notch |
-| 15 | 2.905 | 2.904 | 33.7 | no notch | 6.2 | no notch |
+| 0 | 2.233 | 2.224 | 20.1 | 4.891 | 4.949 | 6.7 |
+| 1 | 2.284 | 2.276 | 21.2 | 4.992 | 5.05 | 7.7 |
+| 2 | 2.334 | 2.327 | 22.4 | 5.093 | 5.149 | 8.66 |
+| 3 | 2.383 | 2.378 | 23.6 | 5.193 | 5.246 | 9.56 |
+| 4 | 2.431 | 2.427 | 25 | 5.291 | 5.343 | 10.4 |
+| 5 | 2.478 | 2.475 | 26.5 | 5.388 | 5.437 | 11.2 |
+| 6 | 2.525 | 2.522 | 28.1 | 5.483 | 5.53 | 12 |
+| 7 | 2.571 | 2.569 | 29.7 | 5.577 | 5.621 | 12.8 |
+| 8 | 2.616 | 2.614 | 31.3 | 5.669 | 5.711 | 13.5 |
+| 9 | 2.66 | 2.658 | 32.9 | 5.76 | 5.799 | 14.3 |
+| 10 | 2.703 | 2.702 | 34.2 | 5.85 | 5.885 | 15 |
+| 11 | 2.745 | 2.744 | 35.3 | 5.938 | 5.971 | 15.7 |
+| 12 | 2.787 | 2.786 | 36 | no notch | 6.055 | no notch |
+| 13 | 2.827 | 2.826 | 36 | no notch | 6.137 | no notch |
+| 14 | 2.866 | 2.865 | 35.5 | no notch | 6.217 | no notch |
+| 15 | 2.905 | 2.904 | 34.5 | no notch | 6.297 | no notch |
 
 | coil Q | gain at 4 GHz (dB) | least gain 3.1-4.8 GHz (dB) | NF at 4 GHz (dB) |
 |---|---|---|---|
-| 8 | 18.81 | 15.08 | 2.94 |
-| 9 | 18.90 | 15.16 | 2.87 |
-| 10 | 18.97 | 15.23 | 2.81 |
-| 11 | 19.03 | 15.29 | 2.76 |
-| 12 | 19.08 | 15.34 | 2.72 |
+| 8 | 19.73 | 12.24 | 2.86 |
+| 9 | 19.82 | 12.33 | 2.79 |
+| 10 | 19.89 | 12.39 | 2.73 |
+| 11 | 19.95 | 12.45 | 2.68 |
+| 12 | 20.00 | 12.49 | 2.64 |
 
 ## ss_cold
 
-Codes picked: 15/0; model gain error at 4 GHz 0.049 dB.
+Codes picked: 15/0; model gain error at 4 GHz 0.054 dB.
 
 | code | trap24 f0, model (GHz) | trap24 f0, trap bench (GHz) | trap24 depth, model (dB) | trap52 f0, model (GHz) | trap52 f0, trap bench (GHz) | trap52 depth, model (dB) |
 |---|---|---|---|---|---|---|
-| 0 | no notch | 1.619 | no notch | no notch | 3.624 | no notch |
-| 1 | no notch | 1.656 | no notch | no notch | 3.672 | no notch |
-| 2 | no notch | 1.692 | no notch | no notch | 3.726 | no notch |
-| 3 | no notch | 1.728 | no notch | no notch | 3.781 | no notch |
-| 4 | no notch | 1.763 | no notch | no notch | 3.836 | no notch |
-| 5 | no notch | 1.797 | no notch | no notch | 3.89 | no notch |
-| 6 | no notch | 1.83 | no notch | no notch | 3.944 | no notch |
-| 7 | no notch | 1.863 | no notch | no notch | 3.996 | no notch |
-| 8 | no notch | 1.896 | no notch | no notch | 4.047 | no notch |
-| 9 | no notch | 1.927 | no notch | no notch | 4.097 | no notch |
-| 10 | no notch | 1.958 | no notch | no notch | 4.146 | no notch |
-| 11 | no notch | 1.989 | no notch | no notch | 4.194 | no notch |
-| 12 | 2.019 | 2.019 | 45.5 | no notch | 4.242 | no notch |
-| 13 | 2.048 | 2.048 | 47.5 | no notch | 4.29 | no notch |
-| 14 | 2.076 | 2.076 | 38.5 | no notch | 4.339 | no notch |
-| 15 | 2.104 | 2.105 | 34.3 | no notch | 4.389 | no notch |
+| 0 | no notch | 1.619 | no notch | no notch | 3.765 | no notch |
+| 1 | no notch | 1.656 | no notch | no notch | 3.777 | no notch |
+| 2 | no notch | 1.692 | no notch | no notch | 3.821 | no notch |
+| 3 | no notch | 1.728 | no notch | no notch | 3.872 | no notch |
+| 4 | no notch | 1.763 | no notch | no notch | 3.925 | no notch |
+| 5 | no notch | 1.797 | no notch | no notch | 3.979 | no notch |
+| 6 | no notch | 1.83 | no notch | no notch | 4.032 | no notch |
+| 7 | no notch | 1.863 | no notch | no notch | 4.085 | no notch |
+| 8 | no notch | 1.896 | no notch | no notch | 4.138 | no notch |
+| 9 | no notch | 1.927 | no notch | no notch | 4.189 | no notch |
+| 10 | no notch | 1.958 | no notch | no notch | 4.24 | no notch |
+| 11 | no notch | 1.989 | no notch | no notch | 4.291 | no notch |
+| 12 | 2.019 | 2.019 | 45.9 | no notch | 4.343 | no notch |
+| 13 | 2.048 | 2.048 | 47.1 | no notch | 4.396 | no notch |
+| 14 | 2.076 | 2.076 | 39.7 | no notch | 4.451 | no notch |
+| 15 | 2.105 | 2.105 | 35.3 | no notch | 4.512 | no notch |
 
 | coil Q | gain at 4 GHz (dB) | least gain 3.1-4.8 GHz (dB) | NF at 4 GHz (dB) |
 |---|---|---|---|
-| 8 | 18.01 | 16.23 | 3.11 |
-| 9 | 18.10 | 16.32 | 3.04 |
-| 10 | 18.17 | 16.39 | 2.98 |
-| 11 | 18.23 | 16.45 | 2.93 |
-| 12 | 18.28 | 16.50 | 2.89 |
+| 8 | 19.31 | 13.15 | 3.02 |
+| 9 | 19.40 | 13.23 | 2.95 |
+| 10 | 19.47 | 13.29 | 2.89 |
+| 11 | 19.52 | 13.34 | 2.84 |
+| 12 | 19.57 | 13.39 | 2.80 |
 
 ## ss_hot
 
-Codes picked: 15/14; model gain error at 4 GHz 0.073 dB.
+Codes picked: 15/15; model gain error at 4 GHz 0.084 dB.
 
 | code | trap24 f0, model (GHz) | trap24 f0, trap bench (GHz) | trap24 depth, model (dB) | trap52 f0, model (GHz) | trap52 f0, trap bench (GHz) | trap52 depth, model (dB) |
 |---|---|---|---|---|---|---|
@@ -79,57 +79,57 @@ Codes picked: 15/14; model gain error at 4 GHz 0.073 dB.
 | 1 | no notch | 1.898 | no notch | no notch | no notch | no notch |
 | 2 | no notch | 1.933 | no notch | no notch | no notch | no notch |
 | 3 | no notch | 1.966 | no notch | no notch | no notch | no notch |
-| 4 | 2.004 | 1.998 | 13.5 | no notch | no notch | no notch |
-| 5 | 2.035 | 2.029 | 13.5 | no notch | no notch | no notch |
-| 6 | 2.065 | 2.058 | 13.4 | no notch | no notch | no notch |
-| 7 | 2.093 | 2.087 | 13.4 | no notch | no notch | no notch |
-| 8 | 2.12 | 2.114 | 13.2 | no notch | no notch | no notch |
-| 9 | 2.146 | 2.139 | 13 | no notch | no notch | no notch |
-| 10 | 2.171 | 2.164 | 12.8 | no notch | no notch | no notch |
-| 11 | 2.195 | 2.187 | 12.6 | no notch | no notch | no notch |
-| 12 | 2.217 | 2.209 | 12.3 | no notch | no notch | no notch |
-| 13 | 2.238 | 2.23 | 12 | no notch | no notch | no notch |
-| 14 | 2.258 | 2.249 | 11.7 | no notch | no notch | no notch |
-| 15 | 2.277 | 2.268 | 11.3 | no notch | no notch | no notch |
+| 4 | 2.018 | 1.998 | 16.1 | no notch | no notch | no notch |
+| 5 | 2.05 | 2.029 | 16.1 | no notch | no notch | no notch |
+| 6 | 2.08 | 2.058 | 16.1 | no notch | no notch | no notch |
+| 7 | 2.109 | 2.087 | 16 | no notch | no notch | no notch |
+| 8 | 2.136 | 2.114 | 15.8 | no notch | no notch | no notch |
+| 9 | 2.163 | 2.139 | 15.6 | no notch | no notch | no notch |
+| 10 | 2.188 | 2.164 | 15.4 | no notch | no notch | no notch |
+| 11 | 2.213 | 2.187 | 15.2 | no notch | no notch | no notch |
+| 12 | 2.236 | 2.209 | 15 | no notch | no notch | no notch |
+| 13 | 2.258 | 2.23 | 14.7 | no notch | no notch | no notch |
+| 14 | 2.28 | 2.249 | 14.4 | no notch | no notch | no notch |
+| 15 | 2.3 | 2.268 | 14.1 | no notch | no notch | no notch |
 
 | coil Q | gain at 4 GHz (dB) | least gain 3.1-4.8 GHz (dB) | NF at 4 GHz (dB) |
 |---|---|---|---|
-| 8 | 16.50 | 14.22 | 4.27 |
-| 9 | 16.59 | 14.30 | 4.18 |
-| 10 | 16.66 | 14.37 | 4.10 |
-| 11 | 16.72 | 14.43 | 4.04 |
-| 12 | 16.77 | 14.47 | 3.99 |
+| 8 | 17.80 | 11.92 | 4.09 |
+| 9 | 17.89 | 12.00 | 4.00 |
+| 10 | 17.96 | 12.06 | 3.93 |
+| 11 | 18.01 | 12.11 | 3.87 |
+| 12 | 18.06 | 12.16 | 3.82 |
 
 ## tt
 
-Codes picked: 8/9; model gain error at 4 GHz 0.058 dB.
+Codes picked: 8/9; model gain error at 4 GHz 0.066 dB.
 
 | code | trap24 f0, model (GHz) | trap24 f0, trap bench (GHz) | trap24 depth, model (dB) | trap52 f0, model (GHz) | trap52 f0, trap bench (GHz) | trap52 depth, model (dB) |
 |---|---|---|---|---|---|---|
-| 0 | 2.107 | 2.103 | 16.4 | 4.603 | 4.637 | 3.79 |
-| 1 | 2.154 | 2.149 | 17 | 4.686 | 4.719 | 4.2 |
-| 2 | 2.199 | 2.195 | 17.7 | 4.765 | 4.798 | 4.59 |
-| 3 | 2.243 | 2.239 | 18.2 | 4.841 | 4.875 | 4.95 |
-| 4 | 2.286 | 2.282 | 18.7 | 4.915 | 4.949 | 5.29 |
-| 5 | 2.328 | 2.324 | 19.2 | 4.985 | 5.02 | 5.6 |
-| 6 | 2.369 | 2.365 | 19.5 | 5.052 | 5.09 | 5.87 |
-| 7 | 2.409 | 2.404 | 19.7 | 5.117 | 5.156 | 6.1 |
-| 8 | 2.447 | 2.443 | 19.9 | 5.178 | 5.22 | 6.28 |
-| 9 | 2.485 | 2.48 | 19.9 | 5.236 | 5.281 | 6.43 |
-| 10 | 2.521 | 2.516 | 19.8 | 5.291 | 5.34 | 6.54 |
-| 11 | 2.557 | 2.552 | 19.6 | 5.344 | 5.397 | 6.61 |
-| 12 | 2.591 | 2.586 | 19.3 | 5.394 | 5.451 | 6.66 |
-| 13 | 2.625 | 2.618 | 19 | 5.44 | 5.503 | 6.67 |
-| 14 | 2.657 | 2.65 | 18.5 | 5.485 | 5.553 | 6.67 |
-| 15 | 2.688 | 2.681 | 18.1 | 5.527 | 5.603 | 6.66 |
+| 0 | 2.117 | 2.103 | 18.6 | 4.664 | 4.721 | 5.9 |
+| 1 | 2.162 | 2.149 | 19.1 | 4.746 | 4.804 | 6.69 |
+| 2 | 2.207 | 2.195 | 19.6 | 4.825 | 4.884 | 7.42 |
+| 3 | 2.25 | 2.239 | 20.1 | 4.902 | 4.962 | 8.1 |
+| 4 | 2.292 | 2.282 | 20.5 | 4.976 | 5.038 | 8.72 |
+| 5 | 2.334 | 2.324 | 20.9 | 5.047 | 5.11 | 9.28 |
+| 6 | 2.374 | 2.365 | 21.2 | 5.116 | 5.179 | 9.79 |
+| 7 | 2.414 | 2.404 | 21.4 | 5.181 | 5.247 | 10.2 |
+| 8 | 2.452 | 2.443 | 21.6 | 5.244 | 5.312 | 10.7 |
+| 9 | 2.49 | 2.48 | 21.6 | 5.305 | 5.374 | 11 |
+| 10 | 2.526 | 2.516 | 21.5 | 5.362 | 5.435 | 11.3 |
+| 11 | 2.562 | 2.552 | 21.3 | 5.418 | 5.492 | 11.6 |
+| 12 | 2.597 | 2.586 | 21.1 | 5.471 | 5.548 | 11.9 |
+| 13 | 2.63 | 2.618 | 20.7 | 5.523 | 5.602 | 12.1 |
+| 14 | 2.663 | 2.65 | 20.3 | 5.574 | 5.655 | 12.4 |
+| 15 | 2.695 | 2.681 | 19.8 | 5.624 | 5.705 | 12.5 |
 
 | coil Q | gain at 4 GHz (dB) | least gain 3.1-4.8 GHz (dB) | NF at 4 GHz (dB) |
 |---|---|---|---|
-| 8 | 18.00 | 14.33 | 3.75 |
-| 9 | 18.09 | 14.42 | 3.66 |
-| 10 | 18.16 | 14.48 | 3.60 |
-| 11 | 18.22 | 14.54 | 3.54 |
-| 12 | 18.27 | 14.59 | 3.50 |
+| 8 | 19.32 | 11.86 | 3.63 |
+| 9 | 19.41 | 11.94 | 3.54 |
+| 10 | 19.49 | 12.01 | 3.48 |
+| 11 | 19.54 | 12.06 | 3.42 |
+| 12 | 19.59 | 12.11 | 3.38 |
 
 ## Runs that failed
 

@@ -61,7 +61,7 @@ and relief_wlan52 hold them at 8 and 5 dB.
 ## What the tolerance bench shows for the built node
 
 On the built node D the ideal traps of X0 265 / 767 Ω miss the gain row with both
-notches on target, at every corner and every Q from 20 to 40. The least in-band gain
+notches on target at tt, ss_hot and ss_cold, at every Q from 20 to 40. The least in-band gain
 on target is 9.7 / 8.3 / 9.4 / 11.1 dB (tt / ss_hot / ss_cold / ff_cold), and at
 ff_cold d_max is 0.10 % at Q 20. X0 200 / 600 Ω misses too. With today's traps the
 same node keeps 12.1 dB, because their reactance off the notch is higher (trap24
