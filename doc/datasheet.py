@@ -32,6 +32,8 @@ BLOCKER_RECORD = "doc/blocker_sweep.md"
 
 LOGS = ("run.log", "command.log", "post.log")
 MODEL_BENCH = "model"
+# benches whose figures come from the Python model alone
+MODEL_SOURCES = (MODEL_BENCH, "tolerance")
 TRAP_BENCHES = {"trap24": "f0_c{code}_ghz", "trap52": "f0_ghz_c{code}"}
 CODES = 16
 MODEL_COLUMNS = ("code", "f24_ghz", "depth24_db", "f52_ghz", "depth52_db")
@@ -220,7 +222,7 @@ def row_entry(run, row, corners):
             values[corner] = float(reported)
             folders = run.samples_of(bench, corner) or [run.folder_of(bench, corner)]
             sources.append(netlist_source(folders[0]))
-        elif bench == MODEL_BENCH:
+        elif bench in MODEL_SOURCES:
             sources.append("model")
             folder = run.spec / bench / corner
             values[corner] = run.figure(folder, name) if folder.is_dir() else None

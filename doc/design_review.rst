@@ -468,8 +468,8 @@ the crossings from ``make sweep`` (``doc/crossings.md``).
        suppression from -60 to -20 dBm (``doc/blocker_sweep.md``).
    * - 8
      - ``kick``, 64 states
-     - ring_pp_mv 0.0008 / 0.009 / 0.010 / 0.288 mV, the last at codes 0/15
-       (case 30).
+     - ring_pp_mv 0.0002 / 0.0009 / 0.082 / 0.447 mV at 21.5 ns after the kick,
+       the last at codes 15/15 on trap52's integrating node (cases 30 and 42).
    * - 10, 19
      - ``stab``, 64 states
      - k_min 19.3 / 28.6 / 26.7 / 14.4. With both port shunts sized for ff_cold the

@@ -80,6 +80,12 @@ max = 1
 unit = "dB"
 
 [[spec]]
+name = "notch_tolerance"
+figure = "tolerance.dmax_265_767_q20_pct"
+min = 2.1
+unit = "%"
+
+[[spec]]
 name = "trap24_sigma"
 figure = "trap24.f0_c8_ghz"
 max = 0.003
@@ -96,6 +102,8 @@ FIGURES = {
     ("noise", "ss_hot"): {"nf_4g_db": 4.44, "code24": 11, "code52": 6},
     ("sp", "tt"): {"s11_max_db": -10.55, "code24": 8, "code52": 9},
     ("sp", "ss_hot"): {"s11_max_db": -9.66, "code24": 12, "code52": 6},
+    ("tolerance", "tt"): {"dmax_265_767_q20_pct": 1.35},
+    ("tolerance", "ss_hot"): {"dmax_265_767_q20_pct": 0.85},
 }
 SIGMA = 0.00456
 
@@ -213,6 +221,8 @@ def test_sources_follow_the_netlists_of_each_bench(project):
     assert rows["gain"]["source"] == "extracted core, schematic periphery"
     assert rows["trap24_sigma, 2 samples (sigma/mean)"]["source"] == "schematic"
     assert rows["model_gain"]["source"] == "model"
+    assert rows["notch_tolerance"]["source"] == "model"
+    assert rows["notch_tolerance"]["tt"] == "1.35" and rows["notch_tolerance"]["ss_hot"] == "0.85"
 
 
 def test_codes_plots_and_open_items(project):

@@ -42,7 +42,8 @@ rings decay as the circuit's own, so the row's limit is judged further from the 
 and is not eased. At the worst states the bench reads 0.447 mV (ff_cold, 15/15) and
 0.078 mV (ss_cold, 12/15). With the step halved to 1.5 ps it reads 0.421 and
 0.077 mV, and with the settling doubled to 47 ns it reads 0.002 and 0.000 mV. The
-kick now takes about 35 minutes a corner on one core instead of 21.
+kick now takes about 39 minutes a corner on one core instead of 21, which takes CI
+to 2970 s.
 
 The traps' second form must give them positive loss without leaning on node D.
 Until then the kick bench is what shows these loop modes.
