@@ -393,6 +393,11 @@ at ff_cold, where its ring is largest, with the drawn leaves extracted: first th
      - 0.0000495 / 0.000252
      - 0.0000496 / 0.000252 (50 ps)
      - not run
+   * - compress at tt, schematic, peaked node D, codes 1/0 from the pick (as committed)
+     - gain_dev_db / ref_dev_db
+     - 1.522 / 0.008
+     - 1.507 / 0.003 (0.5 ps)
+     - 1.522 / 0.009 (10 ns)
    * - kick, 64 states, Gear after reset (old deck)
      - ring_pp_mv
      - 0.035
@@ -429,6 +434,9 @@ ramp bench's time, and checked again at ff_cold with the drawn leaves against
 50 ps. Every func, compress and ramp
 figure moved by less than 0.2 dB, the largest being the 5.25 GHz suppression in
 ``func`` with the step halved (0.195 dB).
+The compress check was run again on the peaked node D (``signoff sim
+signoff/tafnotch.toml compress --corner tt --samples 0 --schematic``, then the deck
+copied with its step or its settling changed): its figure moved by 0.015 dB.
 
 The kick check showed that the old deck ran on Gear (case 30): halving its step
 moved the figure fiftyfold. With trapezoidal integration a 4 ps step read 0.301 mV
