@@ -76,7 +76,8 @@ traps: deps
 # records too long for CI: each block's shortest bench at the corner crossings
 # (doc/crossings.md), the model's notch against code and gain against coil Q
 # (doc/model_sweep.md), the notch depth against blocker level (doc/blocker_sweep.md)
-# and the notch tolerance against a shunt at node D (doc/tolerance_scan.md)
+# the notch tolerance against a shunt at node D (doc/tolerance_scan.md) and each
+# trap's budget on node D as built (doc/trap_budget.md)
 sweep: deps layout
 	-signoff sim sweep/crossings.toml $(SWEEP_BLOCKS) --corner $(CROSSINGS) --schematic --samples 0 --at margins=1 -j $(JOBS) --out build/sweep-blocks > build/sweep-blocks.log 2>&1
 	-signoff sim sweep/crossings.toml stage --corner $(CROSSINGS) --schematic --samples 0 -j $(JOBS) --out build/sweep-stage > build/sweep-stage.log 2>&1
@@ -88,6 +89,7 @@ sweep: deps layout
 	$(PYTHON) sweep/blocker.py doc/blocker_sweep.md build/sweep-blocker build/sweep-blocker.log
 	-signoff sim signoff/tafnotch.toml tolerance --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/sweep-tolerance > build/sweep-tolerance.log 2>&1
 	$(PYTHON) -m sweep.tolerance_scan doc/tolerance_scan.md build/sweep-tolerance
+	$(PYTHON) -m sweep.trap_budget doc/trap_budget.md build/sweep-tolerance
 
 # the README's results table, from the last signoff run
 results:

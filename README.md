@@ -131,7 +131,7 @@ signoff sim signoff/tafnotch.toml trap24 --corner tt --samples 0
 | `make layout-png` | redraws the snapshots `doc/layout_*.png` |
 | `make blocks` | the block benches (stage, trap24, trap52, ref) at tt on the schematic |
 | `make traps` | the trap benches with their linear-range transients at every corner (outside CI) |
-| `make sweep` | records outside CI: each block's shortest bench at the corner crossings (`doc/crossings.md`), the model's notch against code and gain and NF against coil Q beside the trap benches (`doc/model_sweep.md`), the notch depth against blocker level from -60 to -20 dBm (`doc/blocker_sweep.md`), and the notch tolerance with ideal shunts added at node D (`doc/tolerance_scan.md`) |
+| `make sweep` | records outside CI: each block's shortest bench at the corner crossings (`doc/crossings.md`), the model's notch against code and gain and NF against coil Q beside the trap benches (`doc/model_sweep.md`), the notch depth against blocker level from -60 to -20 dBm (`doc/blocker_sweep.md`), the notch tolerance with ideal shunts added at node D (`doc/tolerance_scan.md`), and each trap's rows against its reactance, self-resonance and Q on node D as built (`doc/trap_budget.md`) |
 | `make results` | writes the results table above from the last `signoff run` |
 | `make datasheet` | writes the [datasheet](doc/datasheet.md) and its plots from the last `signoff run`, which it starts first when there is none |
 
