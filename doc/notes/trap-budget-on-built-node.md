@@ -31,6 +31,8 @@ ai52 is therefore sized for X0 of 1250 to 1400 ohm, f_self of 1.5 to 1.8 f0 and 
 
 The chain closes only when d_max covers half a DAC step plus three sigma of mismatch, at least 1.2 % for steps of 2.4 %. On this node no trap point reaches it. trap24 reaches 0.95 % at Q 30, and trap52 misses on target. In both tables the gain row binds: with trap24 at 265 ohm and trap52 as weak as 2800 ohm, the least in-band gain stands only 0.1 dB above 11 dB at tt. The peaked load keeps node D within 0.3 V at −23 dBm by holding the 4 GHz gain down, so with traps on it the least in-band gain sits near 11 dB (note "Node D: the peaked load and the notch tolerance it leaves").
 
+A second resonator on node D was tried on the model as a way to flatten the band without more swing. A Q-10 coil of 1, 2 or 4 nH with a capacitor tuning it to 4.6, 5.0, 5.5 or 6.0 GHz was coupled to node D through 50 to 400 fF, with trap24 at 265 ohm and trap52 at 1300 ohm (Q 20, f_self 1.6 f0) or 767 ohm (Q 20, 2 f0). Every one of the 96 points lowered the least in-band gain. The best kept it 0.97 dB under 11 dB (4 nH, 5.0 GHz, 50 fF) against 0.55 dB under without the resonator, because the coil's loss loads node D in the band as much as its resonance shapes it. The scan was a scratch script over the same blocks and is not kept.
+
 The chain needs one of the following, each a change to the plan's budgets rather than to the inductors:
 
 - more flat in-band gain at the same 4 GHz swing, which needs a load with less droop at 3.1 and 4.8 GHz,
