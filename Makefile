@@ -10,7 +10,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 CROSSINGS := x_ss_cold_bcs,x_ss_hot_bcs,x_ff_hot_low,x_ff_cold_wcs,x_ff_hot_wcs
-SWEEP_BLOCKS := trap24 trap52 ref
+SWEEP_BLOCKS := trap24 trap24_margins trap52 trap52_margins
 CORNERS := tt,ss_hot,ss_cold,ff_cold
 BLOCKER_LEVELS := -60,-50,-40,-30,-20
 
@@ -38,7 +38,7 @@ pytest: deps
 # device's margin above vdsat, which only the schematic names
 blocks: deps
 	@mkdir -p build
-	@set -e; for run in "stage tt" "trap24 tt --at margins=1" "trap52 tt --at margins=1" "ref tt --at margins=1"; do \
+	@set -e; for run in "stage tt" "trap24 tt" "trap24_margins tt" "trap52 tt" "trap52_margins tt" "ref tt --at margins=1"; do \
 	  set -- $$run; bench=$$1; corner=$$2; shift 2; \
 	  echo "== signoff sim $$bench --corner $$corner --schematic --samples 0 $$*"; \
 	  signoff sim signoff/tafnotch.toml $$bench --corner $$corner --schematic --samples 0 "$$@" > build/block-$$bench-$$corner.log 2>&1 || { cat build/block-$$bench-$$corner.log; exit 1; }; \
@@ -68,10 +68,10 @@ demo: deps layout
 	signoff sim signoff/tafnotch.toml $(DEMO_BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/demo
 	@cat build/demo/spec/table.md
 
-# the trap benches with their linear-range transients, at every corner (outside CI)
+# the trap sweeps, swing transients and device margins at every corner (outside CI)
 traps: deps
-	signoff sim signoff/tafnotch.toml trap24 --corner tt,ss_hot,ss_cold,ff_cold --schematic --at swing=1 --at margins=1 -j $(JOBS) --out build/traps24 | tee build/traps24.log
-	signoff sim signoff/tafnotch.toml trap52 --corner tt,ss_hot,ss_cold,ff_cold --schematic --at lin=1 --at margins=1 -j $(JOBS) --out build/traps52 | tee build/traps52.log
+	signoff sim signoff/tafnotch.toml trap24 trap24_swing trap24_margins --corner $(CORNERS) --schematic -j $(JOBS) --out build/traps24 | tee build/traps24.log
+	signoff sim signoff/tafnotch.toml trap52 trap52_swing trap52_margins --corner $(CORNERS) --schematic -j $(JOBS) --out build/traps52 | tee build/traps52.log
 
 # records too long for CI: each block's shortest bench at the corner crossings
 # (doc/crossings.md), the model's notch against code and gain against coil Q
@@ -79,10 +79,11 @@ traps: deps
 # the notch tolerance against a shunt at node D (doc/tolerance_scan.md) and each
 # trap's budget on node D as built (doc/trap_budget.md)
 sweep: deps layout
-	-signoff sim sweep/crossings.toml $(SWEEP_BLOCKS) --corner $(CROSSINGS) --schematic --samples 0 --at margins=1 -j $(JOBS) --out build/sweep-blocks > build/sweep-blocks.log 2>&1
+	-signoff sim sweep/crossings.toml $(SWEEP_BLOCKS) --corner $(CROSSINGS) --schematic --samples 0 -j $(JOBS) --out build/sweep-blocks > build/sweep-blocks.log 2>&1
+	-signoff sim sweep/crossings.toml ref --corner $(CROSSINGS) --schematic --samples 0 --at margins=1 -j $(JOBS) --out build/sweep-ref > build/sweep-ref.log 2>&1
 	-signoff sim sweep/crossings.toml stage --corner $(CROSSINGS) --schematic --samples 0 -j $(JOBS) --out build/sweep-stage > build/sweep-stage.log 2>&1
 	-signoff sim sweep/crossings.toml ac --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/sweep > build/sweep.log 2>&1
-	$(PYTHON) sweep/record.py doc/crossings.md build/sweep-blocks build/sweep-blocks.log build/sweep-stage build/sweep-stage.log build/sweep build/sweep.log
+	$(PYTHON) sweep/record.py doc/crossings.md build/sweep-blocks build/sweep-blocks.log build/sweep-ref build/sweep-ref.log build/sweep-stage build/sweep-stage.log build/sweep build/sweep.log
 	-signoff sim signoff/tafnotch.toml model trap24 trap52 --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/sweep-model > build/sweep-model.log 2>&1
 	$(PYTHON) sweep/model_record.py doc/model_sweep.md build/sweep-model build/sweep-model.log
 	-signoff sim signoff/tafnotch.toml func --corner $(CORNERS) --samples 0 --at p_blocker=$(BLOCKER_LEVELS) -j $(JOBS) --out build/sweep-blocker > build/sweep-blocker.log 2>&1

@@ -1,95 +1,33 @@
-* trap24 block testbench
+* trap24 small-signal sweep over the codes
 
-.param code_nom=8 qmin=30 swing=0 margins=0
+.param code_nom=8 qmin=30
 
-* supplies, one of them for the trap alone
-vdd vdd 0 {vdd}
-vdd24 vdd24 0 {vdd}
-vdd24l vdd24l 0 {vdd}
+.include $ROOT/benches/trap_node.sp
+.include $ROOT/ip/trap24.sp
 
-* reference current as in the harness, through the bias block
-iref vdd iref 100u
-riref vdd iref 200k
-xbias iref vb1 vcas ir24 ir52 vbsf vdd 0 bias
-xwire_ir24 ir24 0 cparasitic c=2f
-
-* stand-in for trap52's DAC reference
+* trap under test, and a stand-in for trap52's DAC reference
+xt t b0 b1 b2 b3 ir24 vddt 0 trap24
 xref52 ir52 ir52 0 0 sg13_lv_nmos w=2u l=1u
-
-* node D as the gain stage presents it, source quiet
-vrf rfs 0 dc 0
-rrf rfs rfin 50
-xmatch rfin g 0 inmatch
-xstage g d vb1 vcas vdd 0 gainstage
-xdrv d out vbsf vdd 0 sfdrv
-xwire_g g 0 cparasitic c=4f
-xwire_d d 0 cparasitic c=15f
-xwire_out out 0 cparasitic c=8f
-cmix out 0 200f
-rmix out 0 2k
-
-* probe current into D and the trap current
-iin 0 d dc 0 ac 1
-vm d t 0
-xt t b0 b1 b2 b3 ir24 vdd24 0 trap24
-
-* inductor copy with its own bias block and DAC, port driven through 10 pF
-* The swing figures come from this copy, because a drive at the trap's own D
-* would ring at the notch for tens of ns before it settles.
-irefl vdd irefl 100u
-rirefl vdd irefl 200k
-xbiasl irefl vb1l vcasl ir24l ir52l vbsfl vdd 0 bias
-xwire_ir24l ir24l 0 cparasitic c=2f
-xrefl52 ir52l ir52l 0 0 sg13_lv_nmos w=2u l=1u
-xdacl itl ir24l b0 b1 b2 b3 vdd24l 0 tdac
-xail al itl vdd24l 0 ai24
-vdrv dl 0 dc 0 ac 0 sin(0 0 1e9)
-cdrv dl dl2 10p
-vml dl2 al 0
-
-* code pins through 1 kohm
-vb0 b0s 0 0
-vb1 b1s 0 0
-vb2 b2s 0 0
-vb3 b3s 0 {vdd}
-rb0 b0s b0 1k
-rb1 b1s b1 1k
-rb2 b2s b2 1k
-rb3 b3s b3 1k
 
 * bench settings as node voltages, read by the control block
 vset_code pcode 0 {code_nom}
 vset_qmin pqmin 0 {qmin}
-vset_swing pswing 0 {swing}
-vset_margins pmargins 0 {margins}
-
-.include $ROOT/ip/gainstage.sp
-.include $ROOT/ip/trap24.sp
 
 .control
 set num_threads=1
-set pdevs = ( p0 p4 pa pc m5 )
-set ndevs = ( mc mcs ms m4 m6 md m7 )
-set ddevs = ( bm bc )
 let target = 2.44e9
 
 * read the settings and the supply
 op
-let vtmp = v(vdd24)
+let vtmp = v(vddt)
 let stmp = v(pcode)
 set cnom = "$&stmp"
 let stmp = v(pqmin)
 set sqmin = "$&stmp"
-let stmp = v(pswing)
-set sswing = "$&stmp"
-let stmp = v(pmargins)
-set smargins = "$&stmp"
 set vsup = "$&vtmp"
 setplot const
 let codenom = $cnom
 let qmin = $sqmin
-let doswing = $sswing
-let domargins = $smargins
 echo "trap24 bench: supply $vsup V, nominal code $cnom"
 echo "qmin = $&qmin"
 echo "f0_target_ghz = 2.44"
@@ -100,31 +38,6 @@ let found = vector(16) * 0
 let r0 = vector(16) * 0
 let x0 = vector(16) * 0
 let redmin = vector(16) * 0
-let vmin = vector(30) * 0 + 1e6
-let ccap = 0
-let fl = 0
-let slope = 0
-let xcf0 = 0
-let cnomf = 0
-let zr = 0
-let zi = 0
-let vport = 0
-
-* device list for the margins
-* Devices are named only in the schematic, so the margins run on request
-* (margins=1 with --schematic) and never on drawn leaves.
-save all
-if const.domargins > 0
-  foreach d $pdevs
-    save @n.xt.xai.x{$d}.nsg13_lv_pmos[ids] @n.xt.xai.x{$d}.nsg13_lv_pmos[vds] @n.xt.xai.x{$d}.nsg13_lv_pmos[vdss]
-  end
-  foreach d $ndevs
-    save @n.xt.xai.x{$d}.nsg13_lv_nmos[ids] @n.xt.xai.x{$d}.nsg13_lv_nmos[vds] @n.xt.xai.x{$d}.nsg13_lv_nmos[vdss]
-  end
-  foreach d $ddevs
-    save @n.xt.xdac.x{$d}.nsg13_lv_nmos[ids] @n.xt.xdac.x{$d}.nsg13_lv_nmos[vds] @n.xt.xdac.x{$d}.nsg13_lv_nmos[vdss]
-  end
-end
 
 let k = 0
 while k < 16
@@ -139,50 +52,6 @@ while k < 16
   alter vb3 dc = $&bit3 * $vsup
   set kk = "$&k"
   echo "trap24 bench: code $kk"
-
-  * supply current and device margins at the ends and the nominal code
-  if $kk = 0 | $kk = 15 | $kk = $cnom
-    op
-    let idd = -1e3 * i(vdd24)
-    echo "idd_c{$kk}_ma = $&idd"
-    if $kk = $cnom
-      foreach nd x g5 y vc
-        let vn = v(xt.xai.{$nd})
-        echo "v_{$nd}_c{$kk} = $&vn"
-      end
-    end
-    if const.domargins > 0
-      let j = 0
-      foreach d $pdevs
-        let id = 1e6 * abs(@n.xt.xai.x{$d}.nsg13_lv_pmos[ids])
-        let mg = 1e3 * (abs(@n.xt.xai.x{$d}.nsg13_lv_pmos[vds]) - abs(@n.xt.xai.x{$d}.nsg13_lv_pmos[vdss]))
-        if $kk = $cnom
-          echo "id_{$d}_ua = $&id"
-        end
-        let const.vmin[j] = min(const.vmin[j], mg)
-        let j = j + 1
-      end
-      foreach d $ndevs
-        let id = 1e6 * abs(@n.xt.xai.x{$d}.nsg13_lv_nmos[ids])
-        let mg = 1e3 * (abs(@n.xt.xai.x{$d}.nsg13_lv_nmos[vds]) - abs(@n.xt.xai.x{$d}.nsg13_lv_nmos[vdss]))
-        if $kk = $cnom
-          echo "id_{$d}_ua = $&id"
-        end
-        let const.vmin[j] = min(const.vmin[j], mg)
-        let j = j + 1
-      end
-      foreach d $ddevs
-        let id = 1e6 * abs(@n.xt.xdac.x{$d}.nsg13_lv_nmos[ids])
-        let mg = 1e3 * (abs(@n.xt.xdac.x{$d}.nsg13_lv_nmos[vds]) - abs(@n.xt.xdac.x{$d}.nsg13_lv_nmos[vdss]))
-        if $kk = $cnom
-          echo "id_dac_{$d}_ua = $&id"
-        end
-        let const.vmin[j] = min(const.vmin[j], mg)
-        let j = j + 1
-      end
-    end
-  end
-
   * trap and node impedance; z is the trap from D, zd the node with it, zn the node without it
   ac dec 400 0.3e9 30e9
   let n = length(frequency)
@@ -269,7 +138,6 @@ while k < 16
       let cp = -1e15 / (2 * pi * fr[i19] * imag(zai[i19]))
       let wlo = xz / 80
       let whi = xz / const.qmin
-      let const.ccap = 1e-15 * cz
       echo "l_nh = $&lz"
       echo "c_ff = $&cz"
       echo "cport_ff = $&cp"
@@ -311,15 +179,6 @@ while k < 16
     echo "droop_3g1_db = $&dr31"
     echo "droop_4g_db = $&dr40"
     echo "droop_4g8_db = $&dr48"
-
-  end
-
-  * notch frequency, reactance slope and cap reactance for the swing runs
-  if $kk = $cnom & i0 lt 1e9
-    let const.fl = fz
-    let const.slope = (xb[i0] - xa[i0]) / (fr[i0 + 1] - fr[i0])
-    let const.xcf0 = xcap
-    let const.cnomf = 1
   end
 
   * keep the notch against the band at every code, for the best code's suppression
@@ -335,28 +194,6 @@ while k < 16
   setplot const
   destroy all
   let k = k + 1
-end
-
-* margins, least over codes 0, nominal and 15
-if const.domargins > 0
-  let j = 0
-  foreach d $pdevs $ndevs
-    let mg = vmin[j]
-    echo "vm_{$d}_mv = $&mg"
-    let j = j + 1
-  end
-  foreach d $ddevs
-    let mg = vmin[j]
-    echo "vm_dac_{$d}_mv = $&mg"
-    let j = j + 1
-  end
-  let j = 0
-  let vall = 1e6
-  foreach d $pdevs $ndevs
-    let vall = min(vall, vmin[j])
-    let j = j + 1
-  end
-  echo "vm_min_mv = $&vall"
 end
 
 * loss window and node real part over every code
@@ -398,123 +235,6 @@ if nf = 16
   echo "f0_nom_err_pct = $&enom"
   echo "code_best = $&kbest"
   echo "f0_best_err_pct = $&ebest"
-end
-
-* swing runs on the inductor copy at the nominal code
-if doswing = 0 | cnomf = 0
-  echo "trap24 bench: swing runs skipped"
-  quit
-end
-let bit0 = codenom % 2
-let bit1 = floor(codenom / 2) % 2
-let bit2 = floor(codenom / 4) % 2
-let bit3 = floor(codenom / 8) % 2
-alter vb0 dc = $&bit0 * $vsup
-alter vb1 dc = $&bit1 * $vsup
-alter vb2 dc = $&bit2 * $vsup
-alter vb3 dc = $&bit3 * $vsup
-
-* cases: port level, notch or 4 GHz, step, settling; h halves the step, s doubles the settling
-set cases = ( f20 f75 f150 f150h f150s l20 l125 l250 )
-compose lvlv values 20 75 150 150 150 20 125 250
-compose fselv values 0 0 0 0 0 1 1 1
-compose hv values 4e-12 4e-12 4e-12 2e-12 4e-12 4e-12 4e-12 4e-12
-compose tsv values 10e-9 10e-9 10e-9 10e-9 20e-9 10e-9 10e-9 10e-9
-let ncase = length(lvlv)
-let ic = 0
-while ic < ncase
-  setplot const
-  let lvl = lvlv[ic]
-  let fsel = fselv[ic]
-  let hstep = hv[ic]
-  let tset = tsv[ic]
-  let icn = ic + 1
-  set cs = $cases[$&icn]
-  let fdrv = fl + fsel * (4e9 - fl)
-  let amp = 1e-3 * lvl
-  let ncyc = floor(4e-9 * fdrv)
-  let tstop = tset + ncyc / fdrv
-  let tstart = tset - 20e-12
-  set sfreq = "$&fdrv"
-  set samp = "$&amp"
-  set sstep = "$&hstep"
-  set sstop = "$&tstop"
-  set sstart = "$&tstart"
-  set st1 = "$&tset"
-  echo "trap24 bench: swing case $cs"
-  alter @vdrv[sin] = [ 0 $samp $sfreq ]
-  delete all
-  save v(al) vml#branch
-  tran $sstep $sstop $sstart $sstep
-
-  * fundamental by whole-cycle Fourier
-  let w = 2 * pi * const.fdrv
-  let tw = const.ncyc / const.fdrv
-  let c1 = cos(w * time)
-  let s1 = sin(w * time)
-  let pa1 = v(al) * c1
-  let pa2 = v(al) * s1
-  let pi1 = i(vml) * c1
-  let pi2 = i(vml) * s1
-  meas tran ma1 integ pa1 from=$st1 to=$sstop
-  meas tran ma2 integ pa2 from=$st1 to=$sstop
-  meas tran mi1 integ pi1 from=$st1 to=$sstop
-  meas tran mi2 integ pi2 from=$st1 to=$sstop
-  let ar = 2 * ma1 / tw
-  let ai = -2 * ma2 / tw
-  let ir = 2 * mi1 / tw
-  let ii = -2 * mi2 / tw
-  let den = ir * ir + ii * ii
-  let const.zr = (ar * ir + ai * ii) / den
-  let const.zi = (ai * ir - ar * ii) / den
-  let const.vport = 1e3 * sqrt(ar * ar + ai * ai)
-  setplot const
-  destroy all
-  echo "vport_{$cs}_mv = $&vport"
-
-  * notch: shift from the trap reactance left at the small-signal f0
-  if fsel = 0
-    let fsw = fl - (zi + xcf0) / slope
-    let fsg = 1e-9 * fsw
-    echo "f0_{$cs}_ghz = $&fsg"
-    echo "r0_{$cs}_ohm = $&zr"
-    if ic = 0
-      let fref = fsw
-    end
-    if ic = 1 | ic = 2
-      let df = 100 * (fsw / fref - 1)
-      echo "df0_{$cs}_pct = $&df"
-    end
-    if ic = 2
-      let f150 = fsw
-      let r150 = zr
-    end
-    if ic = 3
-      let ef = 100 * (fsw / f150 - 1)
-      let er = zr - r150
-      echo "f0_step_err_pct = $&ef"
-      echo "r0_step_err_ohm = $&er"
-    end
-    if ic = 4
-      let ef = 100 * (fsw / f150 - 1)
-      let er = zr - r150
-      echo "f0_settle_err_pct = $&ef"
-      echo "r0_settle_err_ohm = $&er"
-    end
-  end
-
-  * inductance at 4 GHz
-  if fsel = 1
-    let lsw = 1e9 * zi / (2 * pi * 4e9)
-    echo "l4g_{$cs}_nh = $&lsw"
-    if ic = 5
-      let lref = lsw
-    else
-      let dl = 100 * (lsw / lref - 1)
-      echo "dl4g_{$cs}_pct = $&dl"
-    end
-  end
-  let ic = ic + 1
 end
 .endc
 .end

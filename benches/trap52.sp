@@ -1,98 +1,27 @@
-* trap52 block bench
+* trap52 small-signal sweep over the codes
 
-* split the supply so that the trap's own current can be read
-vddt vddt 0 {vdd}
-vdd vdd 0 {vdd}
-
-* build node D as the gain stage presents it, with 50 ohm at rfin
-vrf rfs 0 0
-rrf rfs rfin 50
-xmatch rfin g 0 inmatch
-xstage g d vb1 vcas vdd 0 gainstage
-xdrv d out vbsf vdd 0 sfdrv
-cmix out 0 200f
-rmix out 0 2k
-xwire_g g 0 cparasitic c=4f
-xwire_d d 0 cparasitic c=15f
-xwire_out out 0 cparasitic c=8f
-xwire_ir52 ir52 0 cparasitic c=2f
-
-* feed IR52 from the bias block, with a diode in place of trap24's DAC
-iref vdd iref 100u
-riref vdd iref 200k
-xbias iref vb1 vcas ir24 ir52b vbsf vdd 0 bias
-vir ir52b ir52 0
-xref24 ir24 ir24 0 0 sg13_lv_nmos w=2u l=1u
-
-* probe D with an ac current and read the trap current in a 0 V source
-iin 0 d dc 0 ac 1
-vm d t 0
-xt t b0 b1 b2 b3 ir52 vddt 0 trap52
-
-* drive a second trap at D through R_D, with its own bias and supply
-vddl vddl 0 {vdd}
-irefl vddl irefl 100u
-rirefl vddl irefl 200k
-xbiasl irefl vb1l vcasl ir24l ir52l vbsfl vddl 0 bias
-xref24l ir24l ir24l 0 0 sg13_lv_nmos w=2u l=1u
-vdrv ls 0 dc 0 sin(0 1m 4e9)
-rdrv ls ld 150
-vml ld tl 0
-xtl tl b0 b1 b2 b3 ir52l vddl 0 trap52
-
-* switch the linear-range transients off with lin=0, for example in mismatch runs
-.param lin=0
-vlin lin 0 {lin}
-
-* device margins, only on the schematic, where the devices have their names
-.param margins=0
-vmargins margins 0 {margins}
-
-* drive the code pins through 1 kohm
-vb0 b0s 0 0
-vb1 b1s 0 0
-vb2 b2s 0 0
-vb3 b3s 0 {vdd}
-rb0 b0s b0 1k
-rb1 b1s b1 1k
-rb2 b2s b2 1k
-rb3 b3s b3 1k
-
-.include $ROOT/ip/gainstage.sp
+.include $ROOT/benches/trap_node.sp
 .include $ROOT/ip/trap52.sp
+
+* trap under test, and a stand-in for trap24's DAC reference
+xt t b0 b1 b2 b3 ir52 vddt 0 trap52
+xref24 ir24 ir24 0 0 sg13_lv_nmos w=2u l=1u
 
 .control
 set num_threads=1
-set pdev = ( p0 p4 pa pc m5 )
-set ndev = ( mc ms m4 m6 md m7 )
 let ftarget = 5.25e9
 let f0 = vector(16)
 let qk = vector(16)
 let k = 0
-let vmin = 1000
 let rdmin = 1e6
 let pkmax = -100
 let nfound = 0
-let linon = 1
-let x08 = 0
-let f08 = 0
-let rat0 = 0
-let rat4 = 0
-let domargins = 0
-save all
 op
-let vtmp = v(vdd)
+let vtmp = v(vddt)
 set vsup = "$&vtmp"
-let const.linon = v(lin)
-let const.domargins = v(margins)
-if const.domargins > 0
-  foreach d $pdev
-    save @n.xt.xai.x{$d}.nsg13_lv_pmos[ids] @n.xt.xai.x{$d}.nsg13_lv_pmos[vds] @n.xt.xai.x{$d}.nsg13_lv_pmos[vdss]
-  end
-  foreach d $ndev
-    save @n.xt.xai.x{$d}.nsg13_lv_nmos[ids] @n.xt.xai.x{$d}.nsg13_lv_nmos[vds] @n.xt.xai.x{$d}.nsg13_lv_nmos[vdss]
-  end
-end
+echo "trap52 bench: supply $vsup V"
+setplot const
+
 echo "trap52 bench: supply $vsup V"
 setplot const
 
@@ -108,34 +37,6 @@ while k < 16
   set kk = "$&k"
   echo "trap52 bench: code $kk"
 
-  * print currents and margins at codes 0, 8 and 15
-  if $kk = 0 | $kk = 8 | $kk = 15
-    op
-    let idd = -1e3 * i(vddt)
-    let iref52 = 1e6 * i(vir)
-    echo "idd_ma_c$kk = $&idd"
-    echo "ir52_ua_c$kk = $&iref52"
-    if const.domargins > 0
-      foreach d $pdev
-        let id = 1e6 * abs(@n.xt.xai.x{$d}.nsg13_lv_pmos[ids])
-        let mg = 1e3 * (abs(@n.xt.xai.x{$d}.nsg13_lv_pmos[vds]) - abs(@n.xt.xai.x{$d}.nsg13_lv_pmos[vdss]))
-        echo "id_{$d}_ua_c$kk = $&id"
-        echo "vm_{$d}_mv_c$kk = $&mg"
-        if mg < const.vmin
-          let const.vmin = mg
-        end
-      end
-      foreach d $ndev
-        let id = 1e6 * abs(@n.xt.xai.x{$d}.nsg13_lv_nmos[ids])
-        let mg = 1e3 * (abs(@n.xt.xai.x{$d}.nsg13_lv_nmos[vds]) - abs(@n.xt.xai.x{$d}.nsg13_lv_nmos[vdss]))
-        echo "id_{$d}_ua_c$kk = $&id"
-        echo "vm_{$d}_mv_c$kk = $&mg"
-        if mg < const.vmin
-          let const.vmin = mg
-        end
-      end
-    end
-  end
 
   * take the trap, the whole node, the inductor and the node without the trap
   ac dec 200 0.3e9 30e9
@@ -256,15 +157,6 @@ while k < 16
         echo "f_self_ratio = $&self_ratio"
         echo "cport_ff = $&cport"
       end
-      let rat = mag(zai) / mag(150 + zt)
-      let rat0 = 0
-      let rat4 = 0
-      meas ac rat0 find rat at=$&fz
-      meas ac rat4 find rat at=4e9
-      let const.x08 = x0
-      let const.f08 = fz
-      let const.rat0 = rat0
-      let const.rat4 = rat4
     end
   else
     echo "notch_found_c$kk = 0"
@@ -277,9 +169,6 @@ end
 
 * print the tuning figures when every code has a notch
 echo "notch_found_all = $&nfound"
-if const.domargins > 0
-  echo "vm_min_mv = $&vmin"
-end
 echo "re_d_min = $&rdmin"
 echo "peak_db_max = $&pkmax"
 if nfound = 16
@@ -307,135 +196,6 @@ if nfound = 16
   echo "spare_hi_pct = $&sparehi"
   echo "q_min = $&qmin"
   echo "q_max = $&qmax"
-end
-
-* measure f0 and L against port swing at code 8, from sine transients
-* The fundamentals come from whole cycles after the settling time. Each level
-* is run twice, the second time with the drive scaled to the swing it reached,
-* and the judged level once more with the step halved and the settling doubled.
-alter vb0 dc = 0
-alter vb1 dc = 0
-alter vb2 dc = 0
-alter vb3 dc = $vsup
-let lvm = vector(4)
-let lvm[0] = 20
-let lvm[1] = 100
-let lvm[2] = 150
-let lvm[3] = 250
-let lres = vector(6)
-let xres = vector(6)
-let ampk = 0
-let vam = 0
-let fsel = 0
-while fsel < 2 & f08 > 0 & linon > 0
-  if fsel = 0
-    let fr = f08
-    let rat = rat0
-    let chk = 2
-    set fname = "f0"
-  else
-    let fr = 4e9
-    let rat = rat4
-    let chk = 3
-    set fname = "4g"
-  end
-  let il = 0
-  let run = 0
-  while il < 6
-    let ilv = il
-    let tstep = 1 / (100 * fr)
-    if fsel = 0
-      let tstep = tstep / 2
-    end
-    let tset = 5e-9
-    if il > 3
-      let ilv = chk
-    end
-    if il = 4
-      let tstep = tstep / 2
-    end
-    if il = 5
-      let tset = 10e-9
-    end
-
-    * set the drive from the small-signal ratio, then scale it to the swing reached
-    if run = 0
-      let amp = 1e-3 * lvm[ilv] / rat
-    end
-    if run = 1
-      let gain = lvm[ilv] / vam
-      if gain > 3
-        let gain = 3
-      end
-      let amp = amp * gain
-      if il = chk
-        let ampk = amp
-      end
-    end
-    if il > 3
-      let amp = ampk
-    end
-    let tend = tset + 8 / fr
-    alter @vdrv[sin] = [ 0 $&amp $&fr ]
-    let lvv = lvm[ilv]
-    set lvn = "$&lvv"
-    echo "trap52 bench: linear range at $fname, $lvn mV, run $&il"
-    tran $&tstep $&tend $&tset $&tstep
-
-    * take the fundamentals of the port voltage, the trap voltage and the trap current
-    let wc = cos(2 * pi * const.fr * time)
-    let ws = sin(2 * pi * const.fr * time)
-    let pac = v(xtl.a) * wc
-    let pas = v(xtl.a) * ws
-    let ptc = v(tl) * wc
-    let pts = v(tl) * ws
-    let pic = i(vml) * wc
-    let pis = i(vml) * ws
-    meas tran ac_ integ pac from=$&tset to=$&tend
-    meas tran as_ integ pas from=$&tset to=$&tend
-    meas tran tc_ integ ptc from=$&tset to=$&tend
-    meas tran ts_ integ pts from=$&tset to=$&tend
-    meas tran ic_ integ pic from=$&tset to=$&tend
-    meas tran is_ integ pis from=$&tset to=$&tend
-    let den = ic_^2 + is_^2
-    let va = const.fr * sqrt(ac_^2 + as_^2) / 4
-    let xai = (ac_ * is_ - as_ * ic_) / den
-    let xtr = (tc_ * is_ - ts_ * ic_) / den
-    let lnh = 1e9 * xai / (2 * pi * const.fr)
-    let const.vam = 1e3 * va
-    let const.lres[const.il] = lnh
-    let const.xres[const.il] = xtr
-    if const.il < 4 & const.run = 1
-      echo "lin_{$fname}_va_mv_a$lvn = $&const.vam"
-      echo "lin_{$fname}_l_nh_a$lvn = $&lnh"
-      let ldev = 100 * (const.lres[const.il] / const.lres[0] - 1)
-      echo "lin_{$fname}_ldev_pct_a$lvn = $&ldev"
-      if const.fsel = 0
-        let fdev = -100 * (const.xres[const.il] - const.xres[0]) / (2 * const.x08)
-        echo "lin_f0_fdev_pct_a$lvn = $&fdev"
-      end
-    end
-    setplot const
-    destroy all
-    if il < 4 & run = 0
-      let run = 1
-    else
-      let run = 0
-      let il = il + 1
-    end
-  end
-
-  * compare the halved step and the doubled settling with the judged level
-  if fsel = 0
-    let dstep = -100 * (xres[4] - xres[chk]) / (2 * x08)
-    let dset = -100 * (xres[5] - xres[chk]) / (2 * x08)
-  else
-    let dstep = 100 * (lres[4] / lres[chk] - 1)
-    let dset = 100 * (lres[5] / lres[chk] - 1)
-  end
-  echo "lin_{$fname}_step_pct = $&dstep"
-  echo "lin_{$fname}_settle_pct = $&dset"
-  let fsel = fsel + 1
 end
 .endc
 .end

@@ -169,7 +169,8 @@ budget.
      - Linear-range budget at the inductor port; project rows on blocker
        suppression and desense.
      - ``func`` bench: ``blocker_2g44``, ``blocker_5g25`` and ``desense`` rows;
-       the trap benches print f0 and L against port swing.
+       the ``trap24_swing`` and ``trap52_swing`` benches print f0 and L against
+       port swing.
    * - 19
      - Trap loss is the difference of two large terms and turns negative at
        ff_cold.

@@ -129,8 +129,8 @@ signoff sim signoff/tafnotch.toml trap24 --corner tt --samples 0
 |---|---|
 | `make layout` | draws gm_pair, tdac, ai24 and ai52 into `build/layout` |
 | `make layout-png` | redraws the snapshots `doc/layout_*.png` |
-| `make blocks` | the block benches (stage, trap24, trap52, ref) at tt on the schematic |
-| `make traps` | the trap benches with their linear-range transients at every corner (outside CI) |
+| `make blocks` | the block benches (stage, the trap sweeps and margins, ref) at tt on the schematic |
+| `make traps` | the trap sweeps, swing transients and device margins at every corner (outside CI) |
 | `make sweep` | records outside CI: each block's shortest bench at the corner crossings (`doc/crossings.md`), the model's notch against code and gain and NF against coil Q beside the trap benches (`doc/model_sweep.md`), the notch depth against blocker level from -60 to -20 dBm (`doc/blocker_sweep.md`), the notch tolerance with ideal shunts added at node D (`doc/tolerance_scan.md`), and each trap's rows against its reactance, self-resonance and Q on node D as built (`doc/trap_budget.md`) |
 | `make results` | writes the results table above from the last `signoff run` |
 | `make datasheet` | writes the [datasheet](doc/datasheet.md) and its plots from the last `signoff run`, which it starts first when there is none |
@@ -161,7 +161,10 @@ signoff sim signoff/tafnotch.toml trap24 --corner tt --samples 0
 | tolerance | command: the model's blocks at the corner with ideal series traps at node D, both notches moved by ±d in all four sign pairs | dmax_*_pct, relief_*, node D's swing and each trap's current at −23 dBm |
 | relief | .ac 1 to 8 GHz of the circuit without its traps (the noise bench's copy), so node D's own load is judged against the WLAN bands | gain_4g_db, gain_min_db, relief_* |
 | model | block simulations, the model, the pick, then .ac and .noise of the whole circuit at the picked codes | gain_err_db, nf_err_db, model and transistor gain, NF and notch positions |
-| stage, trap24, trap52, ref | block benches | operating points and device margins; trap f0, Re Z beside node D's impedance, X0 = 1/(ω0·C), Q = X0/Re Z, reactance slope and self-resonance at all 16 codes; reference currents and start-up |
+| stage, ref | block benches | operating points and device margins of the gain stage; reference currents and start-up |
+| trap24, trap52 | trap sweeps | trap f0, Re Z beside node D's impedance, X0 = 1/(ω0·C), Q = X0/Re Z, reactance slope and self-resonance at all 16 codes |
+| trap24_swing, trap52_swing | trap swing transients | f0 and L against the port swing at the nominal code |
+| trap24_margins, trap52_margins | trap operating points | supply current and each device's margin above vdsat at codes 0, nominal and 15 (schematic only) |
 | pair, ai24, ai52, dac | drawn leaves alone | transconductance, inductance, DAC steps |
 
 Every whole-circuit bench drives RFIN from 50 ohm, loads OUT with the mixer-input model, feeds IREF from a current source with 200 kohm in parallel, and sets the code pins through 1 kohm. Noise figure is referred to a 290 K source at every corner: the source resistor is noiseless and its 290 K noise is added in the measurement (`measure/measure.py`). Gain is the voltage at OUT over the source's available voltage. func, kick and ramp integrate trapezoidally, which keeps a trap's ring where Gear would damp it; kick sets the method again after every `reset`, because a reset restores the header's Gear. compress keeps Gear at a 1 ps step. The steps and settling times were checked by halving and doubling them (`doc/design_review.rst`).

@@ -1,20 +1,30 @@
 # trap24 block testbench
 
-benches/trap24.sp holds trap24 alone at node D, with node D built as the gain stage presents it: the input match with a quiet 50 ohm source, the gain stage, the follower with the mixer-input model and the level wire loads. trap52 is not placed. IR24 comes from an instance of the bias block, fed with 100 uA through 200 kohm as in the harness, and a diode stands in for trap52's DAC reference on IR52. Run it from the project root:
+Three testbenches hold trap24 alone at node D, with node D built as the gain stage presents it (benches/trap_node.sp): the input match with a quiet 50 ohm source, the gain stage, the follower with the mixer-input model and the level wire loads. trap52 is not placed. IR24 comes from an instance of the bias block, fed with 100 uA through 200 kohm as in the harness, and a diode stands in for trap52's DAC reference on IR52. Each testbench is one measurement:
+
+| testbench | measurement | time |
+|---|---|---|
+| benches/trap24.sp | small-signal sweep over the 16 codes | about 10 s |
+| benches/trap24_swing.sp | swing transients on an inductor copy at the nominal code | about 5 minutes |
+| benches/trap24_margins.sp | operating point, currents and device margins at codes 0, nominal and 15 (schematic only) | a few seconds |
+
+Run them from the project root:
 
     signoff sim signoff/tafnotch.toml trap24 --corner tt -j 2
+    signoff sim signoff/tafnotch.toml trap24_swing --corner tt
+    signoff sim signoff/tafnotch.toml trap24_margins --corner tt --schematic
 
-Add `--at vdd=1.08,1.32` for both supply ends at a corner. The swing transients are off by default, so CI and the mismatch rows run the small-signal part alone (about 10 s). Add `--at swing=1`, or run `make traps`, for the swing part (about 5 minutes). The parameters `code_nom` (default 8) and `qmin` (default 30) can be set the same way.
+Add `--at vdd=1.08,1.32` for both supply ends at a corner. CI and the mismatch rows run the sweep alone; `make traps` runs all three at the four corners. The parameters `code_nom` (default 8, all three testbenches) and `qmin` (default 30, the sweep) can be set the same way.
 
-## Small-signal part
+## Sweep over the codes
 
 A 1 A AC current is injected into D and a 0 V source between D and the trap reads the trap current. For every code the sweep runs from 0.3 to 30 GHz at 400 points a decade. The notch is the first rise of the trap reactance through zero. A step of more than 200 ohm between two points is taken as the inductor's self-resonance, not as a notch. When no notch is found the bench prints `notch_found_cN = 0` and goes on with the next code. The step and range figures are printed only when all 16 codes have a notch. The node impedance without the trap is computed from the node and trap impedances (Y_D - Y_trap), so the droop and suppression figures need no second circuit.
 
 X0 is 1/(ω0·C), with C read from the voltage across the trap cap and the trap current at f0, so no cap size is typed into the bench. At f0 the trap's reactance is zero, so the inductor's reactance there equals X0, its own resonance included, and Q = X0/Re Z is the Q that the loss window is written in. The reactance slope (ω/2)·dX/dω at f0 comes from ngspice's deriv on the sweep. It is X0 for a plain series LC and 4/3·X0 with f_self = 2·f0. f_self is the first point above f0 where the port's reactance falls through zero, found as the port's susceptance rising through zero, which stays smooth where a nearly lossless pole makes the reactance jump. When there is none below 30 GHz, `f_self_found_cN = 0` is printed.
 
-## Swing part
+## Swing transients
 
-An inductor copy (its own bias block, tdac and ai24) is driven at its port through 10 pF by a sine source. The fundamentals of the port voltage and current come from a Fourier sum over whole cycles in a 4 ns window after 10 ns of settling. The notch shift at a swing is the trap reactance left at the small-signal f0 (the copy's reactance plus the trap cap's), divided by the slope of the trap reactance at f0 from the sweep. The step is 4 ps. The 150 mV case is repeated with 2 ps and with 20 ns of settling, and the differences are printed.
+The swing testbench first reads f0, the reactance slope and the trap cap's reactance at the nominal code from one sweep of the trap at D. An inductor copy (its own bias block, tdac and ai24) is driven at its port through 10 pF by a sine source. The fundamentals of the port voltage and current come from a Fourier sum over whole cycles in a 4 ns window after 10 ns of settling. The notch shift at a swing is the trap reactance left at the small-signal f0 (the copy's reactance plus the trap cap's), divided by the slope of the trap reactance at f0 from the sweep. The step is 4 ps. The 150 mV case is repeated with 2 ps and with 20 ns of settling, and the differences are printed.
 
 ## Figures
 
@@ -44,7 +54,8 @@ An inductor copy (its own bias block, tdac and ai24) is driven at its port throu
 | `range_lo_pct`, `range_hi_pct` | f0 at codes 0 and 15 against the target |
 | `spare_lo_pct`, `spare_hi_pct` | target over f0 at code 1, and f0 at code 14 over the target, less 1; both must be positive |
 | `f0_nom_err_pct`, `code_best`, `f0_best_err_pct` | f0 at the nominal code against the target; the code nearest the target and its error |
-| `idd_cN_ma` | trap24 supply current (inductor and DAC) at codes 0, nominal and 15 |
+| `f0_ghz` | notch frequency at the nominal code, swing testbench |
+| `idd_cN_ma`, `ir24_cN_ua` | trap24 supply current (inductor and DAC) and IR24 at codes 0, nominal and 15 |
 | `id_DEV_ua`, `id_dac_DEV_ua` | device current at the nominal code |
 | `vm_DEV_mv`, `vm_dac_DEV_mv`, `vm_min_mv` | vds - vdsat (PSP's vdss), least over codes 0, nominal and 15; `vm_min_mv` covers the inductor's devices |
 | `v_NODE_cN` | DC level of x, g5, y and vc in the inductor at the nominal code |
@@ -53,4 +64,4 @@ An inductor copy (its own bias block, tdac and ai24) is driven at its port throu
 | `l4g_CASE_nh`, `dl4g_CASE_pct` | inductance at 4 GHz at that swing, and its change from the 20 mV case |
 | `f0_step_err_pct`, `r0_step_err_ohm`, `f0_settle_err_pct`, `r0_settle_err_ohm` | change of the 150 mV figures with the step halved and with the settling doubled |
 
-The device lists in the control block follow ai24's device names. Update them with the cell. The DAC's base mirror xbm sits below its cascode and ran in triode by design in the earlier tdac, so its margin is printed for reference only.
+The figures from `idd_cN_ma` down come from the margins testbench, the swing figures from the swing testbench, and the rest from the sweep. The device lists in the margins testbench follow ai24's device names. Update them with the cell. The DAC's base mirror xbm sits below its cascode and ran in triode by design in the earlier tdac, so its margin is printed for reference only.

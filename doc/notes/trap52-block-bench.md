@@ -1,20 +1,27 @@
 # trap52 block testbench
 
-benches/trap52.sp simulates trap52 alone at node D, with node D built from the real gain stage, follower and mixer-input model, the way the top level presents it. The input match sees a 50 ohm source, and trap24 is left out. IR52 comes from an instance of the bias block, fed from a 100 uA IREF with 200 kohm in parallel, as in benches/harness.sp. The code pins are driven through 1 kohm.
+Three testbenches simulate trap52 alone at node D, with node D built from the real gain stage, follower and mixer-input model, the way the top level presents it (benches/trap_node.sp). The input match sees a 50 ohm source, and trap24 is left out. IR52 comes from an instance of the bias block, fed from a 100 uA IREF with 200 kohm in parallel, as in benches/harness.sp. The code pins are driven through 1 kohm.
 
-Run it from the worktree root:
+| testbench | measurement |
+|---|---|
+| benches/trap52.sp | .ac sweep over the 16 codes (about 25 s) |
+| benches/trap52_swing.sp | linear range at code 8 from sine transients (10 to 30 minutes with the committed ai52, because its port collapses under swing and the large levels then need many small steps) |
+| benches/trap52_margins.sp | operating point, currents and device margins at codes 0, 8 and 15 (schematic only) |
+
+Run them from the project root:
 
     signoff sim signoff/tafnotch.toml trap52 --corner tt -j 2
     signoff sim signoff/tafnotch.toml trap52 --corner ss_cold --at vdd=1.08,1.32 -j 2
-    signoff sim signoff/tafnotch.toml trap52 --corner tt --at lin=0 --samples 30 -j 2
+    signoff sim signoff/tafnotch.toml trap52 --corner tt --samples 30 -j 2
+    signoff sim signoff/tafnotch.toml trap52_swing trap52_margins --corner tt --schematic
 
-The .ac part takes about 25 s. The linear-range transients take 10 to 30 minutes with the committed ai52, because its port collapses under swing and the large levels then need many small steps. They are off by default (`lin=0`), so CI and the mismatch row run the .ac part alone. Add `--at lin=1`, or run `make traps`, for them.
+CI and the mismatch row run the sweep alone; `make traps` runs all three at the four corners.
 
 ## What it does
 
-1. Operating point at codes 0, 8 and 15: supply current of the trap (its DAC included), IR52, and the current and vds − vdsat of every device in ai52. vdsat is PSP's vdss at the operating point.
-2. An .ac sweep from 0.3 to 30 GHz at each of the 16 codes, with a 1 A probe current into D and a 0 V source in series with the trap. The notch is the first rising zero of the trap's reactance. When there is none, `notch_found_cK = 0` is printed and the run goes on to the next code.
-3. The linear range at code 8 (unless `lin=0`). A second trap52 with its own bias block is driven at its D pin from a sine source through 150 ohm, which stands in for R_D. The fundamentals of the port voltage, the trap voltage and the trap current are taken over eight whole cycles after 5 ns of settling. Each level is run twice, and the second run scales the drive to the swing the first one reached. The step is 1/200 of a period at f0 and 1/100 at 4 GHz. The judged level (150 mV at f0, 250 mV at 4 GHz) is run again with the step halved and with the settling doubled.
+1. The margins testbench: operating point at codes 0, 8 and 15: supply current of the trap (its DAC included), IR52, and the current and vds − vdsat of every device in ai52. vdsat is PSP's vdss at the operating point.
+2. The sweep: an .ac sweep from 0.3 to 30 GHz at each of the 16 codes, with a 1 A probe current into D and a 0 V source in series with the trap. The notch is the first rising zero of the trap's reactance. When there is none, `notch_found_cK = 0` is printed and the run goes on to the next code.
+3. The swing testbench: the linear range at code 8. It reads f0, X0 and the drive ratio from one sweep of the trap at D, then a second trap52 with its own bias block is driven at its D pin from a sine source through 150 ohm, which stands in for R_D. The fundamentals of the port voltage, the trap voltage and the trap current are taken over eight whole cycles after 5 ns of settling. Each level is run twice, and the second run scales the drive to the swing the first one reached. The step is 1/200 of a period at f0 and 1/100 at 4 GHz. The judged level (150 mV at f0, 250 mV at 4 GHz) is run again with the step halved and with the settling doubled.
 
 X0 is 1/(ω0·C), with C read from the voltage across the trap cap and the trap current at f0, so the bench takes the capacitance from the same netlist as the whole circuit. Because f0 is where the trap's reactance is zero, the inductor's reactance at f0 equals X0, its own resonance included, and Q = X0/Re Z is the Q that the loss window is written in. How much the self-resonance sharpens the notch shows in the reactance slope (ω/2)·dX/dω at f0. It is X0 for a plain series LC and 4/3·X0 with f_self = 2·f0. The slope comes from ngspice's deriv on the sweep. f_self is where the port's reactance falls through zero above f0. It is found as the port's susceptance rising through zero, which passes zero smoothly where a nearly lossless pole makes the reactance jump between two points.
 
