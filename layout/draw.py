@@ -482,29 +482,6 @@ def pmos_well(drawing, router, devices, body, x, channel_top):
     return well_right + WELL_SPACE + 600
 
 
-# DAC units in a one-row common centroid: every bit's units share the row's middle
-TDAC_UNITS = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
-
-
-def tdac_order(instance):
-    """Row position: reference stack, the unit array, the bias and inverters, then
-    the switches on iout next to the output network."""
-    if instance.startswith("dummy_"):
-        return 99 if instance.endswith("left") else 199
-    if instance.startswith("xu"):
-        bit, copy = (int(n) for n in instance.split(".")[0][2:].split("_"))
-        slot = [index for index, value in enumerate(TDAC_UNITS) if value == bit][copy]
-        device = instance.split(".")[1]
-        return {"xmu": 100, "xoff": 350, "xon": 400}[device] + slot
-    if instance.startswith("xr") or instance.startswith("xm"):
-        return 0
-    if instance == "xbc":
-        return 450
-    if instance.startswith("xb"):
-        return 200
-    return 300
-
-
 # active inductors
 #
 # ai24 and ai52 are drawn from a plan. Each PMOS of the gyrator loop sits
@@ -816,11 +793,381 @@ AI52_PLAN = {
 }
 
 
+# tuning DAC
+#
+# The long mirror units stand in an array of rows ringed by shorted dummies.
+# Under the array sit, from left to right, the vdd well, the switches with the
+# base cascode, and the vcb well, with the NMOS of the bias and the code
+# inverters below a channel of metal 4 tracks as in the active inductors.
+
+UNIT = {"w": "8u", "l": "6u"}
+UNIT_PITCH = 7400
+ARRAY_ROWS = 7
+ARRAY_COLUMNS = 11
+ARRAY_TRACK_PITCH = 600
+SWITCH_PITCH = 510
+
+# switched units about the array's centre, (row, column) offsets by bit
+TDAC_SWITCHED = {
+    0: [(0, 0)],
+    1: [(0, -1), (0, 1)],
+    2: [(-1, -1), (-1, 1), (1, -1), (1, 1)],
+    3: [(-2, -1), (-2, 0), (-2, 1), (-1, 0), (1, 0), (2, -1), (2, 0), (2, 1)],
+}
+
+# long devices drawn with more fingers than the schematic gives them
+TDAC_FOLDED = {"xce": 4, "xcp": 4, "xcq": 4}
+
+
+def tdac_array_plan():
+    """Role of every slot, keyed (row, column); the ring is rows 0 and
+    ARRAY_ROWS + 1 and columns 0 and ARRAY_COLUMNS + 1."""
+    rows, columns = ARRAY_ROWS + 2, ARRAY_COLUMNS + 2
+    middle = (rows // 2, columns // 2)
+    plan = {(row, column): "dummy" for row in range(rows) for column in range(columns)}
+    for bit, offsets in TDAC_SWITCHED.items():
+        for copy, (row, column) in enumerate(offsets):
+            plan[(middle[0] + row, middle[1] + column)] = f"xu{bit}_{copy}"
+
+    # the rest in pairs about the centre, nearest first; a row is about 1.8 columns tall
+    def mirror(slot):
+        return (rows - 1 - slot[0], columns - 1 - slot[1])
+
+    free = [slot for slot, role in plan.items() if role == "dummy" and 0 < slot[0] < rows - 1 and 0 < slot[1] < columns - 1]
+    halves = sorted((slot for slot in free if slot < mirror(slot)),
+                    key=lambda s: ((1.8 * (s[0] - middle[0])) ** 2 + (s[1] - middle[1]) ** 2, s))
+    roles = [("xmr", "xmr"), ("xbm", "xbm")] * 13
+    for index in (5, 15, 25):
+        roles.insert(index, ("xcm", "xcm"))
+
+    # 27 base units: the odd one faces a dummy at the far corner
+    roles += [("xbm", "dummy"), ("dummy", "dummy")]
+    if len(roles) != len(halves):
+        fail(f"draw: tdac array has {len(halves)} pairs of free slots for {len(roles)} pairs of units")
+    for slot, (role, other) in zip(halves, roles):
+        plan[slot], plan[mirror(slot)] = role, other
+    return plan
+
+
+def mos_pins(device, x, y):
+    """Where the risers of a MOS column placed at x, y would start."""
+    _, nets, model, params = device
+    roles = {"d": nets[0], "g": nets[1], "s": nets[2]}
+    risers, _, _ = footprint(model, params, False)
+    return [(roles[role], x + rx, y + ry) for role, rx, ry in risers]
+
+
+def free_x(channel, pins, x):
+    """The first x from x on, in 0.1 um steps, where the pins, given as
+    offsets from x, meet no riser of the channel."""
+    while channel.blocked([(net, x + offset, y) for net, offset, y in pins]):
+        x += 100
+    return x
+
+
+def color_rows(spans, gap):
+    """Nets packed into as few rows as their spans allow, in order of their left ends."""
+    rows = []
+    for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1], item[0])):
+        for row in rows:
+            if all(high + gap < other_low or other_high + gap < low for _, other_low, other_high in row):
+                row.append((net, low, high))
+                break
+        else:
+            rows.append([(net, low, high)])
+    return [[net for net, _, _ in row] for row in rows]
+
+
+def long_unit(drawing, x, y):
+    """One unit of the long mirrors, with its gate on a poly bar below the channel."""
+    drawing.pcell("nmos", {"w": UNIT["w"], "l": UNIT["l"], "ng": 1}, x, y)
+    drawing.box("GatPoly", x + 240, y - 480, x + 6440, y - 180)
+    for contact in range(5):
+        centre = x + 840 + contact * 1250
+        drawing.box("Cont", centre - CONT // 2, y - 410, centre + CONT // 2, y - 250)
+    drawing.box("Metal1", x + 190, y - 460, x + 6490, y - 200)
+
+
+def tdac_switches(drawing, channel, units, x, y):
+    """The output and dump switches of every unit in one diffusion row: vdd,
+    dump gate, cs, output gate, iout, and mirrored for the next unit. Returns
+    the cs columns, the right end of the gate buses and the left end of iout."""
+    fingers = 2 * len(units)
+    drawing.pcell("nmos", {"w": f"{fingers * 0.5:g}u", "l": "0.13u", "ng": fingers}, x, y)
+    bus = {"p": y - 1100, "n": y - 1800}
+
+    # gates: a poly pad and a metal 1 lead down to the bus of their kind
+    segments = {}
+    for finger in range(fingers):
+        centre = x + 405 + finger * SWITCH_PITCH
+        kind = "n" if finger % 4 in (0, 3) else "p"
+        bit = units[finger // 2][1]
+        drawing.box("GatPoly", centre - 150, y - 480, centre + 150, y - 180)
+        drawing.box("Cont", centre - CONT // 2, y - 410, centre + CONT // 2, y - 250)
+        drawing.box("Metal1", centre - 130, bus[kind] - 145, centre + 130, y - 200)
+        drawing.box("Via1", centre - VIA // 2, bus[kind] - VIA // 2, centre + VIA // 2, bus[kind] + VIA // 2)
+        segments.setdefault(f"b{bit}{kind}", []).append(centre)
+
+    # one riser for each bus segment, moved right past the others where needed
+    bus_right = 0
+    for net, centres in segments.items():
+        kind = net[-1]
+        riser = next((c for c in centres if not channel.blocked([(net, c, bus[kind])])), None)
+        if riser is None:
+            riser = free_x(channel, [(net, 0, bus[kind])], max(centres) + 500)
+        # a lone gate's segment is padded to the metal 2 minimum area
+        left, right = min(centres) - 145, max(centres + [riser]) + 145
+        right = max(right, left + 500)
+        drawing.box("Metal2", left, bus[kind] - 150, right, bus[kind] + 150)
+        drawing.via2(riser, bus[kind])
+        channel.riser(net, riser, bus[kind])
+        bus_right = max(bus_right, right)
+
+    # diffusions: iout and vdd on two strap rows, cs up to a metal 3 column
+    columns = []
+    ends = {"iout": [], "vdd": []}
+    for diffusion in range(fingers + 1):
+        centre = x + 150 + diffusion * SWITCH_PITCH
+        if diffusion % 2:
+            drawing.box("Metal1", centre - 80, y + 500, centre + 80, y + 2150)
+            drawing.via1_column(centre, y + 2150, y + 2550)
+            drawing.box("Metal2", centre - 200, y + 2150, centre + 200, y + 2550)
+            drawing.via2(centre, y + 2350)
+            columns.append(centre)
+            continue
+        net, low = ("vdd", 1450) if diffusion % 4 == 0 else ("iout", 750)
+        drawing.box("Metal1", centre - 80, y + 500, centre + 80, y + low)
+        drawing.via1_column(centre, y + low, y + low + 400)
+        ends[net].append(centre)
+
+    # vdd strap and its riser
+    riser = next(c for c in range(min(ends["vdd"]), max(ends["vdd"]) + 1, 100) if not channel.blocked([("vdd", c, y + 1650)]))
+    drawing.box("Metal2", min(ends["vdd"]) - 200, y + 1450, max(ends["vdd"]) + 200, y + 1850)
+    drawing.via2(riser, y + 1650)
+    channel.riser("vdd", riser, y + 1650)
+    return columns, bus_right, min(ends["iout"]) - 200
+
+
+def tdac_well(drawing, channel, devices, body, x, base):
+    """PMOS on one body net in their own n-well from x, each moved right until
+    its risers meet none so far; returns the columns, right edge and top of the well."""
+    start = x
+    x = start + 2000
+    tops = []
+    columns = {}
+    for device in devices:
+        instance, nets, model, params = device
+        x = free_x(channel, [(net, px - x, py) for net, px, py in mos_pins(device, x, base)], x)
+        columns[instance] = x
+        x, mos = place_mos(drawing, channel, instance, nets, model, params, x, base)
+        tops.append(mos.top)
+        x -= DEVICE_GAP - 200
+    right = x - 200
+    tap_y = max(tops) + 1500
+    drawing.pcell("ntap1", {"w": f"{(right - start) / UM}u", "l": "1u"}, start, tap_y)
+    drawing.box("NWell", start - 600, base - 1200, right + 600, tap_y + 1600)
+    stack_to_metal3(drawing, "Metal1", start + 400, tap_y + 500)
+    channel.riser(body, start + 400, tap_y + 500)
+    return columns, right + 600, tap_y + 1600
+
+
+# channel rows, bottom to top; the lower row's own nets first, iout alone below them
+TDAC_CHANNEL = ([["iout"], [], ["vss"], ["cdm"], ["tl"]]
+                + [[f"b{bit}{kind}"] for bit in range(4) for kind in ("", "f", "n", "p")]
+                + [["vcb"], ["cbn"], ["vdd"]])
+
+
+def tdac_leaf(drawing):
+    cells = read_subckts(globals().get("schematic") or "ip/tdac.sp")
+    ports = cells["tdac"][0]
+    devices = {d[0]: d for d in flatten(cells, "tdac")}
+    plan = tdac_array_plan()
+
+    # the array's units must add up to the schematic's mirrors
+    for name in ("xmr", "xbm", "xcm"):
+        _, _, _, params = devices.pop(name)
+        units = sum(role == name for role in plan.values())
+        if params.get("l") != UNIT["l"] or value_um(params["w"]) != units * value_um(UNIT["w"]) or int(params.get("ng", 1)) != units:
+            fail(f"draw: {name} is not {units} units of {UNIT['w']} by {UNIT['l']}")
+    unit_nets = {}
+    for role in set(plan.values()):
+        if role.startswith("xu"):
+            _, nets, _, params = devices.pop(f"{role}.xmu")
+            if params.get("w") != UNIT["w"] or params.get("l") != UNIT["l"]:
+                fail(f"draw: {role}.xmu is not a unit of {UNIT['w']} by {UNIT['l']}")
+            unit_nets[role] = nets[0]
+    switched = sorted(unit_nets, key=lambda role: (-int(role[2]), role))
+    switches = [(unit_nets[role], int(role[2])) for role in switched]
+    for role in switched:
+        devices.pop(f"{role}.xon")
+        devices.pop(f"{role}.xoff")
+    for name, fingers in TDAC_FOLDED.items():
+        instance, nets, model, params = devices[name]
+        devices[name] = (instance, nets, model, dict(params, ng=str(fingers)))
+    channel = Channel(drawing)
+
+    # channel between the lower row and the upper row
+    lower = ["xce", "xcd"] + [f"xf{bit}n" for bit in range(4)] + [f"x{kind}{bit}n" for bit in range(4) for kind in "np"]
+    row_top = max(footprint(*devices[name][2:], False)[2] for name in lower)
+    channel_bottom = row_top + 1000
+    channel.place(TDAC_CHANNEL, channel_bottom + 1000)
+    base = channel_bottom + 1000 + (len(TDAC_CHANNEL) - 1) * TRACK_PITCH + 1000
+
+    # upper row: the two wells, then the switches and the base cascode
+    partners = {}
+    vdd_well = ["xcp", "xcq"] + [f"xf{bit}p" for bit in range(4)]
+    vcb_well = [f"x{kind}{bit}p" for bit in range(4) for kind in "np"]
+    columns, right, upper_top = tdac_well(drawing, channel, [devices.pop(i) for i in vdd_well], "vdd", 0, base)
+    partners.update(columns)
+    columns, right, top = tdac_well(drawing, channel, [devices.pop(i) for i in vcb_well], "vcb", right + WELL_SPACE + 600, base)
+    partners.update(columns)
+    upper_top = max(upper_top, top)
+    switch_x = right + 2500
+    switch_y = base + 2400
+    cs_columns, bus_right, iout_left = tdac_switches(drawing, channel, switches, switch_x, switch_y)
+
+    # base cascode beside them, its gate on vcb, its lower strap on iout
+    _, nets, model, params = devices.pop("xbc")
+    gate_y = switch_y - 1000 - 330
+    cascode_x = free_x(channel, [(nets[1], 240 - 900, gate_y)], bus_right + 1200)
+    cascode = Mos(drawing, model, value_um(params["w"]), value_um(params["l"]), int(params["ng"]), cascode_x, switch_y - 1000, strap=400)
+    gate_x = cascode.gate_left - 900
+    drawing.box("Metal1", gate_x - 200, cascode.gate_y - 150, cascode.gate_left, cascode.gate_y + 150)
+    stack_to_metal3(drawing, "Metal1", gate_x, cascode.gate_y)
+    channel.riser(nets[1], gate_x, cascode.gate_y)
+    iout_x = free_x(channel, [("iout", 0, switch_y + 950)], cascode.right + 700)
+    drawing.box("Metal2", iout_left, switch_y + 750, iout_x + 200, switch_y + 1150)
+    drawing.via2(iout_x, switch_y + 950)
+    channel.riser("iout", iout_x, switch_y + 950)
+    strap = cascode.straps[1]
+    bs_x = grid((strap[0] + strap[2]) / 2)
+    drawing.via2(bs_x, switch_y + 1650)
+
+    # substrate tap over the switches, which are too far from the others (LU.b)
+    switch_tap = switch_y + 2850
+    substrate_tap(drawing, switch_x - 500, switch_tap, iout_x + 500, switch_tap + 1000)
+    upper_top = max(upper_top, switch_tap + 1000)
+
+    # lower row: each NMOS under its PMOS partner where it can, the output network under iout
+    x = 0
+    pairs = {"xce": "xcp", "xcd": "xcq"}
+    for name in lower:
+        device = devices.pop(name)
+        partner = pairs.get(name, name[:-1] + "p")
+        x = free_x(channel, [(net, px - x, py) for net, px, py in mos_pins(device, x, 0)], max(x, partners[partner]))
+        x, _ = place_mos(drawing, channel, name, device[1], device[2], device[3], x, 0)
+        x -= DEVICE_GAP - 200
+    x = max(x + DEVICE_GAP, iout_x - 400)
+    _, nets, _, params = devices.pop("xrt")
+    x = place_rppd(drawing, channel, "xrt", nets, params, x, row_top)
+    _, nets, _, params = devices.pop("xct")
+    x = place_cmim(drawing, channel, "xct", nets, params, x, row_top)
+    lower_right = x - DEVICE_GAP
+    if devices:
+        fail(f"draw: tdac has no place for {', '.join(sorted(devices))}")
+
+    # substrate tap under the row
+    tap_y = -2500
+    substrate_tap(drawing, 0, tap_y - 1000, lower_right, tap_y)
+    drawing.box("Metal1", -1100, tap_y - 970, 500, tap_y - 30)
+    stack_to_metal3(drawing, "Metal1", -800, tap_y - 500)
+    channel.riser("vss", -800, tap_y - 500)
+
+    # cbn comes down from the array right of everything in the upper row
+    cbn_x = max(x for _, x, _ in channel.risers) + 1000
+
+    # array: each row's tracks packed, the row pitch from the most a row needs
+    bottom = upper_top + 2000
+    verticals = {"bs": bs_x, "cbn": cbn_x}
+    verticals.update({net: column for (net, _), column in zip(switches, cs_columns)})
+    drains = {}
+    for (row, column), role in plan.items():
+        net = unit_nets.get(role) or {"xbm": "bs", "xcm": "cbn"}.get(role)
+        if net:
+            drains.setdefault(row, []).append((net, column * UNIT_PITCH + 6530))
+    tracks = {}
+    for row, pins in drains.items():
+        spans = {}
+        for net, pin in pins:
+            low, high = spans.get(net, (verticals[net], verticals[net]))
+            spans[net] = (min(low, pin), max(high, pin))
+        for index, nets in enumerate(color_rows(spans, 1000)):
+            for net in nets:
+                tracks[(row, net)] = index
+    depth = max(tracks.values()) + 1
+    pitch = 8000 + 600 + (depth - 1) * ARRAY_TRACK_PITCH + 450 + 1700
+    width = (ARRAY_COLUMNS + 2) * UNIT_PITCH - (UNIT_PITCH - 6680)
+    print(f"draw: tdac array of {ARRAY_ROWS + 2} by {ARRAY_COLUMNS + 2} units, {depth} tracks a row, row pitch {pitch / UM} um")
+
+    # units and their leads up to the row's tracks
+    connections = {}
+    row_y = [bottom + row * pitch for row in range(ARRAY_ROWS + 2)]
+    taps = [y + 8600 + (depth - 1) * ARRAY_TRACK_PITCH + 450 for y in row_y]
+    for (row, column), role in sorted(plan.items()):
+        x, y = column * UNIT_PITCH, row_y[row]
+        long_unit(drawing, x, y)
+        drawing.box("Metal1", x + 70, y + 8000, x + 230, taps[row] + 500)
+        if role == "dummy":
+            drawing.box("Metal1", x + 70, y - 460, x + 230, y)
+            drawing.box("Metal1", x + 6450, y + 8000, x + 6610, taps[row] + 500)
+            continue
+        if role == "xmr":
+            drawing.box("Metal1", x + 6450, y - 460, x + 6610, y)
+            continue
+        net = unit_nets.get(role) or {"xbm": "bs", "xcm": "cbn"}[role]
+        track = y + 8600 + tracks[(row, net)] * ARRAY_TRACK_PITCH
+        drawing.box("Metal1", x + 6450, y + 8000, x + 6610, track)
+        drawing.box("Metal1", x + 6530 - 145, track - 145, x + 6530 + 145, track + 145)
+        drawing.box("Via1", x + 6530 - VIA // 2, track - VIA // 2, x + 6530 + VIA // 2, track + VIA // 2)
+        connections.setdefault((net, track), []).append(x + 6530)
+
+    # a tap above each row, joined at the left; a gate line across each row's units
+    for row, (y, tap) in enumerate(zip(row_y, taps)):
+        substrate_tap(drawing, -1400, tap, width + 400, tap + 1000)
+        used = [column for (other, column), role in plan.items() if other == row and role != "dummy"]
+        if used:
+            drawing.box("Metal1", min(used) * UNIT_PITCH + 190, y - 460, max(used) * UNIT_PITCH + 6490, y - 200)
+            if any(plan[(row, column)] == "dummy" for column in range(min(used), max(used) + 1)):
+                fail(f"draw: tdac row {row} has a dummy between its units")
+    drawing.box("Metal1", -1400, taps[0], -600, taps[-1] + 1000)
+
+    # tracks on metal 2, each to its net's column on metal 3
+    for (net, track), pins in connections.items():
+        column = verticals[net]
+        drawing.box("Metal2", min(pins + [column]) - 150, track - 150, max(pins + [column]) + 150, track + 150)
+        drawing.via2(column, track)
+    for net, column in verticals.items():
+        heights = [track for (other, track) in connections if other == net]
+        low = {"bs": switch_y + 1650, "cbn": min(heights)}.get(net, switch_y + 2350)
+        drawing.box("Metal3", column - RISER // 2, low - RISER // 2, column + RISER // 2, max(heights) + RISER // 2)
+    channel.riser("cbn", cbn_x, max(track for (net, track) in connections if net == "cbn"))
+
+    # irefd: the gate lines joined on metal 3 in the gap left of column 3
+    irefd_x = 3 * UNIT_PITCH - 360
+    gates = [y - 330 for y in row_y[1:-1]]
+    for gate in gates:
+        drawing.box("Metal1", irefd_x - 145, gate - 145, irefd_x + 145, gate + 145)
+        drawing.box("Via1", irefd_x - VIA // 2, gate - VIA // 2, irefd_x + VIA // 2, gate + VIA // 2)
+        drawing.box("Metal2", irefd_x - 200, gate - 200, irefd_x + 200, gate + 200)
+        drawing.via2(irefd_x, gate)
+    drawing.box("Metal3", irefd_x - RISER // 2, gates[0] - RISER // 2, irefd_x + RISER // 2, gates[-1] + RISER // 2)
+    drawing.label("Metal3", "irefd", irefd_x, gates[0], half=100)
+
+    # vss from the array's taps down to the channel and to the switches' tap
+    stack_to_metal3(drawing, "Metal1", -1000, taps[0] + 500)
+    channel.riser("vss", -1000, taps[0] + 500)
+    gap = min((column * UNIT_PITCH + 7040 for column in range(ARRAY_COLUMNS + 1)), key=lambda x: abs(x - switch_x - 2000))
+    drawing.box("Metal1", gap - 150, switch_tap + 500, gap + 150, taps[0] + 500)
+    channel.route(ports)
+
+    # the iout track is a stub between two risers in line; pad it to the metal 4 minimum area
+    track = channel.tracks["iout"]
+    drawing.box("Metal4", iout_x - 300, track - TRACK // 2, iout_x + 300, track + TRACK // 2)
+
+
 CELLS = {
     "gm_pair": gm_pair,
-    # end dummies of a unit mirror's size
-    # iout is the inductor's mirror gate: its track runs nearest the switches
-    "tdac": lambda drawing: netlist_leaf(drawing, "tdac", order=tdac_order, dummies={"w": "8u", "l": "6u"}, first=("iout",)),
+    "tdac": tdac_leaf,
     "ai24": lambda drawing: inductor_leaf(drawing, "ai24", AI24_PLAN),
     "ai52": lambda drawing: inductor_leaf(drawing, "ai52", AI52_PLAN),
 }
