@@ -293,13 +293,10 @@ class Router:
     def riser(self, net, x, y):
         self.risers.append((net, grid(x), grid(y)))
 
-    def route(self, channel_bottom, ports, first=()):
+    def route(self, channel_bottom, ports):
         drawing = self.drawing
-        nets = sorted({net for net, _, _ in self.risers}, key=lambda net: (net not in first, net))
-        # leave an empty track beside the first nets
-        spare = 2 if first else 0
-        tracks = {net: channel_bottom + 1000 + (index + (spare if net not in first else 0)) * TRACK_PITCH
-                  for index, net in enumerate(nets)}
+        nets = sorted({net for net, _, _ in self.risers})
+        tracks = {net: channel_bottom + 1000 + index * TRACK_PITCH for index, net in enumerate(nets)}
         columns = sorted(x for _, x, _ in self.risers)
         for left, right in zip(columns, columns[1:]):
             if right - left < RISER_PITCH:
@@ -313,7 +310,7 @@ class Router:
             drawing.box("Metal4", min(xs) - RISER // 2, track - TRACK // 2, max(xs) + RISER // 2, track + TRACK // 2)
             if net in ports:
                 drawing.label("Metal4", net, min(xs), track, half=100)
-        return channel_bottom + 2000 + (len(nets) + spare) * TRACK_PITCH
+        return channel_bottom + 2000 + len(nets) * TRACK_PITCH
 
 
 def stack_to_metal3(drawing, bottom, x, y):
@@ -325,7 +322,7 @@ def stack_to_metal3(drawing, bottom, x, y):
         drawing.box("Metal2", x - 200, y - 200, x + 200, y + 200)
 
 
-def place_mos(drawing, router, instance, nets, model, params, x, y, gap=RISER_PITCH, inside=False):
+def place_mos(drawing, router, instance, nets, model, params, x, y, inside=False):
     drain, gate, source, _ = nets
     width = value_um(params["w"])
     length = value_um(params["l"])
@@ -341,7 +338,7 @@ def place_mos(drawing, router, instance, nets, model, params, x, y, gap=RISER_PI
     # source and drain straps to columns at their own ends
     low, high = mos.straps[0], mos.straps[1]
     source_x = low[0] + VIA // 2 + VIA_END
-    drain_x = max(high[2] - VIA // 2 - VIA_END, source_x + gap)
+    drain_x = max(high[2] - VIA // 2 - VIA_END, source_x + RISER_PITCH)
     if drain_x > high[2] - VIA // 2 - VIA_END:
         drawing.box("Metal2", high[0], high[1], drain_x + VIA // 2 + VIA_END, high[3])
     stack_to_metal3(drawing, "Metal2", source_x, (low[1] + low[3]) // 2)
@@ -387,7 +384,7 @@ def place_cmim(drawing, router, instance, nets, params, x, y_top):
     return right + 3000 + DEVICE_GAP
 
 
-def netlist_leaf(drawing, name, order=None, dummies=(), first=()):
+def netlist_leaf(drawing, name):
     cells = read_subckts(globals().get("schematic") or f"ip/{name}.sp")
     ports = cells[name][0]
     devices = flatten(cells, name)
@@ -395,12 +392,6 @@ def netlist_leaf(drawing, name, order=None, dummies=(), first=()):
     if wires:
         fail(f"draw: {name} still holds estimated wire loads: {', '.join(d[0] for d in wires)}")
 
-    # shorted dummies, dropped by LVS, placed by the order like any device
-    if dummies:
-        ground_net = [d for d in devices if MOS_MODELS.get(d[2]) == "nmos"][0][1][3]
-        devices += [(f"dummy_{side}", [ground_net] * 4, "sg13_lv_nmos", dict(dummies)) for side in ("left", "right")]
-    if order:
-        devices.sort(key=lambda d: order(d[0]))
     nmos = [d for d in devices if MOS_MODELS.get(d[2]) == "nmos"]
     pmos = [d for d in devices if MOS_MODELS.get(d[2]) == "pmos"]
     passives = [d for d in devices if d[2] in ("rppd", "cap_cmim")]
@@ -418,9 +409,7 @@ def netlist_leaf(drawing, name, order=None, dummies=(), first=()):
     x = 0
     tops = []
     for instance, nets, model, params in nmos:
-        # keep a sensitive drain's riser clear of its source's
-        gap = 4 * RISER_PITCH if nets[0] in first else RISER_PITCH
-        x, mos = place_mos(drawing, router, instance, nets, model, params, x, 0, gap)
+        x, mos = place_mos(drawing, router, instance, nets, model, params, x, 0)
         tops.append(mos.top)
     row_top = max(tops, default=5000)
     nmos_right = x
@@ -439,13 +428,13 @@ def netlist_leaf(drawing, name, order=None, dummies=(), first=()):
         router.riser(ground[0], -800, tap_y - 500)
 
     # upper row: PMOS, an n-well for each body net, side by side
-    channel_top = router.route(row_top + 1000, ports, first) if not pmos else None
+    channel_top = router.route(row_top + 1000, ports) if not pmos else None
     if pmos:
         count = len({net for net, _, _ in router.risers} | {n for d in pmos for n in d[1][:3]} | set(supply))
-        channel_top = row_top + 3000 + (count + (2 if first else 0)) * TRACK_PITCH
+        channel_top = row_top + 3000 + count * TRACK_PITCH
         for body in dict.fromkeys(supply):
             x = pmos_well(drawing, router, [d for d in pmos if d[1][3] == body], body, x, channel_top)
-        router.route(row_top + 1000, ports, first)
+        router.route(row_top + 1000, ports)
 
 
 def pmos_well(drawing, router, devices, body, x, channel_top):
@@ -796,9 +785,9 @@ AI52_PLAN = {
 # tuning DAC
 #
 # The long mirror units stand in an array of rows ringed by shorted dummies.
-# Under the array sit, from left to right, the vdd well, the switches with the
-# base cascode, and the vcb well, with the NMOS of the bias and the code
-# inverters below a channel of metal 4 tracks as in the active inductors.
+# Under the array sit, from left to right, the vdd well, the vcb well and the
+# switches with the base cascode, and below them a channel of metal 4 tracks
+# and a row with the NMOS of the bias and the code inverters.
 
 UNIT = {"w": "8u", "l": "6u"}
 UNIT_PITCH = 7400
@@ -815,8 +804,12 @@ TDAC_SWITCHED = {
     3: [(-2, -1), (-2, 0), (-2, 1), (-1, 0), (1, 0), (2, -1), (2, 0), (2, 1)],
 }
 
+# the cascode-bias copy in the outer rows, clear of the switched units' tracks,
+# each with its mirror image about the centre
+TDAC_COPIES = [(1, 3), (1, 6), (1, 9)]
+
 # long devices drawn with more fingers than the schematic gives them
-TDAC_FOLDED = {"xce": 4, "xcp": 4, "xcq": 4}
+TDAC_FOLDED = {"xcp": 4, "xcq": 4}
 
 
 def tdac_array_plan():
@@ -829,16 +822,17 @@ def tdac_array_plan():
         for copy, (row, column) in enumerate(offsets):
             plan[(middle[0] + row, middle[1] + column)] = f"xu{bit}_{copy}"
 
-    # the rest in pairs about the centre, nearest first; a row is about 1.8 columns tall
     def mirror(slot):
         return (rows - 1 - slot[0], columns - 1 - slot[1])
 
+    for slot in TDAC_COPIES:
+        plan[slot] = plan[mirror(slot)] = "xcm"
+
+    # the rest in pairs about the centre, nearest first; a row is about 1.8 columns tall
     free = [slot for slot, role in plan.items() if role == "dummy" and 0 < slot[0] < rows - 1 and 0 < slot[1] < columns - 1]
     halves = sorted((slot for slot in free if slot < mirror(slot)),
                     key=lambda s: ((1.8 * (s[0] - middle[0])) ** 2 + (s[1] - middle[1]) ** 2, s))
     roles = [("xmr", "xmr"), ("xbm", "xbm")] * 13
-    for index in (5, 15, 25):
-        roles.insert(index, ("xcm", "xcm"))
 
     # 27 base units: the odd one faces a dummy at the far corner
     roles += [("xbm", "dummy"), ("dummy", "dummy")]
@@ -886,6 +880,33 @@ def long_unit(drawing, x, y):
         centre = x + 840 + contact * 1250
         drawing.box("Cont", centre - CONT // 2, y - 410, centre + CONT // 2, y - 250)
     drawing.box("Metal1", x + 190, y - 460, x + 6490, y - 200)
+
+
+def lying_diode(drawing, channel, device, x, y, ground):
+    """A diode-connected NMOS of one finger lying along x from x, its source
+    led straight down on metal 1 to the substrate tap at ground and its gate
+    and drain on a riser at the right end; returns its right end."""
+    instance, nets, _, params = device
+    if nets[0] != nets[1] or int(params.get("ng", "1")) != 1:
+        fail(f"draw: {instance} is no single-finger diode")
+    width = int(value_um(params["w"]) * UM)
+    length = int(value_um(params["l"]) * UM)
+    right = x + width
+    drawing.pcell("nmos", {"w": params["w"], "l": params["l"], "ng": 1}, right, y, rotation=1)
+
+    # gate: a poly pad beyond the channel's end, joined to the drain on metal 1
+    drawing.box("GatPoly", right + 100, y + 340, right + 900, y + 340 + length)
+    for centre in range(y + 740, y + length, 600):
+        drawing.box("Cont", right + 420, centre - CONT // 2, right + 580, centre + CONT // 2)
+    drawing.box("Metal1", right + 370, y + 600, right + 630, y + length + 1400)
+    drawing.box("Metal1", right - 200, y + length + 450, right + 630, y + length + 610)
+    stack_to_metal3(drawing, "Metal1", right + 500, y + length + 1200)
+    channel.riser(nets[0], right + 500, y + length + 1200)
+
+    # source: the lower diffusion down to the tap
+    for bar in range(x + 2000, right, 10000):
+        drawing.box("Metal1", bar - 150, ground, bar + 150, y + 230)
+    return right + 900
 
 
 def tdac_switches(drawing, channel, units, x, y):
@@ -977,7 +998,73 @@ TDAC_CHANNEL = ([["iout"], [], ["vss"], ["cdm"], ["tl"]]
                 + [["vcb"], ["cbn"], ["vdd"]])
 
 
+class PlannedChannel(Channel):
+    """A channel that judges where risers may go by the rows of a plan, which
+    keeps every placement as it was while the rows it draws are packed.
+    Everything above the channel is lifted to where the plan's rows would
+    put it."""
+
+    def __init__(self, drawing, plan, rows, bottom):
+        super().__init__(drawing)
+        self.bottom = bottom
+        self.lift = (len(plan) - len(rows)) * TRACK_PITCH
+        self.plan = {}
+        for index, row in enumerate(plan):
+            for net in row:
+                self.plan[net] = bottom + index * TRACK_PITCH
+        self.place(rows, bottom)
+
+    def blocked(self, pins):
+        def lifted(pin):
+            net, x, y = pin
+            return net, x, y + self.lift if y > self.bottom else y
+
+        # risers of one net either stand in line or a pitch apart, since the
+        # router gives two that nearly meet a single via
+        if any(net == other and 0 < abs(x - other_x) < RISER_PITCH for net, x, _ in pins for other, other_x, _ in self.risers):
+            return True
+        drawn, self.tracks = self.tracks, self.plan
+        try:
+            return any(self.meets(lifted(pin), lifted(other), RISER_PITCH) for pin in pins for other in self.risers)
+        finally:
+            self.tracks = drawn
+
+
+def pack_rows(channel, plan, bottom):
+    """The plan's rows above the first two packed downwards. A net takes the
+    lowest row clear of the spans already there and above every net whose
+    riser from below passes one of its own from above."""
+    below, above, spans = {}, {}, {}
+    for net, x, y in channel.risers:
+        (below if y < bottom else above).setdefault(net, []).append(x)
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    rows = []
+    placed = {}
+    for net in (net for row in plan[2:] for net in row):
+        least = 0
+        for other, index in placed.items():
+            if any(abs(a - b) < RISER_PITCH for a in below.get(other, []) for b in above.get(net, [])):
+                least = max(least, index + 1)
+        low, high = spans[net]
+        index = least
+        while index < len(rows) and any(low < spans[other][1] + 1600 and spans[other][0] < high + 1600 for other in rows[index]):
+            index += 1
+        if index == len(rows):
+            rows.append([])
+        rows[index].append(net)
+        placed[net] = index
+    return plan[:2] + rows
+
+
 def tdac_leaf(drawing):
+    # draw once on the plan's rows to learn the risers, then on the rows packed
+    rows = tdac_draw(Drawing("scratch"), TDAC_CHANNEL)
+    if tdac_draw(drawing, rows) != rows:
+        fail("draw: tdac channel rows do not settle")
+
+
+def tdac_draw(drawing, rows):
     cells = read_subckts(globals().get("schematic") or "ip/tdac.sp")
     ports = cells["tdac"][0]
     devices = {d[0]: d for d in flatten(cells, "tdac")}
@@ -1004,14 +1091,16 @@ def tdac_leaf(drawing):
     for name, fingers in TDAC_FOLDED.items():
         instance, nets, model, params = devices[name]
         devices[name] = (instance, nets, model, dict(params, ng=str(fingers)))
-    channel = Channel(drawing)
 
     # channel between the lower row and the upper row
-    lower = ["xce", "xcd"] + [f"xf{bit}n" for bit in range(4)] + [f"x{kind}{bit}n" for bit in range(4) for kind in "np"]
-    row_top = max(footprint(*devices[name][2:], False)[2] for name in lower)
+    stacked = ["xcd"] + [f"xf{bit}n" for bit in range(4)]
+    lower = [f"x{kind}{bit}n" for bit in range(4) for kind in "np"]
+    tier = int(value_um(devices["xce"][3]["l"]) * UM) + 1400
+    row_top = max([tier + footprint(*devices[name][2:], False)[2] for name in stacked]
+                  + [footprint(*devices[name][2:], False)[2] for name in lower])
     channel_bottom = row_top + 1000
-    channel.place(TDAC_CHANNEL, channel_bottom + 1000)
-    base = channel_bottom + 1000 + (len(TDAC_CHANNEL) - 1) * TRACK_PITCH + 1000
+    channel = PlannedChannel(drawing, TDAC_CHANNEL, rows, channel_bottom + 1000)
+    base = channel_bottom + 1000 + (len(rows) - 1) * TRACK_PITCH + 1000
 
     # upper row: the two wells, then the switches and the base cascode
     partners = {}
@@ -1048,33 +1137,45 @@ def tdac_leaf(drawing):
     substrate_tap(drawing, switch_x - 500, switch_tap, iout_x + 500, switch_tap + 1000)
     upper_top = max(upper_top, switch_tap + 1000)
 
-    # lower row: each NMOS under its PMOS partner where it can, the output network under iout
+    # lower row: xce lying at the bottom left, because its drawn fingers set the
+    # cascodes' source level (four fingers of 10 um raise the output by 1.4 %)
+    tap_y = -2500
+    x = lying_diode(drawing, channel, devices.pop("xce"), 0, 0, tap_y - 30)
+    stacked_right = x
+
+    # over it xcd and the vdd-side inverters, beside it the vcb-side ones, each under its PMOS partner where it can
     x = 0
-    pairs = {"xce": "xcp", "xcd": "xcq"}
-    for name in lower:
+    for name in stacked + lower:
         device = devices.pop(name)
-        partner = pairs.get(name, name[:-1] + "p")
-        x = free_x(channel, [(net, px - x, py) for net, px, py in mos_pins(device, x, 0)], max(x, partners[partner]))
-        x, _ = place_mos(drawing, channel, name, device[1], device[2], device[3], x, 0)
+        partner = "xcq" if name == "xcd" else name[:-1] + "p"
+        y = tier if name in stacked else 0
+        if name == lower[0]:
+            x = max(x, stacked_right + DEVICE_GAP)
+        x = free_x(channel, [(net, px - x, py) for net, px, py in mos_pins(device, x, y)], max(x, partners[partner]))
+        x, _ = place_mos(drawing, channel, name, device[1], device[2], device[3], x, y)
         x -= DEVICE_GAP - 200
-    x = max(x + DEVICE_GAP, iout_x - 400)
-    _, nets, _, params = devices.pop("xrt")
-    x = place_rppd(drawing, channel, "xrt", nets, params, x, row_top)
+        if name in stacked and x > stacked_right - 2500:
+            fail(f"draw: tdac {name} runs into the riser of xce")
     _, nets, _, params = devices.pop("xct")
+    plate = int(value_um(params["w"]) * UM)
+    x = free_x(channel, [(nets[0], 2000, 0), (nets[1], plate + 6000, 0)], x + DEVICE_GAP)
     x = place_cmim(drawing, channel, "xct", nets, params, x, row_top)
+    _, nets, _, params = devices.pop("xrt")
+    body = int(value_um(params["w"]) * UM)
+    x = free_x(channel, [(nets[0], 400, 0), (nets[1], 1100 + body, 0)], max(x, iout_x - 400))
+    x = place_rppd(drawing, channel, "xrt", nets, params, x, row_top)
     lower_right = x - DEVICE_GAP
     if devices:
         fail(f"draw: tdac has no place for {', '.join(sorted(devices))}")
 
     # substrate tap under the row
-    tap_y = -2500
     substrate_tap(drawing, 0, tap_y - 1000, lower_right, tap_y)
     drawing.box("Metal1", -1100, tap_y - 970, 500, tap_y - 30)
     stack_to_metal3(drawing, "Metal1", -800, tap_y - 500)
     channel.riser("vss", -800, tap_y - 500)
 
-    # cbn comes down from the array right of everything in the upper row
-    cbn_x = max(x for _, x, _ in channel.risers) + 1000
+    # cbn comes down from the array left of everything, next to xcp
+    cbn_x = -1700
 
     # array: each row's tracks packed, the row pitch from the most a row needs
     bottom = upper_top + 2000
@@ -1097,7 +1198,6 @@ def tdac_leaf(drawing):
     depth = max(tracks.values()) + 1
     pitch = 8000 + 600 + (depth - 1) * ARRAY_TRACK_PITCH + 450 + 1700
     width = (ARRAY_COLUMNS + 2) * UNIT_PITCH - (UNIT_PITCH - 6680)
-    print(f"draw: tdac array of {ARRAY_ROWS + 2} by {ARRAY_COLUMNS + 2} units, {depth} tracks a row, row pitch {pitch / UM} um")
 
     # units and their leads up to the row's tracks
     connections = {}
@@ -1158,11 +1258,16 @@ def tdac_leaf(drawing):
     channel.riser("vss", -1000, taps[0] + 500)
     gap = min((column * UNIT_PITCH + 7040 for column in range(ARRAY_COLUMNS + 1)), key=lambda x: abs(x - switch_x - 2000))
     drawing.box("Metal1", gap - 150, switch_tap + 500, gap + 150, taps[0] + 500)
+    packed = pack_rows(channel, TDAC_CHANNEL, channel_bottom + 1000)
+    if packed != rows:
+        return packed
+    print(f"draw: tdac array of {ARRAY_ROWS + 2} by {ARRAY_COLUMNS + 2} units, {depth} tracks a row, row pitch {pitch / UM} um; {len(rows)} channel rows")
     channel.route(ports)
 
     # the iout track is a stub between two risers in line; pad it to the metal 4 minimum area
     track = channel.tracks["iout"]
     drawing.box("Metal4", iout_x - 300, track - TRACK // 2, iout_x + 300, track + TRACK // 2)
+    return rows
 
 
 CELLS = {

@@ -1,6 +1,6 @@
 # Drawn active inductors (ai24, ai52)
 
-ai24 and ai52 are drawn by `layout/draw.py` from a plan of their own (`AI24_PLAN`, `AI52_PLAN`), not by the generic column placement that tdac uses. The schematics in `ip/` no longer carry wire loads. Both cells are DRC clean and match LVS, and `signoff run signoff/ai24.toml -j 2` and `signoff run signoff/ai52.toml -j 2` end in SIGNOFF PASS.
+ai24 and ai52 are drawn by `layout/draw.py` from a plan of their own (`AI24_PLAN`, `AI52_PLAN`), not by the generic column placement of `netlist_leaf`. The schematics in `ip/` no longer carry wire loads. Both cells are DRC clean and match LVS, and `signoff run signoff/ai24.toml -j 2` and `signoff run signoff/ai52.toml -j 2` end in SIGNOFF PASS.
 
 ![ai24](../layout_ai24.png) ![ai52](../layout_ai52.png)
 
@@ -16,7 +16,7 @@ The gyrator loop is drawn as two rows with a routing channel between them. Each 
 
 The bias devices (xmc, xmcs, xpc, xp0) sit at the left end of both rows. The loop's resistors xrf and xrs lie in the channel itself, so their leads land on their own tracks. xrf spans the loop from the x column to the g5 column. The capacitors hang in a band below the substrate tap. The loop capacitor xcf sits under the loop with its plates led to the x and g5 columns, and the bypass capacitors (xdc, xcc, xcs) and the bias resistor xrc take the ends of the band.
 
-Devices can be drawn upside down. The mirror PMOS (xpc, xp0, xp4, xpa) face their drains to the channel. xm7 faces its gate (y) to the channel, and xm5 keeps its gate (g5) next to it, because g5 is about ten times as sensitive as y (see below). Where a finger is 1.01 um or wider, the two source and drain straps run across the fingers' own ends instead of above them, which shortens the diffusion leads. This is the `inside` option of `Mos` and `place_mos`; its default is off, so gm_pair and tdac draw as before.
+Devices can be drawn upside down. The mirror PMOS (xpc, xp0, xp4, xpa) face their drains to the channel. xm7 faces its gate (y) to the channel, and xm5 keeps its gate (g5) next to it, because g5 is about ten times as sensitive as y (see below). Where a finger is 1.01 um or wider, the two source and drain straps run across the fingers' own ends instead of above them, which shortens the diffusion leads. This is the `inside` option of `Mos` and `place_mos`; its default is off, so gm_pair draws as before.
 
 ## Tracks and straps
 
