@@ -29,4 +29,4 @@ Every one of these nets is quiet at RF, so the whole 215 fF acts as a load to gr
 
 ## Fix
 
-The devices on iout were moved together at the end of the row, next to the output network. iout became the channel's lowest track with an empty track beside it, and each output switch's drain riser was moved four pitches away from its source riser. The drawn iout now carries 57 fF (`signoff extract signoff/tdac.toml tdac`). The 54 fF that remain above the schematic's estimate still lower both traps' loss, so the trap caps and the inductors' port shunts were retuned with every drawn leaf in place (note "Traps retuned on the drawn leaves").
+The devices on iout were moved together at the end of the row, next to the output network. iout became the channel's lowest track with an empty track beside it, and each output switch's drain riser was moved four pitches away from its source riser. The drawn iout now carries 57 fF (`signoff extract signoff/tdac.toml tdac`). The 54 fF that remain above the schematic's estimate still lower both traps' loss, so the trap caps and the inductors' port shunts were retuned with every drawn leaf in place (note "Traps retuned on the drawn leaves"). The array drawing later brought iout down to 12 fF (note "Drawn tuning DAC").
