@@ -785,9 +785,11 @@ AI52_PLAN = {
 # tuning DAC
 #
 # The long mirror units stand in an array of rows ringed by shorted dummies.
-# Under the array sit, from left to right, the vdd well, the vcb well and the
-# switches with the base cascode, and below them a channel of metal 4 tracks
-# and a row with the NMOS of the bias and the code inverters.
+# Under the array sit the PMOS mirror of the cascode bias, lying over the two
+# inverter wells, and the switches with the base cascode. Below them run a
+# channel of metal 4 tracks and a row with the NMOS of the bias and inverters.
+# Long bias devices lie flat as single fingers, because folding them moves the
+# cascode bias and with it the output current.
 
 UNIT = {"w": "8u", "l": "6u"}
 UNIT_PITCH = 7400
@@ -807,10 +809,6 @@ TDAC_SWITCHED = {
 # the cascode-bias copy in the outer rows, clear of the switched units' tracks,
 # each with its mirror image about the centre
 TDAC_COPIES = [(1, 3), (1, 6), (1, 9)]
-
-# long devices drawn with more fingers than the schematic gives them
-TDAC_FOLDED = {"xcp": 4, "xcq": 4}
-
 
 def tdac_array_plan():
     """Role of every slot, keyed (row, column); the ring is rows 0 and
@@ -907,6 +905,52 @@ def lying_diode(drawing, channel, device, x, y, ground):
     for bar in range(x + 2000, right, 10000):
         drawing.box("Metal1", bar - 150, ground, bar + 150, y + 230)
     return right + 900
+
+
+def lying_mirror(drawing, channel, diode, copy, x, y):
+    """The PMOS mirror of the cascode bias as two single fingers lying along x
+    from x, the diode below an n-tap and the copy above it. Both sources face
+    the tap, and both gates and the diode's drain meet in a metal 1 column at
+    the right end. Returns the right end and the top."""
+    _, nets, _, params = diode
+    _, copy_nets, _, copy_params = copy
+    if nets[0] != nets[1] or copy_nets[1] != nets[1] or nets[2] != copy_nets[2] or params != copy_params:
+        fail("draw: tdac's PMOS mirror is no diode and copy of one size")
+    width = int(value_um(params["w"]) * UM)
+    length = int(value_um(params["l"]) * UM)
+    height = length + 680
+    right = x + width
+    tap = y + height + 800
+    upper = tap + 1000 + 800
+
+    # the diode turned so its source is on top, the copy so its source is below
+    drawing.pcell("pmos", {"w": params["w"], "l": params["l"], "ng": 1}, x, y + height, rotation=3)
+    drawing.pcell("pmos", {"w": params["w"], "l": params["l"], "ng": 1}, right, upper, rotation=1)
+    drawing.pcell("ntap1", {"w": f"{(width - 1000) / UM}u", "l": "1u"}, x + 500, tap)
+    for bar in range(x + 2000, right, 10000):
+        drawing.box("Metal1", bar - 150, y + height - 230, bar + 150, upper + 230)
+
+    # gates: a poly pad beyond each channel's end, both on one metal 1 column with the diode's drain
+    for bottom in (y, upper):
+        drawing.box("GatPoly", right + 100, bottom + 340, right + 900, bottom + 340 + length)
+        drawing.box("pSD", right, bottom + 160, right + 1100, bottom + 520 + length)
+        for centre in range(bottom + 740, bottom + length, 600):
+            drawing.box("Cont", right + 420, centre - CONT // 2, right + 580, centre + CONT // 2)
+    drawing.box("Metal1", right + 370, y + 70, right + 630, upper + length + 70)
+    drawing.box("Metal1", right - 200, y + 70, right + 630, y + 230)
+    stack_to_metal3(drawing, "Metal1", right + 500, tap + 500)
+    channel.riser(nets[1], right + 500, tap + 500)
+
+    # the copy's drain up to a riser, the tap to the supply
+    drain_x = right - 2000
+    drawing.box("Metal1", drain_x - 130, upper + height - 230, drain_x + 130, upper + height + 700)
+    stack_to_metal3(drawing, "Metal1", drain_x, upper + height + 500)
+    channel.riser(copy_nets[0], drain_x, upper + height + 500)
+    stack_to_metal3(drawing, "Metal1", x + 5000, tap + 500)
+    channel.riser(nets[2], x + 5000, tap + 500)
+    top = upper + height + 1300
+    drawing.box("NWell", x - 900, y - 700, right + 1300, top)
+    return right + 1300, top
 
 
 def tdac_switches(drawing, channel, units, x, y):
@@ -1088,9 +1132,6 @@ def tdac_draw(drawing, rows):
     for role in switched:
         devices.pop(f"{role}.xon")
         devices.pop(f"{role}.xoff")
-    for name, fingers in TDAC_FOLDED.items():
-        instance, nets, model, params = devices[name]
-        devices[name] = (instance, nets, model, dict(params, ng=str(fingers)))
 
     # channel between the lower row and the upper row
     stacked = ["xcd"] + [f"xf{bit}n" for bit in range(4)]
@@ -1102,16 +1143,20 @@ def tdac_draw(drawing, rows):
     channel = PlannedChannel(drawing, TDAC_CHANNEL, rows, channel_bottom + 1000)
     base = channel_bottom + 1000 + (len(rows) - 1) * TRACK_PITCH + 1000
 
-    # upper row: the two wells, then the switches and the base cascode
-    partners = {}
-    vdd_well = ["xcp", "xcq"] + [f"xf{bit}p" for bit in range(4)]
+    # upper row: the PMOS mirror lying over the two inverter wells, then the
+    # switches and the base cascode
+    vdd_well = [f"xf{bit}p" for bit in range(4)]
     vcb_well = [f"x{kind}{bit}p" for bit in range(4) for kind in "np"]
-    columns, right, upper_top = tdac_well(drawing, channel, [devices.pop(i) for i in vdd_well], "vdd", 0, base)
+    well_top = base + max(footprint(*devices[name][2:], False)[2] for name in vdd_well + vcb_well) + 1500 + 1600
+    mirror_right, upper_top = lying_mirror(drawing, channel, devices.pop("xcp"), devices.pop("xcq"), 0, well_top + WELL_SPACE + 700)
+    partners = {}
+    columns, right, top = tdac_well(drawing, channel, [devices.pop(i) for i in vdd_well], "vdd", 0, base)
     partners.update(columns)
     columns, right, top = tdac_well(drawing, channel, [devices.pop(i) for i in vcb_well], "vcb", right + WELL_SPACE + 600, base)
     partners.update(columns)
-    upper_top = max(upper_top, top)
-    switch_x = right + 2500
+    if top != well_top:
+        fail("draw: tdac inverter wells reach into the PMOS mirror")
+    switch_x = max(right + 2500, mirror_right + 1500)
     switch_y = base + 2400
     cs_columns, bus_right, iout_left = tdac_switches(drawing, channel, switches, switch_x, switch_y)
 
@@ -1137,8 +1182,7 @@ def tdac_draw(drawing, rows):
     substrate_tap(drawing, switch_x - 500, switch_tap, iout_x + 500, switch_tap + 1000)
     upper_top = max(upper_top, switch_tap + 1000)
 
-    # lower row: xce lying at the bottom left, because its drawn fingers set the
-    # cascodes' source level (four fingers of 10 um raise the output by 1.4 %)
+    # lower row: xce lying at the bottom left
     tap_y = -2500
     x = lying_diode(drawing, channel, devices.pop("xce"), 0, 0, tap_y - 30)
     stacked_right = x
@@ -1147,23 +1191,22 @@ def tdac_draw(drawing, rows):
     x = 0
     for name in stacked + lower:
         device = devices.pop(name)
-        partner = "xcq" if name == "xcd" else name[:-1] + "p"
         y = tier if name in stacked else 0
         if name == lower[0]:
             x = max(x, stacked_right + DEVICE_GAP)
-        x = free_x(channel, [(net, px - x, py) for net, px, py in mos_pins(device, x, y)], max(x, partners[partner]))
+        x = free_x(channel, [(net, px - x, py) for net, px, py in mos_pins(device, x, y)], max(x, partners.get(name[:-1] + "p", 0)))
         x, _ = place_mos(drawing, channel, name, device[1], device[2], device[3], x, y)
         x -= DEVICE_GAP - 200
         if name in stacked and x > stacked_right - 2500:
             fail(f"draw: tdac {name} runs into the riser of xce")
-    _, nets, _, params = devices.pop("xct")
-    plate = int(value_um(params["w"]) * UM)
-    x = free_x(channel, [(nets[0], 2000, 0), (nets[1], plate + 6000, 0)], x + DEVICE_GAP)
-    x = place_cmim(drawing, channel, "xct", nets, params, x, row_top)
     _, nets, _, params = devices.pop("xrt")
     body = int(value_um(params["w"]) * UM)
-    x = free_x(channel, [(nets[0], 400, 0), (nets[1], 1100 + body, 0)], max(x, iout_x - 400))
+    x = free_x(channel, [(nets[0], 400, 0), (nets[1], 1100 + body, 0)], max(x + DEVICE_GAP, iout_x - 400))
     x = place_rppd(drawing, channel, "xrt", nets, params, x, row_top)
+    _, nets, _, params = devices.pop("xct")
+    plate = int(value_um(params["w"]) * UM)
+    x = free_x(channel, [(nets[0], 2000, 0), (nets[1], plate + 6000, 0)], x)
+    x = place_cmim(drawing, channel, "xct", nets, params, x, row_top)
     lower_right = x - DEVICE_GAP
     if devices:
         fail(f"draw: tdac has no place for {', '.join(sorted(devices))}")
