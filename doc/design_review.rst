@@ -284,7 +284,7 @@ budget.
        long gradient and outgrows the rest of the drawn core.
      - layout
      - A two-dimensional common-centroid array with dummies, aspect at most 3:1.
-       Drawn as 9 by 13 units, 98 um by 162 um (note "Drawn tuning DAC").
+       Drawn as 9 by 13 units, 98 um by 164 um (note "Drawn tuning DAC").
      - ``tdac_array`` on the pending list.
    * - 35
      - The reference bench's operating point came from ngspice's transient

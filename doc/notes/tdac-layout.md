@@ -6,7 +6,7 @@ The tuning DAC (tdac) is drawn by `tdac_leaf` in `layout/draw.py`. Its 74 long m
 KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py -rd cell=tdac -rd out=build/layout
 ```
 
-The cell is 97.8 um wide and 162.4 um tall, so its bounding box is 15,877 um² and its aspect ratio 1.66. The one-row drawing it replaces was 883 um by 130 um. The snapshot in doc/layout_tdac.png is drawn from build/layout/tdac.gds by
+The cell is 97.8 um wide and 164.2 um tall, so its bounding box is 16,049 um² and its aspect ratio 1.68. The one-row drawing it replaces was 883 um by 130 um. The snapshot in doc/layout_tdac.png is drawn from build/layout/tdac.gds by
 
 ```
 klayout -zz -r layout/snapshot.py -rd gds=build/layout/tdac.gds -rd png=doc/layout_tdac.png
@@ -47,7 +47,7 @@ The output and dump switches of all 15 units share one diffusion of 30 fingers, 
 
 ## Periphery
 
-Under the array, the upper row holds the vdd well (xcp, xcq and the full-swing inverters' PMOS xf0p to xf3p), the vcb well (xn0p to xp3p) and the switch row. The lower row holds xce lying on its side at the bottom left, with xcd and xf0n to xf3n over it, then xn0n to xp3n, the capacitor xct and xrt. Each NMOS of an inverter stands under its PMOS where the risers allow it. Between the rows, 23 rows of metal 4 tracks carry the nets, and where two nets' spans stay apart they share a row (cdm and tl do).
+Under the array, the upper row holds the vdd well of the full-swing inverters' PMOS (xf0p to xf3p), the vcb well (xn0p to xp3p) and the switch row. Over the two wells lies the PMOS mirror of the cascode bias, in a well of its own: xcp and xcq are single fingers of 48 um lying along x, with an n-tap between them that both sources face. Their gates and the drain of the diode xcp meet in a metal 1 column at the right end. The lower row holds xce, also one finger lying on its side, at the bottom left, with xcd and xf0n to xf3n over it, then xn0n to xp3n, the series resistor xrt and the capacitor xct. Each NMOS of an inverter stands under its PMOS where the risers allow it. Between the rows, 23 rows of metal 4 tracks carry the nets, and where two nets' spans stay apart they share a row (cdm and tl do).
 
 | tracks, bottom to top | nets |
 |---|---|
@@ -56,7 +56,7 @@ Under the array, the upper row holds the vdd well (xcp, xcq and the full-swing i
 | 5 to 20 | b0, b0f, b0n, b0p, then the same for bits 1 to 3 |
 | 21 to 23 | vcb, cbn, vdd |
 
-xcp and xcq are drawn with four fingers of 12 um each, where the schematic gives one finger of 48 um. LVS merges the fingers. The extracted DAC gives 0.2 % more output current than the schematic at every code (the sign-off table below). That is the folding alone, since a scratch copy of the schematic with ng=4 on both devices gives the extracted figure at tt. Folding the two PMOS less would need tap columns for LU.a and a taller row.
+Every device is drawn with the fingers the schematic gives it, so the extracted DAC and the schematic agree at the operating point (see "Folded bias devices moved the DAC output" below).
 
 ## Sign-off
 
@@ -64,11 +64,11 @@ xcp and xcq are drawn with four fingers of 12 um each, where the schematic gives
 
 | corner | least step, extracted layout | least step, schematic |
 |---|---|---|
-| tt (1.2 V, 27 °C) | 1.8774 uA | 1.8734 uA |
-| ss_hot (1.08 V, 85 °C) | 1.8615 uA | 1.8562 uA |
-| ff_cold (1.32 V, −40 °C) | 1.8914 uA | 1.8875 uA |
+| tt (1.2 V, 27 °C) | 1.8734 uA | 1.8734 uA |
+| ss_hot (1.08 V, 85 °C) | 1.8562 uA | 1.8562 uA |
+| ff_cold (1.32 V, −40 °C) | 1.8875 uA | 1.8875 uA |
 
-The schematic column comes from `signoff sim signoff/tdac.toml dac --corner tt,ss_hot,ff_cold --schematic`. The bench takes an operating point at each code, so the extracted capacitance does not move it. The difference between the columns is the folding of xcp and xcq.
+The schematic column comes from `signoff sim signoff/tdac.toml dac --corner tt,ss_hot,ff_cold --schematic`. The bench takes an operating point at each code, so the extracted capacitance does not move it.
 
 ## Extracted capacitance
 
@@ -77,8 +77,8 @@ The figures below come from `signoff extract signoff/tdac.toml tdac` (capacitanc
 | net | extracted total | to vss | to vdd | to the 15 unit nodes |
 |---|---|---|---|---|
 | iout | 12 fF | 3 fF | 2 fF | 2 fF |
-| irefd | 549 fF | 506 fF | 0 fF | 16 fF |
-| vcb | 34 fF | 6 fF | 6 fF | 0 fF |
+| irefd | 549 fF | 506 fF | 0 fF | 15 fF |
+| vcb | 43 fF | 6 fF | 4 fF | 0 fF |
 
 iout keeps 3 fF to bs, from the base cascode's straps. irefd is a mirror gate fed from a current, and vcb is a bias node, so their load only slows their settling.
 
@@ -93,20 +93,20 @@ signoff sim signoff/tafnotch.toml trap52 --corner tt --samples 0 --out RUN
 
 | figure at code 8 | one-row drawing | array |
 |---|---|---|
-| trap24 f0 (`f0_c8_ghz`) | 2.4429 GHz | 2.4466 GHz |
-| trap24 Q (`q_c8`) | 19.04 | 17.08 |
-| trap24 Re Z at f0 (`r0_c8_ohm`) | 17.70 ohm | 19.70 ohm |
-| trap52 f0 (`f0_ghz_c8`) | 5.3119 GHz | 5.3241 GHz |
-| trap52 Q (`q_c8`) | 4.385 | 3.894 |
-| trap52 Re Z at f0 (`rz_ohm_c8`) | 332.2 ohm | 373.3 ohm |
+| trap24 f0 (`f0_c8_ghz`) | 2.4429 GHz | 2.4439 GHz |
+| trap24 Q (`q_c8`) | 19.04 | 17.03 |
+| trap24 Re Z at f0 (`r0_c8_ohm`) | 17.70 ohm | 19.78 ohm |
+| trap52 f0 (`f0_ghz_c8`) | 5.3119 GHz | 5.3198 GHz |
+| trap52 Q (`q_c8`) | 4.385 | 3.881 |
+| trap52 Re Z at f0 (`rz_ohm_c8`) | 332.2 ohm | 374.8 ohm |
 
-Both notches move up by 0.15 % and 0.23 %, and both traps lose about a tenth of their Q, because the lighter load on IT raises the inductors' loss. trap24's step rows held at tt (largest step 2.21 %, least step 1.15 %). The whole circuit was not run on the new drawing.
+The notches move up by 0.04 % (trap24) and 0.15 % (trap52), and both traps lose about a tenth of their Q, because the lighter load on IT raises the inductors' loss. trap24's step rows held at tt (largest step 2.21 %, least step 1.16 %). The whole circuit was not run on the new drawing.
 
 ## Problems met
 
-### Folded xce moved the DAC output
+### Folded bias devices moved the DAC output
 
-The first array drew xce (40 um by 4 um) as four fingers of 10 um. The extracted DAC then gave 1.6 % more current at every code (least step 1.9037 uA at tt), and trap24's f0 at code 8 rose by 0.9 %, against 0.15 % with the drawing described here. A scratch copy of the schematic with xce alone at ng=4 gave 1.4 % of it, and xcp and xcq at ng=4 the other 0.2 %. xce sets the cascodes' source level, which is the units' drain voltage, so a shift in its gate voltage reaches their current. xce is now drawn as one finger lying along the bottom of the lower row, and its gate and drain reach the channel on one riser at its right end.
+The first array drew xce (40 um by 4 um) and the PMOS mirror xcp and xcq (48 um by 2 um) as four fingers each, to keep the rows low. LVS merged the fingers, but the extracted DAC gave 1.6 % more current at every code (least step 1.9037 uA at tt), and trap24's f0 at code 8 rose by 0.9 % instead of 0.04 %. Scratch copies of the schematic with ng=4 gave 1.4 % of it for xce alone and 0.2 % for xcp and xcq. xce sets the cascodes' source level, which is the units' drain voltage, so a shift in its gate voltage reaches their current. The three devices are now drawn as single fingers lying along x, which keeps the rows low as well.
 
 ### Switches out of reach of a substrate tap
 
