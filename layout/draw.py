@@ -293,13 +293,10 @@ class Router:
     def riser(self, net, x, y):
         self.risers.append((net, grid(x), grid(y)))
 
-    def route(self, channel_bottom, ports, first=()):
+    def route(self, channel_bottom, ports):
         drawing = self.drawing
-        nets = sorted({net for net, _, _ in self.risers}, key=lambda net: (net not in first, net))
-        # leave an empty track beside the first nets
-        spare = 2 if first else 0
-        tracks = {net: channel_bottom + 1000 + (index + (spare if net not in first else 0)) * TRACK_PITCH
-                  for index, net in enumerate(nets)}
+        nets = sorted({net for net, _, _ in self.risers})
+        tracks = {net: channel_bottom + 1000 + index * TRACK_PITCH for index, net in enumerate(nets)}
         columns = sorted(x for _, x, _ in self.risers)
         for left, right in zip(columns, columns[1:]):
             if right - left < RISER_PITCH:
@@ -313,7 +310,7 @@ class Router:
             drawing.box("Metal4", min(xs) - RISER // 2, track - TRACK // 2, max(xs) + RISER // 2, track + TRACK // 2)
             if net in ports:
                 drawing.label("Metal4", net, min(xs), track, half=100)
-        return channel_bottom + 2000 + (len(nets) + spare) * TRACK_PITCH
+        return channel_bottom + 2000 + len(nets) * TRACK_PITCH
 
 
 def stack_to_metal3(drawing, bottom, x, y):
@@ -325,7 +322,7 @@ def stack_to_metal3(drawing, bottom, x, y):
         drawing.box("Metal2", x - 200, y - 200, x + 200, y + 200)
 
 
-def place_mos(drawing, router, instance, nets, model, params, x, y, gap=RISER_PITCH, inside=False):
+def place_mos(drawing, router, instance, nets, model, params, x, y, inside=False):
     drain, gate, source, _ = nets
     width = value_um(params["w"])
     length = value_um(params["l"])
@@ -341,7 +338,7 @@ def place_mos(drawing, router, instance, nets, model, params, x, y, gap=RISER_PI
     # source and drain straps to columns at their own ends
     low, high = mos.straps[0], mos.straps[1]
     source_x = low[0] + VIA // 2 + VIA_END
-    drain_x = max(high[2] - VIA // 2 - VIA_END, source_x + gap)
+    drain_x = max(high[2] - VIA // 2 - VIA_END, source_x + RISER_PITCH)
     if drain_x > high[2] - VIA // 2 - VIA_END:
         drawing.box("Metal2", high[0], high[1], drain_x + VIA // 2 + VIA_END, high[3])
     stack_to_metal3(drawing, "Metal2", source_x, (low[1] + low[3]) // 2)
@@ -387,7 +384,7 @@ def place_cmim(drawing, router, instance, nets, params, x, y_top):
     return right + 3000 + DEVICE_GAP
 
 
-def netlist_leaf(drawing, name, order=None, dummies=(), first=()):
+def netlist_leaf(drawing, name):
     cells = read_subckts(globals().get("schematic") or f"ip/{name}.sp")
     ports = cells[name][0]
     devices = flatten(cells, name)
@@ -395,12 +392,6 @@ def netlist_leaf(drawing, name, order=None, dummies=(), first=()):
     if wires:
         fail(f"draw: {name} still holds estimated wire loads: {', '.join(d[0] for d in wires)}")
 
-    # shorted dummies, dropped by LVS, placed by the order like any device
-    if dummies:
-        ground_net = [d for d in devices if MOS_MODELS.get(d[2]) == "nmos"][0][1][3]
-        devices += [(f"dummy_{side}", [ground_net] * 4, "sg13_lv_nmos", dict(dummies)) for side in ("left", "right")]
-    if order:
-        devices.sort(key=lambda d: order(d[0]))
     nmos = [d for d in devices if MOS_MODELS.get(d[2]) == "nmos"]
     pmos = [d for d in devices if MOS_MODELS.get(d[2]) == "pmos"]
     passives = [d for d in devices if d[2] in ("rppd", "cap_cmim")]
@@ -418,9 +409,7 @@ def netlist_leaf(drawing, name, order=None, dummies=(), first=()):
     x = 0
     tops = []
     for instance, nets, model, params in nmos:
-        # keep a sensitive drain's riser clear of its source's
-        gap = 4 * RISER_PITCH if nets[0] in first else RISER_PITCH
-        x, mos = place_mos(drawing, router, instance, nets, model, params, x, 0, gap)
+        x, mos = place_mos(drawing, router, instance, nets, model, params, x, 0)
         tops.append(mos.top)
     row_top = max(tops, default=5000)
     nmos_right = x
@@ -439,13 +428,13 @@ def netlist_leaf(drawing, name, order=None, dummies=(), first=()):
         router.riser(ground[0], -800, tap_y - 500)
 
     # upper row: PMOS, an n-well for each body net, side by side
-    channel_top = router.route(row_top + 1000, ports, first) if not pmos else None
+    channel_top = router.route(row_top + 1000, ports) if not pmos else None
     if pmos:
         count = len({net for net, _, _ in router.risers} | {n for d in pmos for n in d[1][:3]} | set(supply))
-        channel_top = row_top + 3000 + (count + (2 if first else 0)) * TRACK_PITCH
+        channel_top = row_top + 3000 + count * TRACK_PITCH
         for body in dict.fromkeys(supply):
             x = pmos_well(drawing, router, [d for d in pmos if d[1][3] == body], body, x, channel_top)
-        router.route(row_top + 1000, ports, first)
+        router.route(row_top + 1000, ports)
 
 
 def pmos_well(drawing, router, devices, body, x, channel_top):
@@ -480,29 +469,6 @@ def pmos_well(drawing, router, devices, body, x, channel_top):
     stack_to_metal3(drawing, "Metal1", p_start + 400, tap_y + 500)
     router.riser(body, p_start + 400, tap_y + 500)
     return well_right + WELL_SPACE + 600
-
-
-# DAC units in a one-row common centroid: every bit's units share the row's middle
-TDAC_UNITS = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
-
-
-def tdac_order(instance):
-    """Row position: reference stack, the unit array, the bias and inverters, then
-    the switches on iout next to the output network."""
-    if instance.startswith("dummy_"):
-        return 99 if instance.endswith("left") else 199
-    if instance.startswith("xu"):
-        bit, copy = (int(n) for n in instance.split(".")[0][2:].split("_"))
-        slot = [index for index, value in enumerate(TDAC_UNITS) if value == bit][copy]
-        device = instance.split(".")[1]
-        return {"xmu": 100, "xoff": 350, "xon": 400}[device] + slot
-    if instance.startswith("xr") or instance.startswith("xm"):
-        return 0
-    if instance == "xbc":
-        return 450
-    if instance.startswith("xb"):
-        return 200
-    return 300
 
 
 # active inductors
@@ -816,11 +782,540 @@ AI52_PLAN = {
 }
 
 
+# tuning DAC
+#
+# The long mirror units stand in an array of rows ringed by shorted dummies.
+# Under the array sit the PMOS mirror of the cascode bias, lying over the two
+# inverter wells, and the switches with the base cascode. Below them run a
+# channel of metal 4 tracks and a row with the NMOS of the bias and inverters.
+# Long bias devices lie flat as single fingers, because folding them moves the
+# cascode bias and with it the output current.
+
+UNIT = {"w": "8u", "l": "6u"}
+UNIT_PITCH = 7400
+ARRAY_ROWS = 7
+ARRAY_COLUMNS = 11
+ARRAY_TRACK_PITCH = 600
+SWITCH_PITCH = 510
+
+# switched units about the array's centre, (row, column) offsets by bit
+TDAC_SWITCHED = {
+    0: [(0, 0)],
+    1: [(0, -1), (0, 1)],
+    2: [(-1, -1), (-1, 1), (1, -1), (1, 1)],
+    3: [(-2, -1), (-2, 0), (-2, 1), (-1, 0), (1, 0), (2, -1), (2, 0), (2, 1)],
+}
+
+# the cascode-bias copy in the outer rows, clear of the switched units' tracks,
+# each with its mirror image about the centre
+TDAC_COPIES = [(1, 3), (1, 6), (1, 9)]
+
+def tdac_array_plan():
+    """Role of every slot, keyed (row, column); the ring is rows 0 and
+    ARRAY_ROWS + 1 and columns 0 and ARRAY_COLUMNS + 1."""
+    rows, columns = ARRAY_ROWS + 2, ARRAY_COLUMNS + 2
+    middle = (rows // 2, columns // 2)
+    plan = {(row, column): "dummy" for row in range(rows) for column in range(columns)}
+    for bit, offsets in TDAC_SWITCHED.items():
+        for copy, (row, column) in enumerate(offsets):
+            plan[(middle[0] + row, middle[1] + column)] = f"xu{bit}_{copy}"
+
+    def mirror(slot):
+        return (rows - 1 - slot[0], columns - 1 - slot[1])
+
+    for slot in TDAC_COPIES:
+        plan[slot] = plan[mirror(slot)] = "xcm"
+
+    # the rest in pairs about the centre, nearest first; a row is about 1.8 columns tall
+    free = [slot for slot, role in plan.items() if role == "dummy" and 0 < slot[0] < rows - 1 and 0 < slot[1] < columns - 1]
+    halves = sorted((slot for slot in free if slot < mirror(slot)),
+                    key=lambda s: ((1.8 * (s[0] - middle[0])) ** 2 + (s[1] - middle[1]) ** 2, s))
+    roles = [("xmr", "xmr"), ("xbm", "xbm")] * 13
+
+    # 27 base units: the odd one faces a dummy at the far corner
+    roles += [("xbm", "dummy"), ("dummy", "dummy")]
+    if len(roles) != len(halves):
+        fail(f"draw: tdac array has {len(halves)} pairs of free slots for {len(roles)} pairs of units")
+    for slot, (role, other) in zip(halves, roles):
+        plan[slot], plan[mirror(slot)] = role, other
+    return plan
+
+
+def mos_pins(device, x, y):
+    """Where the risers of a MOS column placed at x, y would start."""
+    _, nets, model, params = device
+    roles = {"d": nets[0], "g": nets[1], "s": nets[2]}
+    risers, _, _ = footprint(model, params, False)
+    return [(roles[role], x + rx, y + ry) for role, rx, ry in risers]
+
+
+def free_x(channel, pins, x):
+    """The first x from x on, in 0.1 um steps, where the pins, given as
+    offsets from x, meet no riser of the channel."""
+    while channel.blocked([(net, x + offset, y) for net, offset, y in pins]):
+        x += 100
+    return x
+
+
+def color_rows(spans, gap):
+    """Nets packed into as few rows as their spans allow, in order of their left ends."""
+    rows = []
+    for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1], item[0])):
+        for row in rows:
+            if all(high + gap < other_low or other_high + gap < low for _, other_low, other_high in row):
+                row.append((net, low, high))
+                break
+        else:
+            rows.append([(net, low, high)])
+    return [[net for net, _, _ in row] for row in rows]
+
+
+def long_unit(drawing, x, y):
+    """One unit of the long mirrors, with its gate on a poly bar below the channel."""
+    drawing.pcell("nmos", {"w": UNIT["w"], "l": UNIT["l"], "ng": 1}, x, y)
+    drawing.box("GatPoly", x + 240, y - 480, x + 6440, y - 180)
+    for contact in range(5):
+        centre = x + 840 + contact * 1250
+        drawing.box("Cont", centre - CONT // 2, y - 410, centre + CONT // 2, y - 250)
+    drawing.box("Metal1", x + 190, y - 460, x + 6490, y - 200)
+
+
+def lying_diode(drawing, channel, device, x, y, ground):
+    """A diode-connected NMOS of one finger lying along x from x, its source
+    led straight down on metal 1 to the substrate tap at ground and its gate
+    and drain on a riser at the right end; returns its right end."""
+    instance, nets, _, params = device
+    if nets[0] != nets[1] or int(params.get("ng", "1")) != 1:
+        fail(f"draw: {instance} is no single-finger diode")
+    width = int(value_um(params["w"]) * UM)
+    length = int(value_um(params["l"]) * UM)
+    right = x + width
+    drawing.pcell("nmos", {"w": params["w"], "l": params["l"], "ng": 1}, right, y, rotation=1)
+
+    # gate: a poly pad beyond the channel's end, joined to the drain on metal 1
+    drawing.box("GatPoly", right + 100, y + 340, right + 900, y + 340 + length)
+    for centre in range(y + 740, y + length, 600):
+        drawing.box("Cont", right + 420, centre - CONT // 2, right + 580, centre + CONT // 2)
+    drawing.box("Metal1", right + 370, y + 600, right + 630, y + length + 1400)
+    drawing.box("Metal1", right - 200, y + length + 450, right + 630, y + length + 610)
+    stack_to_metal3(drawing, "Metal1", right + 500, y + length + 1200)
+    channel.riser(nets[0], right + 500, y + length + 1200)
+
+    # source: the lower diffusion down to the tap
+    for bar in range(x + 2000, right, 10000):
+        drawing.box("Metal1", bar - 150, ground, bar + 150, y + 230)
+    return right + 900
+
+
+def lying_mirror(drawing, channel, diode, copy, x, y):
+    """The PMOS mirror of the cascode bias as two single fingers lying along x
+    from x, the diode below an n-tap and the copy above it. Both sources face
+    the tap, and both gates and the diode's drain meet in a metal 1 column at
+    the right end. Returns the right end and the top."""
+    _, nets, _, params = diode
+    _, copy_nets, _, copy_params = copy
+    if nets[0] != nets[1] or copy_nets[1] != nets[1] or nets[2] != copy_nets[2] or params != copy_params:
+        fail("draw: tdac's PMOS mirror is no diode and copy of one size")
+    width = int(value_um(params["w"]) * UM)
+    length = int(value_um(params["l"]) * UM)
+    height = length + 680
+    right = x + width
+    tap = y + height + 800
+    upper = tap + 1000 + 800
+
+    # the diode turned so its source is on top, the copy so its source is below
+    drawing.pcell("pmos", {"w": params["w"], "l": params["l"], "ng": 1}, x, y + height, rotation=3)
+    drawing.pcell("pmos", {"w": params["w"], "l": params["l"], "ng": 1}, right, upper, rotation=1)
+    drawing.pcell("ntap1", {"w": f"{(width - 1000) / UM}u", "l": "1u"}, x + 500, tap)
+    for bar in range(x + 2000, right, 10000):
+        drawing.box("Metal1", bar - 150, y + height - 230, bar + 150, upper + 230)
+
+    # gates: a poly pad beyond each channel's end, both on one metal 1 column with the diode's drain
+    for bottom in (y, upper):
+        drawing.box("GatPoly", right + 100, bottom + 340, right + 900, bottom + 340 + length)
+        drawing.box("pSD", right, bottom + 160, right + 1100, bottom + 520 + length)
+        for centre in range(bottom + 740, bottom + length, 600):
+            drawing.box("Cont", right + 420, centre - CONT // 2, right + 580, centre + CONT // 2)
+    drawing.box("Metal1", right + 370, y + 70, right + 630, upper + length + 70)
+    drawing.box("Metal1", right - 200, y + 70, right + 630, y + 230)
+    stack_to_metal3(drawing, "Metal1", right + 500, tap + 500)
+    channel.riser(nets[1], right + 500, tap + 500)
+
+    # the copy's drain up to a riser, the tap to the supply
+    drain_x = right - 2000
+    drawing.box("Metal1", drain_x - 130, upper + height - 230, drain_x + 130, upper + height + 700)
+    stack_to_metal3(drawing, "Metal1", drain_x, upper + height + 500)
+    channel.riser(copy_nets[0], drain_x, upper + height + 500)
+    stack_to_metal3(drawing, "Metal1", x + 5000, tap + 500)
+    channel.riser(nets[2], x + 5000, tap + 500)
+    top = upper + height + 1300
+    drawing.box("NWell", x - 900, y - 700, right + 1300, top)
+    return right + 1300, top
+
+
+def tdac_switches(drawing, channel, units, x, y):
+    """The output and dump switches of every unit in one diffusion row: vdd,
+    dump gate, cs, output gate, iout, and mirrored for the next unit. Returns
+    the cs columns, the right end of the gate buses and the left end of iout."""
+    fingers = 2 * len(units)
+    drawing.pcell("nmos", {"w": f"{fingers * 0.5:g}u", "l": "0.13u", "ng": fingers}, x, y)
+    bus = {"p": y - 1100, "n": y - 1800}
+
+    # gates: a poly pad and a metal 1 lead down to the bus of their kind
+    segments = {}
+    for finger in range(fingers):
+        centre = x + 405 + finger * SWITCH_PITCH
+        kind = "n" if finger % 4 in (0, 3) else "p"
+        bit = units[finger // 2][1]
+        drawing.box("GatPoly", centre - 150, y - 480, centre + 150, y - 180)
+        drawing.box("Cont", centre - CONT // 2, y - 410, centre + CONT // 2, y - 250)
+        drawing.box("Metal1", centre - 130, bus[kind] - 145, centre + 130, y - 200)
+        drawing.box("Via1", centre - VIA // 2, bus[kind] - VIA // 2, centre + VIA // 2, bus[kind] + VIA // 2)
+        segments.setdefault(f"b{bit}{kind}", []).append(centre)
+
+    # one riser for each bus segment, moved right past the others where needed
+    bus_right = 0
+    for net, centres in segments.items():
+        kind = net[-1]
+        riser = next((c for c in centres if not channel.blocked([(net, c, bus[kind])])), None)
+        if riser is None:
+            riser = free_x(channel, [(net, 0, bus[kind])], max(centres) + 500)
+        # a lone gate's segment is padded to the metal 2 minimum area
+        left, right = min(centres) - 145, max(centres + [riser]) + 145
+        right = max(right, left + 500)
+        drawing.box("Metal2", left, bus[kind] - 150, right, bus[kind] + 150)
+        drawing.via2(riser, bus[kind])
+        channel.riser(net, riser, bus[kind])
+        bus_right = max(bus_right, right)
+
+    # diffusions: iout and vdd on two strap rows, cs up to a metal 3 column
+    columns = []
+    ends = {"iout": [], "vdd": []}
+    for diffusion in range(fingers + 1):
+        centre = x + 150 + diffusion * SWITCH_PITCH
+        if diffusion % 2:
+            drawing.box("Metal1", centre - 80, y + 500, centre + 80, y + 2150)
+            drawing.via1_column(centre, y + 2150, y + 2550)
+            drawing.box("Metal2", centre - 200, y + 2150, centre + 200, y + 2550)
+            drawing.via2(centre, y + 2350)
+            columns.append(centre)
+            continue
+        net, low = ("vdd", 1450) if diffusion % 4 == 0 else ("iout", 750)
+        drawing.box("Metal1", centre - 80, y + 500, centre + 80, y + low)
+        drawing.via1_column(centre, y + low, y + low + 400)
+        ends[net].append(centre)
+
+    # vdd strap and its riser
+    riser = next(c for c in range(min(ends["vdd"]), max(ends["vdd"]) + 1, 100) if not channel.blocked([("vdd", c, y + 1650)]))
+    drawing.box("Metal2", min(ends["vdd"]) - 200, y + 1450, max(ends["vdd"]) + 200, y + 1850)
+    drawing.via2(riser, y + 1650)
+    channel.riser("vdd", riser, y + 1650)
+    return columns, bus_right, min(ends["iout"]) - 200
+
+
+def tdac_well(drawing, channel, devices, body, x, base):
+    """PMOS on one body net in their own n-well from x, each moved right until
+    its risers meet none so far; returns the columns, right edge and top of the well."""
+    start = x
+    x = start + 2000
+    tops = []
+    columns = {}
+    for device in devices:
+        instance, nets, model, params = device
+        x = free_x(channel, [(net, px - x, py) for net, px, py in mos_pins(device, x, base)], x)
+        columns[instance] = x
+        x, mos = place_mos(drawing, channel, instance, nets, model, params, x, base)
+        tops.append(mos.top)
+        x -= DEVICE_GAP - 200
+    right = x - 200
+    tap_y = max(tops) + 1500
+    drawing.pcell("ntap1", {"w": f"{(right - start) / UM}u", "l": "1u"}, start, tap_y)
+    drawing.box("NWell", start - 600, base - 1200, right + 600, tap_y + 1600)
+    stack_to_metal3(drawing, "Metal1", start + 400, tap_y + 500)
+    channel.riser(body, start + 400, tap_y + 500)
+    return columns, right + 600, tap_y + 1600
+
+
+# channel rows, bottom to top; the lower row's own nets first, iout alone below them
+TDAC_CHANNEL = ([["iout"], [], ["vss"], ["cdm"], ["tl"]]
+                + [[f"b{bit}{kind}"] for bit in range(4) for kind in ("", "f", "n", "p")]
+                + [["vcb"], ["cbn"], ["vdd"]])
+
+
+class PlannedChannel(Channel):
+    """A channel that judges where risers may go by the rows of a plan, which
+    keeps every placement as it was while the rows it draws are packed.
+    Everything above the channel is lifted to where the plan's rows would
+    put it."""
+
+    def __init__(self, drawing, plan, rows, bottom):
+        super().__init__(drawing)
+        self.bottom = bottom
+        self.lift = (len(plan) - len(rows)) * TRACK_PITCH
+        self.plan = {}
+        for index, row in enumerate(plan):
+            for net in row:
+                self.plan[net] = bottom + index * TRACK_PITCH
+        self.place(rows, bottom)
+
+    def blocked(self, pins):
+        def lifted(pin):
+            net, x, y = pin
+            return net, x, y + self.lift if y > self.bottom else y
+
+        # risers of one net either stand in line or a pitch apart, since the
+        # router gives two that nearly meet a single via
+        if any(net == other and 0 < abs(x - other_x) < RISER_PITCH for net, x, _ in pins for other, other_x, _ in self.risers):
+            return True
+        drawn, self.tracks = self.tracks, self.plan
+        try:
+            return any(self.meets(lifted(pin), lifted(other), RISER_PITCH) for pin in pins for other in self.risers)
+        finally:
+            self.tracks = drawn
+
+
+def pack_rows(channel, plan, bottom):
+    """The plan's rows above the first two packed downwards. A net takes the
+    lowest row clear of the spans already there and above every net whose
+    riser from below passes one of its own from above."""
+    below, above, spans = {}, {}, {}
+    for net, x, y in channel.risers:
+        (below if y < bottom else above).setdefault(net, []).append(x)
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    rows = []
+    placed = {}
+    for net in (net for row in plan[2:] for net in row):
+        least = 0
+        for other, index in placed.items():
+            if any(abs(a - b) < RISER_PITCH for a in below.get(other, []) for b in above.get(net, [])):
+                least = max(least, index + 1)
+        low, high = spans[net]
+        index = least
+        while index < len(rows) and any(low < spans[other][1] + 1600 and spans[other][0] < high + 1600 for other in rows[index]):
+            index += 1
+        if index == len(rows):
+            rows.append([])
+        rows[index].append(net)
+        placed[net] = index
+    return plan[:2] + rows
+
+
+def tdac_leaf(drawing):
+    # draw once on the plan's rows to learn the risers, then on the rows packed
+    rows = tdac_draw(Drawing("scratch"), TDAC_CHANNEL)
+    if tdac_draw(drawing, rows) != rows:
+        fail("draw: tdac channel rows do not settle")
+
+
+def tdac_draw(drawing, rows):
+    cells = read_subckts(globals().get("schematic") or "ip/tdac.sp")
+    ports = cells["tdac"][0]
+    devices = {d[0]: d for d in flatten(cells, "tdac")}
+    plan = tdac_array_plan()
+
+    # the array's units must add up to the schematic's mirrors
+    for name in ("xmr", "xbm", "xcm"):
+        _, _, _, params = devices.pop(name)
+        units = sum(role == name for role in plan.values())
+        if params.get("l") != UNIT["l"] or value_um(params["w"]) != units * value_um(UNIT["w"]) or int(params.get("ng", 1)) != units:
+            fail(f"draw: {name} is not {units} units of {UNIT['w']} by {UNIT['l']}")
+    unit_nets = {}
+    for role in set(plan.values()):
+        if role.startswith("xu"):
+            _, nets, _, params = devices.pop(f"{role}.xmu")
+            if params.get("w") != UNIT["w"] or params.get("l") != UNIT["l"]:
+                fail(f"draw: {role}.xmu is not a unit of {UNIT['w']} by {UNIT['l']}")
+            unit_nets[role] = nets[0]
+    switched = sorted(unit_nets, key=lambda role: (-int(role[2]), role))
+    switches = [(unit_nets[role], int(role[2])) for role in switched]
+    for role in switched:
+        devices.pop(f"{role}.xon")
+        devices.pop(f"{role}.xoff")
+
+    # channel between the lower row and the upper row
+    stacked = ["xcd"] + [f"xf{bit}n" for bit in range(4)]
+    lower = [f"x{kind}{bit}n" for bit in range(4) for kind in "np"]
+    tier = int(value_um(devices["xce"][3]["l"]) * UM) + 1400
+    row_top = max([tier + footprint(*devices[name][2:], False)[2] for name in stacked]
+                  + [footprint(*devices[name][2:], False)[2] for name in lower])
+    channel_bottom = row_top + 1000
+    channel = PlannedChannel(drawing, TDAC_CHANNEL, rows, channel_bottom + 1000)
+    base = channel_bottom + 1000 + (len(rows) - 1) * TRACK_PITCH + 1000
+
+    # upper row: the PMOS mirror lying over the two inverter wells, then the
+    # switches and the base cascode
+    vdd_well = [f"xf{bit}p" for bit in range(4)]
+    vcb_well = [f"x{kind}{bit}p" for bit in range(4) for kind in "np"]
+    well_top = base + max(footprint(*devices[name][2:], False)[2] for name in vdd_well + vcb_well) + 1500 + 1600
+    mirror_right, upper_top = lying_mirror(drawing, channel, devices.pop("xcp"), devices.pop("xcq"), 0, well_top + WELL_SPACE + 700)
+    partners = {}
+    columns, right, top = tdac_well(drawing, channel, [devices.pop(i) for i in vdd_well], "vdd", 0, base)
+    partners.update(columns)
+    columns, right, top = tdac_well(drawing, channel, [devices.pop(i) for i in vcb_well], "vcb", right + WELL_SPACE + 600, base)
+    partners.update(columns)
+    if top != well_top:
+        fail("draw: tdac inverter wells reach into the PMOS mirror")
+    switch_x = max(right + 2500, mirror_right + 1500)
+    switch_y = base + 2400
+    cs_columns, bus_right, iout_left = tdac_switches(drawing, channel, switches, switch_x, switch_y)
+
+    # base cascode beside them, its gate on vcb, its lower strap on iout
+    _, nets, model, params = devices.pop("xbc")
+    gate_y = switch_y - 1000 - 330
+    cascode_x = free_x(channel, [(nets[1], 240 - 900, gate_y)], bus_right + 1200)
+    cascode = Mos(drawing, model, value_um(params["w"]), value_um(params["l"]), int(params["ng"]), cascode_x, switch_y - 1000, strap=400)
+    gate_x = cascode.gate_left - 900
+    drawing.box("Metal1", gate_x - 200, cascode.gate_y - 150, cascode.gate_left, cascode.gate_y + 150)
+    stack_to_metal3(drawing, "Metal1", gate_x, cascode.gate_y)
+    channel.riser(nets[1], gate_x, cascode.gate_y)
+    iout_x = free_x(channel, [("iout", 0, switch_y + 950)], cascode.right + 700)
+    drawing.box("Metal2", iout_left, switch_y + 750, iout_x + 200, switch_y + 1150)
+    drawing.via2(iout_x, switch_y + 950)
+    channel.riser("iout", iout_x, switch_y + 950)
+    strap = cascode.straps[1]
+    bs_x = grid((strap[0] + strap[2]) / 2)
+    drawing.via2(bs_x, switch_y + 1650)
+
+    # substrate tap over the switches, which are too far from the others (LU.b)
+    switch_tap = switch_y + 2850
+    substrate_tap(drawing, switch_x - 500, switch_tap, iout_x + 500, switch_tap + 1000)
+    upper_top = max(upper_top, switch_tap + 1000)
+
+    # lower row: xce lying at the bottom left
+    tap_y = -2500
+    x = lying_diode(drawing, channel, devices.pop("xce"), 0, 0, tap_y - 30)
+    stacked_right = x
+
+    # over it xcd and the vdd-side inverters, beside it the vcb-side ones, each under its PMOS partner where it can
+    x = 0
+    for name in stacked + lower:
+        device = devices.pop(name)
+        y = tier if name in stacked else 0
+        if name == lower[0]:
+            x = max(x, stacked_right + DEVICE_GAP)
+        x = free_x(channel, [(net, px - x, py) for net, px, py in mos_pins(device, x, y)], max(x, partners.get(name[:-1] + "p", 0)))
+        x, _ = place_mos(drawing, channel, name, device[1], device[2], device[3], x, y)
+        x -= DEVICE_GAP - 200
+        if name in stacked and x > stacked_right - 2500:
+            fail(f"draw: tdac {name} runs into the riser of xce")
+    _, nets, _, params = devices.pop("xrt")
+    body = int(value_um(params["w"]) * UM)
+    x = free_x(channel, [(nets[0], 400, 0), (nets[1], 1100 + body, 0)], max(x + DEVICE_GAP, iout_x - 400))
+    x = place_rppd(drawing, channel, "xrt", nets, params, x, row_top)
+    _, nets, _, params = devices.pop("xct")
+    plate = int(value_um(params["w"]) * UM)
+    x = free_x(channel, [(nets[0], 2000, 0), (nets[1], plate + 6000, 0)], x)
+    x = place_cmim(drawing, channel, "xct", nets, params, x, row_top)
+    lower_right = x - DEVICE_GAP
+    if devices:
+        fail(f"draw: tdac has no place for {', '.join(sorted(devices))}")
+
+    # substrate tap under the row
+    substrate_tap(drawing, 0, tap_y - 1000, lower_right, tap_y)
+    drawing.box("Metal1", -1100, tap_y - 970, 500, tap_y - 30)
+    stack_to_metal3(drawing, "Metal1", -800, tap_y - 500)
+    channel.riser("vss", -800, tap_y - 500)
+
+    # cbn comes down from the array left of everything, next to xcp
+    cbn_x = -1700
+
+    # array: each row's tracks packed, the row pitch from the most a row needs
+    bottom = upper_top + 2000
+    verticals = {"bs": bs_x, "cbn": cbn_x}
+    verticals.update({net: column for (net, _), column in zip(switches, cs_columns)})
+    drains = {}
+    for (row, column), role in plan.items():
+        net = unit_nets.get(role) or {"xbm": "bs", "xcm": "cbn"}.get(role)
+        if net:
+            drains.setdefault(row, []).append((net, column * UNIT_PITCH + 6530))
+    tracks = {}
+    for row, pins in drains.items():
+        spans = {}
+        for net, pin in pins:
+            low, high = spans.get(net, (verticals[net], verticals[net]))
+            spans[net] = (min(low, pin), max(high, pin))
+        for index, nets in enumerate(color_rows(spans, 1000)):
+            for net in nets:
+                tracks[(row, net)] = index
+    depth = max(tracks.values()) + 1
+    pitch = 8000 + 600 + (depth - 1) * ARRAY_TRACK_PITCH + 450 + 1700
+    width = (ARRAY_COLUMNS + 2) * UNIT_PITCH - (UNIT_PITCH - 6680)
+
+    # units and their leads up to the row's tracks
+    connections = {}
+    row_y = [bottom + row * pitch for row in range(ARRAY_ROWS + 2)]
+    taps = [y + 8600 + (depth - 1) * ARRAY_TRACK_PITCH + 450 for y in row_y]
+    for (row, column), role in sorted(plan.items()):
+        x, y = column * UNIT_PITCH, row_y[row]
+        long_unit(drawing, x, y)
+        drawing.box("Metal1", x + 70, y + 8000, x + 230, taps[row] + 500)
+        if role == "dummy":
+            drawing.box("Metal1", x + 70, y - 460, x + 230, y)
+            drawing.box("Metal1", x + 6450, y + 8000, x + 6610, taps[row] + 500)
+            continue
+        if role == "xmr":
+            drawing.box("Metal1", x + 6450, y - 460, x + 6610, y)
+            continue
+        net = unit_nets.get(role) or {"xbm": "bs", "xcm": "cbn"}[role]
+        track = y + 8600 + tracks[(row, net)] * ARRAY_TRACK_PITCH
+        drawing.box("Metal1", x + 6450, y + 8000, x + 6610, track)
+        drawing.box("Metal1", x + 6530 - 145, track - 145, x + 6530 + 145, track + 145)
+        drawing.box("Via1", x + 6530 - VIA // 2, track - VIA // 2, x + 6530 + VIA // 2, track + VIA // 2)
+        connections.setdefault((net, track), []).append(x + 6530)
+
+    # a tap above each row, joined at the left; a gate line across each row's units
+    for row, (y, tap) in enumerate(zip(row_y, taps)):
+        substrate_tap(drawing, -1400, tap, width + 400, tap + 1000)
+        used = [column for (other, column), role in plan.items() if other == row and role != "dummy"]
+        if used:
+            drawing.box("Metal1", min(used) * UNIT_PITCH + 190, y - 460, max(used) * UNIT_PITCH + 6490, y - 200)
+            if any(plan[(row, column)] == "dummy" for column in range(min(used), max(used) + 1)):
+                fail(f"draw: tdac row {row} has a dummy between its units")
+    drawing.box("Metal1", -1400, taps[0], -600, taps[-1] + 1000)
+
+    # tracks on metal 2, each to its net's column on metal 3
+    for (net, track), pins in connections.items():
+        column = verticals[net]
+        drawing.box("Metal2", min(pins + [column]) - 150, track - 150, max(pins + [column]) + 150, track + 150)
+        drawing.via2(column, track)
+    for net, column in verticals.items():
+        heights = [track for (other, track) in connections if other == net]
+        low = {"bs": switch_y + 1650, "cbn": min(heights)}.get(net, switch_y + 2350)
+        drawing.box("Metal3", column - RISER // 2, low - RISER // 2, column + RISER // 2, max(heights) + RISER // 2)
+    channel.riser("cbn", cbn_x, max(track for (net, track) in connections if net == "cbn"))
+
+    # irefd: the gate lines joined on metal 3 in the gap left of column 3
+    irefd_x = 3 * UNIT_PITCH - 360
+    gates = [y - 330 for y in row_y[1:-1]]
+    for gate in gates:
+        drawing.box("Metal1", irefd_x - 145, gate - 145, irefd_x + 145, gate + 145)
+        drawing.box("Via1", irefd_x - VIA // 2, gate - VIA // 2, irefd_x + VIA // 2, gate + VIA // 2)
+        drawing.box("Metal2", irefd_x - 200, gate - 200, irefd_x + 200, gate + 200)
+        drawing.via2(irefd_x, gate)
+    drawing.box("Metal3", irefd_x - RISER // 2, gates[0] - RISER // 2, irefd_x + RISER // 2, gates[-1] + RISER // 2)
+    drawing.label("Metal3", "irefd", irefd_x, gates[0], half=100)
+
+    # vss from the array's taps down to the channel and to the switches' tap
+    stack_to_metal3(drawing, "Metal1", -1000, taps[0] + 500)
+    channel.riser("vss", -1000, taps[0] + 500)
+    gap = min((column * UNIT_PITCH + 7040 for column in range(ARRAY_COLUMNS + 1)), key=lambda x: abs(x - switch_x - 2000))
+    drawing.box("Metal1", gap - 150, switch_tap + 500, gap + 150, taps[0] + 500)
+    packed = pack_rows(channel, TDAC_CHANNEL, channel_bottom + 1000)
+    if packed != rows:
+        return packed
+    print(f"draw: tdac array of {ARRAY_ROWS + 2} by {ARRAY_COLUMNS + 2} units, {depth} tracks a row, row pitch {pitch / UM} um; {len(rows)} channel rows")
+    channel.route(ports)
+
+    # the iout track is a stub between two risers in line; pad it to the metal 4 minimum area
+    track = channel.tracks["iout"]
+    drawing.box("Metal4", iout_x - 300, track - TRACK // 2, iout_x + 300, track + TRACK // 2)
+    return rows
+
+
 CELLS = {
     "gm_pair": gm_pair,
-    # end dummies of a unit mirror's size
-    # iout is the inductor's mirror gate: its track runs nearest the switches
-    "tdac": lambda drawing: netlist_leaf(drawing, "tdac", order=tdac_order, dummies={"w": "8u", "l": "6u"}, first=("iout",)),
+    "tdac": tdac_leaf,
     "ai24": lambda drawing: inductor_leaf(drawing, "ai24", AI24_PLAN),
     "ai52": lambda drawing: inductor_leaf(drawing, "ai52", AI52_PLAN),
 }
