@@ -63,6 +63,8 @@ Every figure is from the schematic. "Bench" is the trap52 testbench with the cel
 | 7 | as 6, diode 4/3 of xm7, with an AC-coupled triode NMOS shunt whose gate sits on the bias diode vcd (none, 0.3/1 µm, 0.6/1 µm behind 150 fF) | bench, Re Z over the codes: tt +4 to +246, +61 to +305, +116 to +363 Ω; ss_hot +277 to +1616 Ω, notch missing at 1 to 3 codes; ss_cold −378 to −117, −294 to −51, −201 to +22 Ω; ff_cold −174 to −36, −97 to +23, −33 to +77 Ω | the shunt shifts the loss but does not narrow the spread; hot corners rise with the uncascoded integrator's loss |
 | 8 | as 7 with the cascode back (xm6 10 µm on its own replica bias), xp4 at 0.5 µm | scratch, code-8 current: Re Z at 1 GHz 66 to 128 Ω, at f0 −170 (tt), +345 (ss_hot), −117 (ss_cold), −258 Ω (ff_cold); port gds 158 + 128 µS at tt; xm4 64 mV below vdsat at ss_cold | the port conductance and the lag still dominate |
 | 9 | NMOS differential pair at the input, X driving xm7 directly and xpa through a coupling cap | scratch: the tail runs in triode at tt and ss_cold with a replica reference; with an ideal reference and a wider tail, Re Z 387 Ω at 1 GHz at tt, 166 nH at 2 GHz, f_self 2.7 GHz | no headroom for the pair; by a hand estimate the loss at 1 GHz is the sum of X's conductance, the port's drain conductance and the feed-through of X to the port through the output devices' gate-to-drain capacitance |
+| 10 | committed cell without its shunt, xpa's gate bootstrapped from s6 (a 3 or 4 µm cap against 96 fF to vdd, so that xpa cancels most of the port's drain conductance) | scratch, tt: Re Z at 5 GHz −145 Ω without the coupling, −278 and −369 Ω with it; f_self 7.47, 6.83 and 6.46 GHz | confirms the size of the conductance term; with it gone the lag is left alone |
+| 11 | committed loop at 0.7 of the current, the rppd shunt replaced by a triode NMOS at 0.13 µm whose gate sits on vcd, behind 337 fF | scratch, codes 1, 8 and 15: no notch at most points with 3 and 5 µm; with 8 µm, tt −575 to −429 Ω, ss_hot −447 to +473 Ω, ss_cold notch only at code 15 (−897 Ω), ff_cold −670 to −129 Ω | the triode's conductance follows the code, the lag and the drain conductance do not follow it in the same way |
 
 Only attempt 6 and its variants moved a budget: f_self rose from 1.15 to about 1.35·f0, with no port shunt. None beats the committed cell at the corners, because their loss changes sign between ss_cold and ss_hot.
 
