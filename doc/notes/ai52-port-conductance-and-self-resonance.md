@@ -57,14 +57,14 @@ Every figure is from the schematic. "Bench" is the trap52 testbench with the cel
 | 1 | push-pull: xpa's gate AC-coupled from y (54 fF, 30 kΩ rppd to IT), xm4 4 µm, trap current 0.51 mA at code 8 against 1.32 mA, no port shunt | bench: no notch at any code at any corner. Scratch, tt: f_self 4.76 GHz, Re Z −41 Ω at 2 GHz and −620 Ω at 4 GHz | xpa's gate and coupling cap on y slow the mirror |
 | 2 | push-pull from two mirrors: an NMOS CS from X (AC-coupled) into a PMOS diode drives xpa | bench: no notch at any corner. Scratch, tt: f_self 5.57 GHz, Re Z −473 Ω at 4 GHz and −1034 Ω at 5 GHz | a second lag of the same size |
 | 3 | committed sizes, cascode and port shunt removed | bench: tt −390 to −78 Ω; ss_hot notch at 10 of 16 codes, +156 to +1036 Ω; ss_cold −502 to −124 Ω; ff_cold notch at 8 of 16 codes, −898 to −621 Ω; f_self/f0 1.11 to 1.28 | the lag is left without its balancing term |
-| 4 | low-current loop without cascode or level shift (xm4 4 µm at 0.26 µm, 140 µA output), a triode shunt too small to conduct | bench: tt and ss_cold no notch; ss_hot −1073 to −253 Ω; ff_cold no notch. Scratch, ss_cold: every signal device saturated (port at 0.615 V), f_self 5.59 GHz | lag at the larger inductance |
+| 4 | low-current loop without cascode or level shift (xm4 4 µm at 0.26 µm, 140 µA output), a triode shunt too small to conduct | bench: tt and ss_cold no notch; ss_hot −1073 to −253 Ω; ff_cold no notch. Scratch, ss_cold: every signal device saturated (port at 0.615 V), f_self 5.59 GHz | f_self sits close to f0, so the lag is raised several times |
 | 5 | committed loop at half the current | scratch, code-8 current: Q 4.3 / 4.3 / −4.2 / 0.9 (tt / ss_hot / ss_cold / ff_cold) with the committed shunt, signal devices ≥ 74 mV above vdsat at ss_cold; without the shunt Re Z −881 Ω at 5 GHz at tt, f_self 5.2 to 6.0 GHz | the shunt no longer balances the lag |
 | 6 | level shift at the input (22 µA through 10 kΩ, 96 fF across it), xm4 2.5 µm dense, no cascode, 1:1 mirror, xpa 9 µm at 0.13 µm | bench: f_self/f0 1.32 to 1.38 at every corner, port capacitance 24 to 26 fF; Re Z tt +25 to +625 Ω, ss_hot notch at 5 of 16 codes (+652 to +1527 Ω), ss_cold −334 to −5 Ω, ff_cold −195 to +1 Ω | loss spread of several hundred ohms over corners and codes |
-| 7 | as 6, diode 4/3 of xm7, with an AC-coupled triode NMOS shunt whose gate sits on the bias diode vcd (none, 0.3/1 µm, 0.6/1 µm behind 150 fF) | bench, Re Z over the codes: tt +4 to +246, +61 to +305, +116 to +363 Ω; ss_hot +277 to +1616 Ω, notch missing at 1 to 3 codes; ss_cold −378 to −117, −294 to −51, −201 to +22 Ω; ff_cold −174 to −36, −97 to +23, −33 to +77 Ω | the shunt shifts the loss but does not narrow the spread; hot corners rise with the uncascoded integrator's loss |
+| 7 | as 6, diode 4/3 of xm7, with an AC-coupled triode NMOS shunt whose gate sits on the bias diode vcd (none, 0.3/1 µm, 0.6/1 µm behind 150 fF) | bench, Re Z over the codes: tt +4 to +246, +61 to +305, +116 to +363 Ω; ss_hot +277 to +1616 Ω, notch missing at 1 to 3 codes; ss_cold −378 to −117, −294 to −51, −201 to +22 Ω; ff_cold −174 to −36, −97 to +23, −33 to +77 Ω | the shunt shifts the loss but does not narrow the spread |
 | 8 | as 7 with the cascode back (xm6 10 µm on its own replica bias), xp4 at 0.5 µm | scratch, code-8 current: Re Z at 1 GHz 66 to 128 Ω, at f0 −170 (tt), +345 (ss_hot), −117 (ss_cold), −258 Ω (ff_cold); port gds 158 + 128 µS at tt; xm4 64 mV below vdsat at ss_cold | the port conductance and the lag still dominate |
 | 9 | NMOS differential pair at the input, X driving xm7 directly and xpa through a coupling cap | scratch: the tail runs in triode at tt and ss_cold with a replica reference; with an ideal reference and a wider tail, Re Z 387 Ω at 1 GHz at tt, 166 nH at 2 GHz, f_self 2.7 GHz | no headroom for the pair; by a hand estimate the loss at 1 GHz is the sum of X's conductance, the port's drain conductance and the feed-through of X to the port through the output devices' gate-to-drain capacitance |
 | 10 | committed cell without its shunt, xpa's gate bootstrapped from s6 (a 3 or 4 µm cap against 96 fF to vdd, so that xpa cancels most of the port's drain conductance) | scratch, tt: Re Z at 5 GHz −145 Ω without the coupling, −278 and −369 Ω with it; f_self 7.47, 6.83 and 6.46 GHz | confirms the size of the conductance term; with it gone the lag is left alone |
-| 11 | committed loop at 0.7 of the current, the rppd shunt replaced by a triode NMOS at 0.13 µm whose gate sits on vcd, behind 337 fF | scratch, codes 1, 8 and 15: no notch at most points with 3 and 5 µm; with 8 µm, tt −575 to −429 Ω, ss_hot −447 to +473 Ω, ss_cold notch only at code 15 (−897 Ω), ff_cold −670 to −129 Ω | the triode's conductance follows the code, the lag and the drain conductance do not follow it in the same way |
+| 11 | committed loop at 0.7 of the current, the rppd shunt replaced by a triode NMOS at 0.13 µm whose gate sits on vcd, behind 337 fF | scratch, codes 1, 8 and 15: no notch at most points with 3 and 5 µm; with 8 µm, tt −575 to −429 Ω, ss_hot −447 to +473 Ω, ss_cold notch only at code 15 (−897 Ω), ff_cold −670 to −129 Ω | the loss stays negative at most corners and codes and changes sign over the codes at ss_hot |
 
 Only attempt 6 and its variants moved a budget: f_self rose from 1.15 to about 1.35·f0, with no port shunt. None beats the committed cell at the corners, because their loss changes sign between ss_cold and ss_hot.
 
@@ -72,4 +72,4 @@ Only attempt 6 and its variants moved a budget: f_self rose from 1.15 to about 1
 
 Not done. The committed ai52 and C52 stay as they are, and the trap52 rows stay on the pending list.
 
-A form that holds the window needs a port conductance below about 20 µS while it carries the class-A current of the current line, and that is out of reach of this kit's output devices at the capacitance f_self allows. Before ai52 is redrawn, revisit these together in the plan: the current line (output DC at least 0.28 mA at the lowest trimmed code), the loss window at X0 1250 to 1400 Ω, and f_self of 1.5·f0 or more. If the current line is kept, the loss can only be held by a cancelling term that tracks the output devices' conductance rather than the loop's lag.
+A form that holds the window needs a port conductance below about 20 µS while it carries the class-A current of the current line, and that is out of reach of this kit's output devices at the capacitance f_self allows. Before ai52 is redrawn, revisit these together in the plan: the current line (output DC at least 0.28 mA at the lowest trimmed code), the loss window at X0 1250 to 1400 Ω, and f_self of 1.5·f0 or more. If the current line is kept, the window needs a cancelling term that tracks the output devices' conductance over the corners, which the loop's lag does not do (see the gds table above).
