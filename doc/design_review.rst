@@ -286,7 +286,8 @@ budget.
      - layout
      - A two-dimensional common-centroid array with dummies, aspect at most 3:1.
        Drawn as 9 by 13 units, 98 um by 164 um (note "Drawn tuning DAC").
-     - ``tdac_array`` on the pending list.
+     - ``signoff run signoff/tdac.toml``: DRC, LVS and the ``dac_step`` row on
+       the extracted array; its ``area_um2`` figure (16 049 um²).
    * - 35
      - The reference bench's operating point came from ngspice's transient
        fallback, which leaves a self-biased cell wherever the fallback put it. The

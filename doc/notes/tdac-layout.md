@@ -68,6 +68,8 @@ Every device is drawn with the fingers the schematic gives it, so the extracted 
 | ss_hot (1.08 V, 85 °C) | 1.8562 uA | 1.8562 uA |
 | ff_cold (1.32 V, −40 °C) | 1.8875 uA | 1.8875 uA |
 
+The configuration also holds the drawn area. The row `tdac_area` takes the bounding box that LVS reports (16 049 um²) against 20 000 um², and the planted fault tests/faults/tdac_spread_units.patch, which sets the units 12 um apart, must fail it. `signoff run signoff/tdac.toml -j 1` with both ended SIGNOFF PASS (6 checks passed, the fault included).
+
 The schematic column comes from `signoff sim signoff/tdac.toml dac --corner tt,ss_hot,ff_cold --schematic`. The bench takes an operating point at each code, so the extracted capacitance does not move it.
 
 ## Extracted capacitance
