@@ -1,6 +1,6 @@
 # Trap budget on node D as built
 
-The inductors are sized to the budget that ideal traps leave on the peaked node D. The budget was measured on the model before either inductor was redesigned. `signoff sim signoff/tafnotch.toml tolerance --corner tt,ss_hot,ss_cold,ff_cold --samples 0` gave the blocks (drawn leaves extracted), and `python3 -m sweep.trap_budget doc/trap_budget.md build/sweep-tolerance` hung ideal series traps on them. That record lists every point. One trap is scanned while the other is held, with trap52 as the drawn leaf reads at tt (X0 1457 ohm, Q 4.4, f_self 1.15 f0) and trap24 at its budget below.
+The inductors are sized to the budget that ideal traps leave on the peaked node D. The budget was measured on the model before either inductor was redesigned. `signoff sim signoff/tafnotch.toml tolerance --corner tt,ss_hot,ss_cold,ff_cold --samples 0` gave the blocks (drawn leaves extracted), and `python3 -m sweep.trap_budget doc/trap_budget.md build/sweep-tolerance` hung ideal series traps on them. That record lists every point. One trap is scanned while the other is held, with trap52 as the drawn leaf read at tt with the one-row DAC (X0 1457 ohm, Q 4.4, f_self 1.15 f0) and trap24 at its budget below.
 
 ## trap24
 
