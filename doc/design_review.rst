@@ -266,7 +266,9 @@ budget.
        points, so that half a DAC step plus 3 sigma can be held against it (note
        "Node D: the peaked load and the notch tolerance it leaves").
      - ``tolerance`` bench in ``signoff run``; ``tests/test_tolerance.py``;
-       ``make sweep`` writes ``doc/tolerance_scan.md``.
+       ``make sweep`` writes ``doc/tolerance_scan.md`` and, for each trap's
+       reactance, self-resonance and Q on node D as built, ``doc/trap_budget.md``
+       (note "Trap budget on node D as built").
    * - 33
      - trap52's loss at its notch exceeds node D's impedance there, and the bench's
        Q divided by the inductor's own reactance.
