@@ -48,9 +48,28 @@ In a scratch deck of ai52 alone (described under Attempts) with an ideal source 
 
 The PMOS half of a push-pull port needs a gate signal in phase with the mirror node y. Taken from y through a coupling cap, it loads y and lowers the mirror pole (attempt 1). Taken from a complementary PMOS mirror, it adds a second lag of the same size (attempt 2). A mirror-free input (a differential pair) has no room at ss_cold: the pair, its tail and the 0.15 V swing need more than the 1.08 V supply leaves above the port's window, which is about 0.4 to 0.63 V by a hand estimate (attempt 9).
 
+### A cascoded port has no headroom at ss_cold
+
+A cascode takes a device's conductance off the port wherever the cascode saturates. With an NMOS cascode on xm7, the output side conducts 8 to 26 µS at every corner (attempts 12, 13 and 15), against 80 to 130 µS for xm7 alone, and up to 64 µS where a level shift pushes the cascode into triode. The feed side is the problem. The port sits at xm4's gate, 0.64 V at ff_cold to 0.76 V at ss_hot, so the PMOS feed has only 0.32 to 0.34 V under vdd at the slow corners. PSP gives these devices a saturation voltage of 0.17 to 0.32 V at the port current. In attempt 14 at ss_cold, code 8:
+
+| device | size | vdss |
+|---|---|---|
+| xpa, feed | 18 µm, 0.26 µm | 233 mV |
+| xpac, feed cascode | 12 µm, 0.13 µm | 225 mV |
+| xm7c, output cascode | 12 µm, 0.13 µm | 169 mV |
+| xm7, output | 6 µm, 0.13 µm | 217 mV |
+
+The four take 0.84 V of the 1.08 V supply, which leaves 0.24 V for four margins of 100 mV and a swing of 0.15 V peak. A level shift at xm4's gate moves the port but adds no headroom, so one side runs near or into triode at some corner. Devices of lower density would bring vdss down to about 0.12 V, but at four to six times the width, and two such drains on the port exceed the 10 to 17 fF that f_self allows. An uncascoded feed at 1 µm (attempt 15) conducts 23 to 64 µS where it saturates, but it needs 0.37 V at ss_hot and falls into triode there (377 µS), and its 490 to 550 fF of gate capacitance lands on IT.
+
+Where the port conductance did come down to 41 to 79 µS (attempt 15 at tt, ss_cold and ff_cold), Re Z at 5.25 GHz went to −300 to −870 Ω. The lag is then left alone, and the larger drains brought f_self down to 5.5 GHz at tt and 3.9 GHz at ss_cold, which raises it further. Cutting the conductance at its source therefore closes nothing by itself. It needs a lead term that tracks the lag, and a port capacitance that puts f_self at 1.5·f0 or more, and the cascoded forms gave neither.
+
+The gain boosting in "Analysis and Design of Two Low-Power Ultra-Wideband CMOS Low-Noise Amplifiers With Out-Band Rejection" (Sec. III.C, eqs. 14 to 17) cascodes the input transconductor (M4 with M6), as ai52 already does. It lowers the series loss of eq. 17, but the parallel conductance G_p of eq. 14 still holds g_ds7 of the output device, which is the term at issue here.
+
 ## Attempts
 
 Every figure is from the schematic. "Bench" is the trap52 testbench with the cell under test copied into ip/ai52.sp: `signoff sim signoff/tafnotch.toml trap52 --corner C --schematic --samples 0`, C52 unchanged at 3.65 µm. "Scratch" is ai52 alone at the locked corner models: IT sunk by an ideal 67.4 µA source (53.8 and 79 µA for codes 1 and 15) with the DAC's output network (80 Ω and 37 fF, plus 21 fF) on IT, a 1 A AC current into the port with 5 fF of wire, and an ideal C52 of 23 fF (20.6 fF for the committed cell). Margins are PSP's vds − vdss at the operating point.
+
+Rows 12 to 17 were run on the bench at all four corners (`--corner tt,ss_hot,ss_cold,ff_cold -j 2`), schematic, with no port shunt. Their code-8 figures are listed as tt / ss_hot / ss_cold / ff_cold. Re Z at 5.25 GHz and f_self belong to the inductor alone (port voltage over the current through C52), from an .ac run of the bench's own netlist. G is the port conductance from PSP's gm and gds at the operating point, with a cascode counted as gds_c·gds_m/(gm_c + gds_c + gds_m).
 
 | # | form | figures | why it failed |
 |---|---|---|---|
@@ -65,11 +84,32 @@ Every figure is from the schematic. "Bench" is the trap52 testbench with the cel
 | 9 | NMOS differential pair at the input, X driving xm7 directly and xpa through a coupling cap | scratch: the tail runs in triode at tt and ss_cold with a replica reference; with an ideal reference and a wider tail, Re Z 387 Ω at 1 GHz at tt, 166 nH at 2 GHz, f_self 2.7 GHz | no headroom for the pair; by a hand estimate the loss at 1 GHz is the sum of X's conductance, the port's drain conductance and the feed-through of X to the port through the output devices' gate-to-drain capacitance |
 | 10 | committed cell without its shunt, xpa's gate bootstrapped from s6 (a 3 or 4 µm cap against 96 fF to vdd, so that xpa cancels most of the port's drain conductance) | scratch, tt: Re Z at 5 GHz −145 Ω without the coupling, −278 and −369 Ω with it; f_self 7.47, 6.83 and 6.46 GHz | confirms the size of the conductance term; with it gone the lag is left alone |
 | 11 | committed loop at 0.7 of the current, the rppd shunt replaced by a triode NMOS at 0.13 µm whose gate sits on vcd, behind 337 fF | scratch, codes 1, 8 and 15: no notch at most points with 3 and 5 µm; with 8 µm, tt −575 to −429 Ω, ss_hot −447 to +473 Ω, ss_cold notch only at code 15 (−897 Ω), ff_cold −670 to −129 Ω | the loss stays negative at most corners and codes and changes sign over the codes at ss_hot |
+| 12 | committed loop without its shunt, NMOS cascode xm7c (10 µm, 0.13 µm, gate on vc) under the port, feed xpa at 0.5 µm (36 µm) | bench: no notch at tt, ss_hot or ff_cold; ss_cold 7 of 16 codes at 3.17 to 3.42 GHz (Re Z −1327 to +1901 Ω). G 102 / 760 / 118 / 65 µS, Re Z at 5.25 GHz −853 / +168 / −251 / −294 Ω, f_self 5.83 / none / 3.81 / 6.87 GHz | xm7 keeps only 18 mV above vdsat at tt and falls to −54 mV at ss_cold, the feed runs in triode at ss_hot, and the lag is left without its balancing term |
+| 13 | as 12 with xm7c at 12 µm and a cascoded feed: xpa (18 µm, 0.26 µm) under xpac (12 µm, 0.13 µm), whose gate sits at 0.15 V from a 22 µA copy of IT into 7 kΩ | bench: no notch at any code or corner. G 97 / 221 / 100 / 35 µS, Re Z −568 / −1360 / −977 / −365 Ω, f_self 6.22 / 4.78 / 4.70 / 6.69 GHz | xpa and xpac both run in triode at tt, ss_hot and ss_cold (down to −222 mV), because the port at xm4's gate leaves 0.33 to 0.5 V for the feed |
+| 14 | as 13 with a 0.2 V level shift at the input (22 µA from IT through 9 kΩ into the port, 96 fF across it) and xpac's gate on ground | bench: no notch at tt, ss_cold or ff_cold; ss_hot 7 of 16 codes at 3.16 to 3.51 GHz. Port 0.51 / 0.58 / 0.62 / 0.48 V, G 75 / 136 / 47 / 75 µS, Re Z −907 / +55 / −925 / −529 Ω, f_self 5.86 / 3.38 / 4.43 / 6.34 GHz | the shift moves the shortage to the NMOS side (xm7c −49 mV at tt, −96 mV at ff_cold), and xpac stays 3 to 67 mV into triode at tt and the slow corners |
+| 15 | as 12 with xm7c at 12 µm and an uncascoded long feed, xpa 60 µm at 1 µm | bench: no notch at tt or ff_cold; ss_hot 2 and ss_cold 5 of 16 codes, all below 3.5 GHz. G 64 / 398 / 79 / 41 µS, Re Z −872 / +59 / −299 / −411 Ω, f_self 5.52 / none / 3.87 / 6.29 GHz | the feed falls into triode at ss_hot (−73 mV), its drain lowers f_self and its gate puts about 500 fF on IT; with the conductance cut, the lag is left alone |
+| 16 | as 15 with a 0.15 V level shift at the input (22 µA through 6.8 kΩ, 96 fF across it) | bench: no notch at tt, ss_hot or ff_cold; ss_cold 7 of 16 codes at 3.0 to 3.2 GHz. G 64 / 264 / 55 / 66 µS, Re Z −1291 / +62 / −194 / −635 Ω, f_self 5.23 / none / 3.56 / 5.96 GHz | xm7c runs in triode at tt and ff_cold (−2 and −57 mV); at ss_hot the loop's DC point moves (x at 0.17 V) and xm4, xm6 and xm5 fall 195 to 234 mV into triode |
+| 17 | feed off the port: xm7c and the committed xpa on an inner node z, coupled to the port by 15 fF, with DC through 6.8 kΩ that carries 22 µA from IT, so z sits 0.15 V under the port | bench: tt 3 of 16 codes at 4.34 to 4.55 GHz (Re Z −1330 to −728 Ω), ss_hot 1 and ss_cold 7 codes below 3.4 GHz, ff_cold none. Re Z at 5.25 GHz −2202 / +189 / −609 / −1569 Ω, f_self 5.11 / none / 3.87 / 5.55 GHz, Re Z at 1 GHz 244 Ω at tt | the resistor conducts beside the small tap, the tap halves the output transconductance so the inductance rises and f_self falls, and the loop's DC point moves at ss_hot as in 16 |
 
-Only attempt 6 and its variants moved a budget: f_self rose from 1.15 to about 1.35·f0, with no port shunt. None beats the committed cell at the corners, because their loss changes sign between ss_cold and ss_hot.
+Only attempt 6 and its variants moved a budget: f_self rose from 1.15 to about 1.35·f0, with no port shunt. None beats the committed cell at the corners, because their loss changes sign between ss_cold and ss_hot. Attempts 12 to 17 brought the port conductance at code 8 down to 35 to 79 µS at some corners, against 178 to 411 µS for the committed cell, but none formed a notch above 4.6 GHz at any corner.
 
 ## Fix
 
 Not done. The committed ai52 and C52 stay as they are, and the trap52 rows stay on the pending list.
 
 A form that holds the window needs a port conductance below about 20 µS while it carries the class-A current of the current line, and that is out of reach of this kit's output devices at the capacitance f_self allows. Before ai52 is redrawn, revisit these together in the plan: the current line (output DC at least 0.28 mA at the lowest trimmed code), the loss window at X0 1250 to 1400 Ω, and f_self of 1.5·f0 or more. If the current line is kept, the window needs a cancelling term that tracks the output devices' conductance over the corners, which the loop's lag does not do (see the gds table above).
+
+The committed cell is still the best form on the bench. Against the budget, from the schematic (`trap52` and `trap52_margins` at the four corners, C52 at 3.65 µm, figures as tt / ss_hot / ss_cold / ff_cold):
+
+| budget | target | committed ai52 |
+|---|---|---|
+| X0 at code 8, tt | 1250 to 1400 Ω | 1258 Ω, at 6.15 GHz |
+| f_self/f0 at code 8 | 1.5 to 1.8 | 1.17 / no notch / 1.18 / 1.15 |
+| Re Z over the 16 codes | 35 to 90 Ω, no shunt sized for one corner | 69 to 145 / no notch / 354 to 605 / −93 to +112 Ω, with the rppd shunt |
+| signal devices above vdsat at ss_cold | 100 mV | xm4 −11 to −21 mV, and the bias device xpc −126 mV |
+| output DC at code 0 | 0.28 mA | 294 / 281 / 174 / 272 µA |
+| trap supply over output current, code 8 | at most 2 for the inductor | 1.32 mA over 374 µA at tt, DAC included |
+| 5.25 GHz between codes 1 and 14 | spare_lo and spare_hi positive | spare_lo −6.0 % at tt and −10.4 % at ff_cold, spare_hi −4.2 % at ss_cold |
+| f0 steps | at most 2.4 %, monotonic | 0.7 to 1.8 / no notch / 0.9 to 1.8 / 1.2 to 2.1 %, monotonic |
+
+Attempts 12 to 17 show that the port cannot be cascoded on both sides at 1.08 V with 100 mV margins and 0.15 V of swing (section "A cascoded port has no headroom at ss_cold"). One cascoded side and one long feed reaches 41 to 79 µS at three corners, mostly above the 16 to 50 µS that the window allows, and 398 µS at ss_hot. Two things were not tried and are left for the next form. The first is a lead term that tracks the lag, for example a small capacitance from xm5's gate to the port, sized near C_y·gm5/gmd so that it follows the mirror pole over corners and codes. The second is a DC point of the loop that holds at ss_hot, where x falls to 0.17 V once the port current rises.
