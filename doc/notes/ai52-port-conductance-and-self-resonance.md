@@ -69,7 +69,7 @@ The gain boosting in "Analysis and Design of Two Low-Power Ultra-Wideband CMOS L
 
 Every figure is from the schematic. "Bench" is the trap52 testbench with the cell under test copied into ip/ai52.sp: `signoff sim signoff/tafnotch.toml trap52 --corner C --schematic --samples 0`, C52 unchanged at 3.65 µm. "Scratch" is ai52 alone at the locked corner models: IT sunk by an ideal 67.4 µA source (53.8 and 79 µA for codes 1 and 15) with the DAC's output network (80 Ω and 37 fF, plus 21 fF) on IT, a 1 A AC current into the port with 5 fF of wire, and an ideal C52 of 23 fF (20.6 fF for the committed cell). Margins are PSP's vds − vdss at the operating point.
 
-Rows 12 to 18 were run on the bench at all four corners (`--corner tt,ss_hot,ss_cold,ff_cold -j 2`), schematic, with no port shunt. Their code-8 figures are listed as tt / ss_hot / ss_cold / ff_cold. Re Z at 5.25 GHz and f_self belong to the inductor alone (port voltage over the current through C52), from an .ac run of the bench's own netlist. G is the port conductance from PSP's gm and gds at the operating point, with a cascode counted as gds_c·gds_m/(gm_c + gds_c + gds_m).
+Rows 12 to 19 were run on the bench at all four corners (`--corner tt,ss_hot,ss_cold,ff_cold -j 2`), schematic, with no port shunt. Their code-8 figures are listed as tt / ss_hot / ss_cold / ff_cold. Re Z at 5.25 GHz and f_self belong to the inductor alone (port voltage over the current through C52), from an .ac run of the bench's own netlist. G is the port conductance from PSP's gm and gds at the operating point, with a cascode counted as gds_c·gds_m/(gm_c + gds_c + gds_m).
 
 | # | form | figures | why it failed |
 |---|---|---|---|
@@ -91,8 +91,9 @@ Rows 12 to 18 were run on the bench at all four corners (`--corner tt,ss_hot,ss_
 | 16 | as 15 with a 0.15 V level shift at the input (22 µA through 6.8 kΩ, 96 fF across it) | bench: no notch at tt, ss_hot or ff_cold; ss_cold 7 of 16 codes at 3.0 to 3.2 GHz. G 64 / 264 / 55 / 66 µS, Re Z −1291 / +62 / −194 / −635 Ω, f_self 5.23 / none / 3.56 / 5.96 GHz | xm7c runs in triode at tt and ff_cold (−2 and −57 mV); at ss_hot the loop's DC point moves (x at 0.17 V) and xm4, xm6 and xm5 fall 195 to 234 mV into triode |
 | 17 | feed off the port: xm7c and the committed xpa on an inner node z, coupled to the port by 15 fF, with DC through 6.8 kΩ that carries 22 µA from IT, so z sits 0.15 V under the port | bench: tt 3 of 16 codes at 4.34 to 4.55 GHz (Re Z −1330 to −728 Ω), ss_hot 1 and ss_cold 7 codes below 3.4 GHz, ff_cold none. Re Z at 5.25 GHz −2202 / +189 / −609 / −1569 Ω, f_self 5.11 / none / 3.87 / 5.55 GHz, Re Z at 1 GHz 244 Ω at tt | the resistor conducts beside the small tap, the tap halves the output transconductance so the inductance rises and f_self falls, and the loop's DC point moves at ss_hot as in 16 |
 | 18 | committed cell without its shunt, with a cap_cmim from xm5's gate to the port as a lead on the mirror's lag (none, about 4, 7 and 12 fF) | bench: no notch at ff_cold with any of them, and none at tt below 12 fF, where 9 codes notch with Re Z −1254 to −429 Ω. Re Z at 5.25 GHz −231, −335, −477 and −844 Ω at tt, −3756, +1127, +729 and +516 Ω at ss_hot, −1135, −1744, −1615 and −759 Ω at ss_cold, −160, −220, −292 and −435 Ω at ff_cold; f_self at tt 7.32, 6.75, 6.34 and 5.91 GHz | the port's own swing reaches xm5's gate through the cap, and the negative conductance it adds there outweighs the lead; the cap also adds to the port capacitance |
+| 19 | committed loop with the rppd shunt replaced by a triode NMOS (0.13 µm, 1, 1.5 and 2 µm) behind the same 15 µm cap_cmim, its gate on a filtered replica of y (xm5 and xmd at 1/8 into a diode, 20 kΩ and 54 fF), so that its conductance follows the mirror's overdrive | bench at 2 µm: tt Re Z 66 / 167 / 281 / 425 / 573 Ω at codes 0 / 4 / 8 / 12 / 15, ss_hot no notch, ss_cold 11 to 588 Ω, ff_cold −235 to +107 Ω; f_self/f0 1.14 to 1.18. At 1.5 µm tt −492 to +33 Ω, ss_hot notch at 4 codes, ss_cold −627 to +14 Ω, ff_cold −864 to −396 Ω. At 1 µm no notch at ff_cold and negative loss at most codes elsewhere | the shunt's term grows about 500 Ω from code 0 to code 15 while the lag does not, so it tracks neither the codes nor ff_cold, and ss_hot still loses its notch |
 
-Only attempt 6 and its variants moved a budget: f_self rose from 1.15 to about 1.35·f0, with no port shunt. None beats the committed cell at the corners, because their loss changes sign between ss_cold and ss_hot. Attempts 12 to 17 brought the port conductance at code 8 down to 35 to 79 µS at some corners, against 178 to 411 µS for the committed cell, but none formed a notch above 4.6 GHz at any corner. The lead of attempt 18 made the loss more negative at tt and ff_cold at every size.
+Only attempt 6 and its variants moved a budget: f_self rose from 1.15 to about 1.35·f0, with no port shunt. None beats the committed cell at the corners, because their loss changes sign between ss_cold and ss_hot. Attempts 12 to 17 brought the port conductance at code 8 down to 35 to 79 µS at some corners, against 178 to 411 µS for the committed cell, but none formed a notch above 4.6 GHz at any corner. The lead of attempt 18 made the loss more negative at tt and ff_cold at every size. A triode shunt biased at the mirror's own overdrive (attempt 19) tracks the corners at code 15 (573 Ω at tt, 588 Ω at ss_cold) but spreads by about 500 Ω over the codes.
 
 ## Fix
 
