@@ -69,7 +69,7 @@ The gain boosting in "Analysis and Design of Two Low-Power Ultra-Wideband CMOS L
 
 Every figure is from the schematic. "Bench" is the trap52 testbench with the cell under test copied into ip/ai52.sp: `signoff sim signoff/tafnotch.toml trap52 --corner C --schematic --samples 0`, C52 unchanged at 3.65 µm. "Scratch" is ai52 alone at the locked corner models: IT sunk by an ideal 67.4 µA source (53.8 and 79 µA for codes 1 and 15) with the DAC's output network (80 Ω and 37 fF, plus 21 fF) on IT, a 1 A AC current into the port with 5 fF of wire, and an ideal C52 of 23 fF (20.6 fF for the committed cell). Margins are PSP's vds − vdss at the operating point.
 
-Rows 12 to 19 were run on the bench at all four corners (`--corner tt,ss_hot,ss_cold,ff_cold -j 2`), schematic, with no port shunt. Their code-8 figures are listed as tt / ss_hot / ss_cold / ff_cold. Re Z at 5.25 GHz and f_self belong to the inductor alone (port voltage over the current through C52), from an .ac run of the bench's own netlist. G is the port conductance from PSP's gm and gds at the operating point, with a cascode counted as gds_c·gds_m/(gm_c + gds_c + gds_m).
+Rows 12 to 19 were run on the bench at all four corners (`--corner tt,ss_hot,ss_cold,ff_cold -j 2`), schematic, with no rppd port shunt. Their code-8 figures are listed as tt / ss_hot / ss_cold / ff_cold. Re Z at 5.25 GHz and f_self belong to the inductor alone (port voltage over the current through C52), from an .ac run of the bench's own netlist. G is the port conductance from PSP's gm and gds at the operating point, with a cascode counted as gds_c·gds_m/(gm_c + gds_c + gds_m).
 
 | # | form | figures | why it failed |
 |---|---|---|---|
