@@ -90,7 +90,7 @@ Rows 12 to 19 were run on the bench at all four corners (`--corner tt,ss_hot,ss_
 | 15 | as 12 with xm7c at 12 µm and an uncascoded long feed, xpa 60 µm at 1 µm | bench: no notch at tt or ff_cold; ss_hot 2 and ss_cold 5 of 16 codes, all below 3.5 GHz. G 64 / 398 / 79 / 41 µS, Re Z −872 / +59 / −299 / −411 Ω, f_self 5.52 / none / 3.87 / 6.29 GHz | the feed falls into triode at ss_hot (−73 mV), its drain lowers f_self and its gate puts about 500 fF on IT; with the conductance cut, the lag is left alone |
 | 16 | as 15 with a 0.15 V level shift at the input (22 µA through 6.8 kΩ, 96 fF across it) | bench: no notch at tt, ss_hot or ff_cold; ss_cold 7 of 16 codes at 3.0 to 3.2 GHz. G 64 / 264 / 55 / 66 µS, Re Z −1291 / +62 / −194 / −635 Ω, f_self 5.23 / none / 3.56 / 5.96 GHz | xm7c runs in triode at tt and ff_cold (−2 and −57 mV); at ss_hot the loop's DC point moves (x at 0.17 V) and xm4, xm6 and xm5 fall 195 to 234 mV into triode |
 | 17 | feed off the port: xm7c and the committed xpa on an inner node z, coupled to the port by 15 fF, with DC through 6.8 kΩ that carries 22 µA from IT, so z sits 0.15 V under the port | bench: tt 3 of 16 codes at 4.34 to 4.55 GHz (Re Z −1330 to −728 Ω), ss_hot 1 and ss_cold 7 codes below 3.4 GHz, ff_cold none. Re Z at 5.25 GHz −2202 / +189 / −609 / −1569 Ω, f_self 5.11 / none / 3.87 / 5.55 GHz, Re Z at 1 GHz 244 Ω at tt | the resistor conducts beside the small tap, the tap halves the output transconductance so the inductance rises and f_self falls, and the loop's DC point moves at ss_hot as in 16 |
-| 18 | committed cell without its shunt, with a cap_cmim from xm5's gate to the port as a lead on the mirror's lag (none, about 4, 7 and 12 fF) | bench: no notch at ff_cold with any of them, and none at tt below 12 fF, where 9 codes notch with Re Z −1254 to −429 Ω. Re Z at 5.25 GHz −231, −335, −477 and −844 Ω at tt, −3756, +1127, +729 and +516 Ω at ss_hot, −1135, −1744, −1615 and −759 Ω at ss_cold, −160, −220, −292 and −435 Ω at ff_cold; f_self at tt 7.32, 6.75, 6.34 and 5.91 GHz | the port's own swing reaches xm5's gate through the cap, and the negative conductance it adds there outweighs the lead; the cap also adds to the port capacitance |
+| 18 | committed cell without its shunt, with a cap_cmim from xm5's gate to the port as a lead on the mirror's lag (none, about 4, 7 and 12 fF) | bench: no notch at ff_cold with any of them, and none at tt below 12 fF, where 9 codes notch with Re Z −1254 to −429 Ω. Re Z at 5.25 GHz −231, −335, −477 and −844 Ω at tt, −3756, +1127, +729 and +516 Ω at ss_hot, −1135, −1744, −1615 and −759 Ω at ss_cold, −160, −220, −292 and −435 Ω at ff_cold; f_self at tt 7.32, 6.75, 6.34 and 5.91 GHz. An ideal 2 or 5 fF from x, y or s6 to the port instead, tt: −268 to −407 Ω at 5.25 GHz, f_self 6.5 to 7.0 GHz | every cap onto the port lowers f_self, and the lag's rise outweighs the lead; the port's own swing also reaches xm5's gate through the cap |
 | 19 | committed loop with the rppd shunt replaced by a triode NMOS (0.13 µm, 1, 1.5 and 2 µm) behind the same 15 µm cap_cmim, its gate on a filtered replica of y (xm5 and xmd at 1/8 into a diode, 20 kΩ and 54 fF), so that its conductance follows the mirror's overdrive | bench at 2 µm: tt Re Z 66 / 167 / 281 / 425 / 573 Ω at codes 0 / 4 / 8 / 12 / 15, ss_hot no notch, ss_cold 11 to 588 Ω, ff_cold −235 to +107 Ω; f_self/f0 1.14 to 1.18. At 1.5 µm tt −492 to +33 Ω, ss_hot notch at 4 codes, ss_cold −627 to +14 Ω, ff_cold −864 to −396 Ω. At 1 µm no notch at ff_cold and negative loss at most codes elsewhere | the shunt's term grows about 500 Ω from code 0 to code 15 while the lag does not, so it tracks neither the codes nor ff_cold, and ss_hot still loses its notch |
 
 Only attempt 6 and its variants moved a budget: f_self rose from 1.15 to about 1.35·f0, with no port shunt. None beats the committed cell at the corners, because their loss changes sign between ss_cold and ss_hot. Attempts 12 to 17 brought the port conductance at code 8 down to 35 to 79 µS at some corners, against 178 to 411 µS for the committed cell, but none formed a notch above 4.6 GHz at any corner. The lead of attempt 18 made the loss more negative at tt and ff_cold at every size. A triode shunt biased at the mirror's own overdrive (attempt 19) tracks the corners at code 15 (573 Ω at tt, 588 Ω at ss_cold) but spreads by about 500 Ω over the codes.
@@ -114,4 +114,4 @@ The committed cell is still the best form on the bench. Against the budget, from
 | 5.25 GHz between codes 1 and 14 | spare_lo and spare_hi positive | spare_lo −6.0 % at tt and −10.4 % at ff_cold, spare_hi −4.2 % at ss_cold |
 | f0 steps | at most 2.4 %, monotonic | 0.7 to 1.8 / no notch / 0.9 to 1.8 / 1.2 to 2.1 %, monotonic |
 
-Attempts 12 to 17 show that the port cannot be cascoded on both sides at 1.08 V with 100 mV margins and 0.15 V of swing (section "A cascoded port has no headroom at ss_cold"). One cascoded side and one long feed reaches 41 to 79 µS at three corners, mostly above the 16 to 50 µS that the window allows, and 398 µS at ss_hot. A lead taken from xm5's gate through a small capacitance (attempt 18) makes the loss more negative at tt and ff_cold, so the lag still has no cancelling term that tracks it. Two things are left for the next form: a lead that does not couple the port back into the loop, and a DC point of the loop that holds at ss_hot, where x falls to 0.17 V once the port current rises.
+Attempts 12 to 17 show that the port cannot be cascoded on both sides at 1.08 V with 100 mV margins and 0.15 V of swing (section "A cascoded port has no headroom at ss_cold"). One cascoded side and one long feed reaches 41 to 79 µS at three corners, mostly above the 16 to 50 µS that the window allows, and 398 µS at ss_hot. A lead taken through a small capacitance onto the port (attempt 18) makes the loss more negative, and a triode shunt at the mirror's own overdrive (attempt 19) follows the corners at code 15 but not the codes, so the lag still has no cancelling term that tracks it. Two things are left for the next form: a lead inside the loop that puts no capacitance on the port, and a DC point of the loop that holds at ss_hot, where x falls to 0.17 V once the port current rises.
