@@ -63,6 +63,8 @@ The four take 0.84 V of the 1.08 V supply, which leaves 0.24 V for four margins 
 
 Where the port conductance did come down to 41 to 79 µS (attempt 15 at tt, ss_cold and ff_cold), Re Z at 5.25 GHz went to −300 to −870 Ω. The lag is then left alone, and the larger drains brought f_self down to 5.5 GHz at tt and 3.9 GHz at ss_cold, which raises it further. Cutting the conductance at its source therefore closes nothing by itself. It needs a lead term that tracks the lag, and a port capacitance that puts f_self at 1.5·f0 or more, and the cascoded forms gave neither.
 
+The gain boosting in "Analysis and Design of Two Low-Power Ultra-Wideband CMOS Low-Noise Amplifiers With Out-Band Rejection" (Sec. III.C, eqs. 14 to 17) cascodes the input transconductor (M4 with M6), as ai52 already does. It lowers the series loss of eq. 17, but the parallel conductance G_p of eq. 14 still holds g_ds7 of the output device, which is the term at issue here.
+
 ### The lag alone
 
 To see the lag without the port devices, xpa and xm7 were replaced in a scratch copy of the cell by ideal current copies (an F source of six times xp0's current and one of xmd's current), with 3 fF on y in place of xm7's gate and 100 kΩ on the port to hold its DC level. The bench netlist then reads, at code 8 (tt needed a .nodeset to find the operating point):
@@ -75,8 +77,6 @@ To see the lag without the port devices, xpa and xm7 were replaced in a scratch 
 | ff_cold | 10.2 GHz | −74 Ω | 316 Ω |
 
 f_self at tt rose from 7.21 to 9.77 GHz, and the bench's port capacitance fell to 26 fF at ss_hot, against 55 to 59 fF for the committed cell at the other corners. The drains of the two output devices are therefore about half of the port capacitance. The lag alone changes by a factor of five over the corners, and is largest at the slow corners. A port conductance that balances it would have to follow the same factor, while the committed port's conductance moves only from 178 to 411 µS and peaks at ss_hot.
-
-The gain boosting in "Analysis and Design of Two Low-Power Ultra-Wideband CMOS Low-Noise Amplifiers With Out-Band Rejection" (Sec. III.C, eqs. 14 to 17) cascodes the input transconductor (M4 with M6), as ai52 already does. It lowers the series loss of eq. 17, but the parallel conductance G_p of eq. 14 still holds g_ds7 of the output device, which is the term at issue here.
 
 ## Attempts
 
