@@ -76,7 +76,7 @@ To see the lag without the port devices, xpa and xm7 were replaced in a scratch 
 | ss_cold | 7.52 GHz | −416 Ω | 609 Ω |
 | ff_cold | 10.2 GHz | −74 Ω | 316 Ω |
 
-f_self at tt rose from 7.21 to 9.77 GHz, and the bench's port capacitance fell to 26 fF at ss_hot, against 55 to 59 fF for the committed cell at the other corners. The drains of the two output devices are therefore about half of the port capacitance. The lag alone changes by a factor of five over the corners, and is largest at the slow corners. A port conductance that balances it would have to follow the same factor, while the committed port's conductance moves only from 178 to 411 µS and peaks at ss_hot.
+f_self at tt rose from 7.21 to 9.77 GHz, and the bench's port capacitance fell to 26 fF at ss_hot, against 55 to 59 fF for the committed cell at the other corners. The drains of the two output devices are therefore about half of the port capacitance. The lag alone changes by a factor of five over the corners at code 8, and is largest at the slow corners. Part of that is the self-resonance: the slow corners' larger inductance brings f_self down to 7.0 to 7.5 GHz, which raises a series term about twice as much as at tt. Part is the loop itself: with xm6's gate on vdd, which takes xm4 from −11 to +112 mV above vdsat at ss_cold, the ss_cold figure moved only from −416 to −361 Ω. A port conductance that balances it would have to follow the same factor, while the committed port's conductance moves only from 178 to 411 µS and peaks at ss_hot.
 
 ## Attempts
 
