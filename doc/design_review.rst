@@ -328,7 +328,12 @@ budget.
      - trap52's port cannot hold f_self at twice f0 and a DC feed device of its
        own.
      - f_self, so the loss window
-     - A port with no DC feed device of its own. Not built yet.
+     - A port with no DC feed device of its own. Not built for ai52: nineteen
+       forms were tried, and in each the port devices' own conductance (about
+       220 uS at tt, G X0^2 near 350 ohm of series loss) or, with it cascoded
+       away, the loop's lag alone left the loss far outside the window (note
+       "ai52: the port conductance keeps the loss a balance of two large
+       terms").
      - ``trap52`` bench (``f_self_ratio``, ``cport_ff``); ``trap_budgets`` on the
        pending list.
    * - 40
