@@ -13,3 +13,6 @@ The peaked load at node D (note "Node D: the peaked load and the notch tolerance
 | notch_tolerance | 0 % at tt, ss_hot and ss_cold, 0.10 % at ff_cold (2.1 % needed) | ideal traps of X0 265 / 767 ohm take the peaked node's band edges below 11 dB with both notches on target; within the 0.3 V swing budget no load found leaves them more than 1.45 % | "Node D: the peaked load and the notch tolerance it leaves" (six loads on the transistors, a load scan and a shunt scan on the model) |
 
 The same analysis runs through the trap rows. The gain-boosted gyrator sets f0 and loss through transistor terms several times larger than the result, and those terms follow the MOS corner, the supply and the signal swing. A form whose self-resonance sits near twice f0 would cut these terms to less than twice the result. The tolerance bench adds a constraint on that form: on the peaked node, traps inside the plan's reactance box leave the band edges short, so the swing budget, the reactance box or the node's droop must move before such traps can close the chain.
+
+The trap budget on the built node (note "Trap budget on node D as built") narrows this further. With ideal traps the in-band gain row stands only about 0.15 dB above its limit even for a weak trap52, so no trap point reaches the tolerance that half a DAC step needs, and no trap52 point meets its two rows and the gain row together. Nineteen ai52 port forms (note "ai52: the port conductance keeps the loss a balance of two large terms") and a drawn push-pull ai24 (note "ai24 with a push-pull port") were tried against the inductors' own budgets; none kept its rows in the whole circuit, so ip/ still holds the gain-boosted forms.
+
