@@ -50,7 +50,7 @@ Each rejection row holds only while its notch sits close to its target, so the t
 
 Every figure is the model's, with the drawn leaves extracted: before, from the blocks of `signoff sim` runs of the `model` bench; built, from the `tolerance` bench of the sign-off run. The bench prints 0 where the rows miss with both notches on target. The built node holds node D at 0.28 V peak for −23 dBm and gives today's traps three of the four rejection rows at tt, but it leaves ideal traps inside the plan's reactance box no tolerance: the peaked load and ideal traps of that X0 together take the band edges below 11 dB. The note "Node D: the peaked load and the notch tolerance it leaves" gives the scans behind this, and the choices left for the traps.
 
-The record `doc/trap_budget.md` (`make sweep`, `sweep/trap_budget.py`) scans each trap's X0, self-resonance and Q on the built node, the other trap held, with the worst of the four corners in each cell (model, drawn leaves extracted, blocks of the `tolerance` bench). trap24 at 265 Ω, f_self 2·f0 and Q 20 to 30 holds both 2.4 GHz rows on target, with the in-band gain row only 0.15 to 0.18 dB above its limit and d_max 0.80 to 0.95 %. No trap52 point of X0 600 to 2800 Ω, f_self 1.3 to 3·f0 and Q 10 to 40 meets the two 5.2 GHz rows and the gain row together; the nearest (1250 to 1400 Ω, f_self 1.5 to 1.7·f0, Q 20) misses each by less than 1 dB. The gain row is the short link of the chain on this node (note "Trap budget on node D as built").
+The record `doc/trap_budget.md` (`make sweep`, `sweep/trap_budget.py`) scans each trap's X0, self-resonance and Q on the built node, the other trap held, with the worst of the four corners in each cell (model, drawn leaves extracted, blocks of the `tolerance` bench). trap24 at 265 Ω, f_self 2·f0 and Q 20 to 30 holds both 2.4 GHz rows on target, with the in-band gain row only 0.15 to 0.18 dB above its limit and d_max 0.80 to 0.95 %. No trap52 point of X0 600 to 2800 Ω, f_self 1.3 to 3·f0 and Q 10 to 40 meets the two 5.2 GHz rows and the gain row together. The nearest (1250 to 1400 Ω, f_self 1.5 to 1.7·f0, Q 20) misses each by less than 1 dB. The gain row is the short link of the chain on this node (note "Trap budget on node D as built").
 
 ## Results
 
