@@ -62,47 +62,47 @@ From `signoff run signoff/tafnotch.toml` (report.json of 2026-12-24, verdict OPE
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
-| function_tt | ≥ 11 dB | 18.52 |  |  |  | extracted core, schematic periphery |
-| function | ≥ 11 dB | 18.52 | 17.79 | 19.06 | 18.82 | extracted core, schematic periphery |
-| gain | ≥ 11 dB | 12.06 | 12.16 | 13.36 | 12.43 | extracted core, schematic periphery |
+| function_tt | ≥ 11 dB | 18.51 |  |  |  | extracted core, schematic periphery |
+| function | ≥ 11 dB | 18.51 | 17.78 | 19.03 | 18.81 | extracted core, schematic periphery |
+| gain | ≥ 11 dB | 12.04 | 12.16 | 13.36 | 12.41 | extracted core, schematic periphery |
 | nf | ≤ 5 dB | 3.47 | 3.92 | 2.88 | 2.72 | extracted core, schematic periphery |
-| s11 | ≤ -7 dB | -9.95 | -10.04 | -10.47 | -10.23 | extracted core, schematic periphery |
-| rej_2g44 | ≥ 20 dB | 21.26 | 12.40 | 10.57 | 24.47 | extracted core, schematic periphery |
-| rej_wlan24 | ≥ 10 dB | 17.23 | 11.78 | 10.14 | 19.54 | extracted core, schematic periphery |
-| rej_5g25 | ≥ 15 dB | 10.73 | 9.37 | 9.76 | 10.02 | extracted core, schematic periphery |
-| rej_wlan52 | ≥ 8 dB | 9.73 | 8.65 | 9.02 | 8.63 | extracted core, schematic periphery |
-| compression | ≤ 1 dB | 1.50 | 0.971 | 1.24 | 1.26 | extracted core, schematic periphery |
-| stability | ≥ 1 | 19.31 | 28.60 | 26.69 | 14.38 | extracted core, schematic periphery |
-| stability_kick | ≤ 1 mV | 0.000192 | 0.00092 | 0.0821 | 0.447 | extracted core, schematic periphery |
-| startup | ≤ 1 mV | 4.27e-05 | 0.00191 | 0.000148 | 4.94e-05 | extracted core, schematic periphery |
+| s11 | ≤ -7 dB | -9.96 | -10.04 | -10.46 | -10.23 | extracted core, schematic periphery |
+| rej_2g44 | ≥ 20 dB | 20.42 | 12.35 | 10.57 | 23.23 | extracted core, schematic periphery |
+| rej_wlan24 | ≥ 10 dB | 16.82 | 11.75 | 10.15 | 19.14 | extracted core, schematic periphery |
+| rej_5g25 | ≥ 15 dB | 10.52 | 9.36 | 9.74 | 9.69 | extracted core, schematic periphery |
+| rej_wlan52 | ≥ 8 dB | 9.62 | 8.64 | 9.00 | 8.51 | extracted core, schematic periphery |
+| compression | ≤ 1 dB | 1.48 | 0.967 | 1.23 | 1.22 | extracted core, schematic periphery |
+| stability | ≥ 1 | 19.44 | 28.65 | 26.81 | 14.50 | extracted core, schematic periphery |
+| stability_kick | ≤ 1 mV | 0.000104 | 0.000909 | 0.049 | 0.0211 | extracted core, schematic periphery |
+| startup | ≤ 1 mV | 4.34e-05 | 0.0019 | 0.000157 | 0.00104 | extracted core, schematic periphery |
 | power | ≤ 13 mW | 11.87 |  |  |  | extracted core, schematic periphery |
-| model_gain | ≤ 1 dB | 0.0661 | 0.0838 | 0.0544 | 0.0223 | model |
-| rej_2g44_mc, 10 samples | ≥ 20 dB | 18.19 |  |  |  | extracted core, schematic periphery |
-| rej_wlan24_mc, 10 samples | ≥ 10 dB | 15.12 |  |  |  | extracted core, schematic periphery |
-| rej_5g25_mc, 10 samples | ≥ 15 dB | 10.17 |  |  |  | extracted core, schematic periphery |
-| rej_wlan52_mc, 10 samples | ≥ 8 dB | 9.45 |  |  |  | extracted core, schematic periphery |
-| rej_5g25_stretch | ≥ 40 dB | 10.73 | 9.37 | 9.76 | 10.02 | extracted core, schematic periphery |
-| notch_nf_cost | ≤ 0.3 dB | 1.16 | 1.16 | 1.09 | 0.889 | extracted core, schematic periphery |
-| startup_state | ≤ 10 mV | 0.000241 | 0.0137 | 0.000854 | 0.00025 | extracted core, schematic periphery |
-| blocker_2g44 | ≥ 20 dB | 15.76 | 11.56 | 9.82 | 14.11 | extracted core, schematic periphery |
-| blocker_5g25 | ≥ 15 dB | 9.13 | 9.25 | 9.40 | 6.99 | extracted core, schematic periphery |
-| desense | ≤ 1 dB | 1.03 | 0.251 | 0.466 | 1.09 | extracted core, schematic periphery |
-| rej_above | ≥ 0 dB | 10.02 | 11.07 | 11.47 | 8.46 | extracted core, schematic periphery |
+| model_gain | ≤ 1 dB | 0.0662 | 0.0839 | 0.0544 | 0.0224 | model |
+| rej_2g44_mc, 10 samples | ≥ 20 dB | 17.96 |  |  |  | extracted core, schematic periphery |
+| rej_wlan24_mc, 10 samples | ≥ 10 dB | 14.39 |  |  |  | extracted core, schematic periphery |
+| rej_5g25_mc, 10 samples | ≥ 15 dB | 9.90 |  |  |  | extracted core, schematic periphery |
+| rej_wlan52_mc, 10 samples | ≥ 8 dB | 9.30 |  |  |  | extracted core, schematic periphery |
+| rej_5g25_stretch | ≥ 40 dB | 10.52 | 9.36 | 9.74 | 9.69 | extracted core, schematic periphery |
+| notch_nf_cost | ≤ 0.3 dB | 1.16 | 1.16 | 1.09 | 0.89 | extracted core, schematic periphery |
+| startup_state | ≤ 10 mV | 0.000241 | 0.0136 | 0.000851 | 0.000252 | extracted core, schematic periphery |
+| blocker_2g44 | ≥ 20 dB | 15.66 | 11.53 | 9.82 | 14.14 | extracted core, schematic periphery |
+| blocker_5g25 | ≥ 15 dB | 9.09 | 9.24 | 9.38 | 7.16 | extracted core, schematic periphery |
+| desense | ≤ 1 dB | 1.01 | 0.248 | 0.466 | 1.08 | extracted core, schematic periphery |
+| rej_above | ≥ 0 dB | 10.13 | 11.05 | 11.45 | 8.62 | extracted core, schematic periphery |
 | relief_wlan24 | ≥ 8 dB | 9.32 | 8.66 | 8.75 | 9.45 | extracted core, schematic periphery |
 | relief_wlan52 | ≥ 5 dB | 7.19 | 8.31 | 8.38 | 5.48 | extracted core, schematic periphery |
 | notch_tolerance | ≥ 2.1 % | 0 | 0 | 0 | 0.1 | model |
-| compress_reference | ≤ 0.2 dB | 0.00381 | 0.014 | 0.00853 | 0.0113 | extracted core, schematic periphery |
-| midcode_2g44 | ≥ 20 dB | 21.03 | 12.02 | 10.37 | 23.83 | extracted core, schematic periphery |
-| midcode_wlan24 | ≥ 10 dB | 18.84 | 11.44 | 9.96 | 15.09 | extracted core, schematic periphery |
-| midcode_5g25 | ≥ 15 dB | 10.80 | 9.44 | 9.85 | 10.14 | extracted core, schematic periphery |
-| midcode_wlan52 | ≥ 8 dB | 9.93 | 8.72 | 9.11 | 8.90 | extracted core, schematic periphery |
-| trap24_sigma, 30 samples | ≤ 0.003 | 0.00664 |  |  |  | extracted core, schematic periphery |
-| trap52_sigma, 30 samples | ≤ 0.003 | 0.00755 |  |  |  | extracted core, schematic periphery |
-| trap24_step | ≤ 2.4 % | 2.22 | 1.95 | 2.28 | 2.35 | extracted core, schematic periphery |
-| trap24_monotonic | ≥ 0 % | 1.16 | 0.83 | 1.35 | 1.34 | extracted core, schematic periphery |
+| compress_reference | ≤ 0.2 dB | 0.00354 | 0.0139 | 0.00799 | 0.0115 | extracted core, schematic periphery |
+| midcode_2g44 | ≥ 20 dB | 20.34 | 11.96 | 10.37 | 22.26 | extracted core, schematic periphery |
+| midcode_wlan24 | ≥ 10 dB | 18.60 | 11.39 | 9.97 | 14.87 | extracted core, schematic periphery |
+| midcode_5g25 | ≥ 15 dB | 10.58 | 9.40 | 9.82 | 9.75 | extracted core, schematic periphery |
+| midcode_wlan52 | ≥ 8 dB | 9.80 | 8.68 | 9.09 | 8.74 | extracted core, schematic periphery |
+| trap24_sigma, 30 samples | ≤ 0.003 | 0.0071 |  |  |  | extracted core, schematic periphery |
+| trap52_sigma, 30 samples | ≤ 0.003 | 0.00805 |  |  |  | extracted core, schematic periphery |
+| trap24_step | ≤ 2.4 % | 2.21 | 1.94 | 2.28 | 2.35 | extracted core, schematic periphery |
+| trap24_monotonic | ≥ 0 % | 1.16 | 0.833 | 1.35 | 1.34 | extracted core, schematic periphery |
 | ref_startup_state | ≤ 10 mV | 0.0005 | 0.0005 | 0.0004 | 0.0005 | extracted core, schematic periphery |
-| ref_chain_24, 30 samples | ≤ 0.006 | 0.004 |  |  |  | extracted core, schematic periphery |
-| ref_chain_52, 30 samples | ≤ 0.006 | 0.00528 |  |  |  | extracted core, schematic periphery |
+| ref_chain_24, 30 samples | ≤ 0.006 | 0.00496 |  |  |  | extracted core, schematic periphery |
+| ref_chain_52, 30 samples | ≤ 0.006 | 0.00345 |  |  |  | extracted core, schematic periphery |
 
 Drawn leaves, extracted (capacitance only): ai24, ai52, tdac, gm_pair; every other block is its schematic.
 
@@ -119,7 +119,7 @@ make demo    # every whole-circuit bench at the typical corner, side by side, th
 make test    # what CI runs: pytest, the block benches at tt, then signoff run on every configuration
 ```
 
-`.ci/run` is the CI entry point. It checks the tools, prints `signoff/pending`, runs `make test` and prints its wall time, the time of each step and the core-seconds of each whole-circuit bench. On 8 cores, from a clean clone with an empty HOME, it took 2970 s, of which 2845 s were the whole-circuit `signoff run`, so CI runs past its 30-minute aim. The kick bench sets that time: 64 transients of 25 ns at a 3 ps step take about 39 minutes a corner on one core (9312 core-seconds over the four corners, against 1221 for func, the next). The transient grew from 15 ns with the peaked node D, whose trap loop modes ring longer (note "The kick rings longer on the peaked node D").
+`.ci/run` is the CI entry point. It checks the tools, prints `signoff/pending`, runs `make test` and prints its wall time, the time of each step and the core-seconds of each whole-circuit bench. On 8 cores, from a clean clone with an empty HOME, it took 2102 s, of which 2007 s were the whole-circuit `signoff run`, so CI runs past its 30-minute aim. The kick bench sets that time: 64 transients of 25 ns at a 3 ps step take about 26 minutes a corner on one core (6317 core-seconds over the four corners, against 1087 for func, the next). The transient grew from 15 ns with the peaked node D, whose trap loop modes ring longer (note "The kick rings longer on the peaked node D").
 
 While you design, run one bench at one corner:
 

@@ -36,47 +36,47 @@ The source column names the netlists behind a figure. The drawn leaves (ai24, ai
 
 | row | condition | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|---|
-| function_tt | wanted 4 GHz tone gain in the three-tone transient, typical corner | ≥ 11 dB | 18.52 |  |  |  | extracted core, schematic periphery |
-| function | wanted 4 GHz tone gain in the three-tone transient | ≥ 11 dB | 18.52 | 17.79 | 19.06 | 18.82 | extracted core, schematic periphery |
-| gain | least gain from 3.1 to 4.8 GHz, mixer-input voltage over the source's available voltage | ≥ 11 dB | 12.06 | 12.16 | 13.36 | 12.43 | extracted core, schematic periphery |
+| function_tt | wanted 4 GHz tone gain in the three-tone transient, typical corner | ≥ 11 dB | 18.51 |  |  |  | extracted core, schematic periphery |
+| function | wanted 4 GHz tone gain in the three-tone transient | ≥ 11 dB | 18.51 | 17.78 | 19.03 | 18.81 | extracted core, schematic periphery |
+| gain | least gain from 3.1 to 4.8 GHz, mixer-input voltage over the source's available voltage | ≥ 11 dB | 12.04 | 12.16 | 13.36 | 12.41 | extracted core, schematic periphery |
 | nf | noise figure at 4 GHz from .noise | ≤ 5 dB | 3.47 | 3.92 | 2.88 | 2.72 | extracted core, schematic periphery |
-| s11 | largest S11 from 3.1 to 4.8 GHz | ≤ -7 dB | -9.95 | -10.04 | -10.47 | -10.23 | extracted core, schematic periphery |
-| rej_2g44 | rejection at 2.44 GHz relative to gain at 4 GHz, after trim | ≥ 20 dB | 21.26 | 12.40 | 10.57 | 24.47 | extracted core, schematic periphery |
-| rej_wlan24 | least rejection across 2.40 to 2.48 GHz relative to gain at 4 GHz, after trim | ≥ 10 dB | 17.23 | 11.78 | 10.14 | 19.54 | extracted core, schematic periphery |
-| rej_5g25 | rejection at 5.25 GHz relative to gain at 4 GHz, after trim | ≥ 15 dB | 10.73 | 9.37 | 9.76 | 10.02 | extracted core, schematic periphery |
-| rej_wlan52 | least rejection across 5.15 to 5.35 GHz relative to gain at 4 GHz, after trim | ≥ 8 dB | 9.73 | 8.65 | 9.02 | 8.63 | extracted core, schematic periphery |
-| compression | gain at a -23 dBm 4 GHz input, from one transient, against its small-signal value (magnitude) | ≤ 1 dB | 1.50 | 0.971 | 1.24 | 1.26 | extracted core, schematic periphery |
-| stability | least Rollett K from 0.5 to 15 GHz, 50 ohm ports, all 16 codes of each DAC with the other at both ends | ≥ 1 | 19.31 | 28.60 | 26.69 | 14.38 | extracted core, schematic periphery |
-| stability_kick | largest peak-to-peak swing of any node at the end of a transient after a current kick into node D and each trap, at all 16 codes of each DAC with the other at both ends (Rollett K cannot see an oscillation inside a trap) | ≤ 1 mV | 0.000192 | 0.00092 | 0.0821 | 0.447 | extracted core, schematic periphery |
-| startup | largest peak-to-peak swing of any node, traps included, at the end of a supply-ramp transient | ≤ 1 mV | 4.27e-05 | 0.00191 | 0.000148 | 4.94e-05 | extracted core, schematic periphery |
+| s11 | largest S11 from 3.1 to 4.8 GHz | ≤ -7 dB | -9.96 | -10.04 | -10.46 | -10.23 | extracted core, schematic periphery |
+| rej_2g44 | rejection at 2.44 GHz relative to gain at 4 GHz, after trim | ≥ 20 dB | 20.42 | 12.35 | 10.57 | 23.23 | extracted core, schematic periphery |
+| rej_wlan24 | least rejection across 2.40 to 2.48 GHz relative to gain at 4 GHz, after trim | ≥ 10 dB | 16.82 | 11.75 | 10.15 | 19.14 | extracted core, schematic periphery |
+| rej_5g25 | rejection at 5.25 GHz relative to gain at 4 GHz, after trim | ≥ 15 dB | 10.52 | 9.36 | 9.74 | 9.69 | extracted core, schematic periphery |
+| rej_wlan52 | least rejection across 5.15 to 5.35 GHz relative to gain at 4 GHz, after trim | ≥ 8 dB | 9.62 | 8.64 | 9.00 | 8.51 | extracted core, schematic periphery |
+| compression | gain at a -23 dBm 4 GHz input, from one transient, against its small-signal value (magnitude) | ≤ 1 dB | 1.48 | 0.967 | 1.23 | 1.22 | extracted core, schematic periphery |
+| stability | least Rollett K from 0.5 to 15 GHz, 50 ohm ports, all 16 codes of each DAC with the other at both ends | ≥ 1 | 19.44 | 28.65 | 26.81 | 14.50 | extracted core, schematic periphery |
+| stability_kick | largest peak-to-peak swing of any node at the end of a transient after a current kick into node D and each trap, at all 16 codes of each DAC with the other at both ends (Rollett K cannot see an oscillation inside a trap) | ≤ 1 mV | 0.000104 | 0.000909 | 0.049 | 0.0211 | extracted core, schematic periphery |
+| startup | largest peak-to-peak swing of any node, traps included, at the end of a supply-ramp transient | ≤ 1 mV | 4.34e-05 | 0.0019 | 0.000157 | 0.00104 | extracted core, schematic periphery |
 | power | supply power from a transient, at the highest-current codes | ≤ 13 mW | 11.87 |  |  |  | extracted core, schematic periphery |
-| model_gain | model against extracted transistors: gain at 4 GHz, magnitude of the difference | ≤ 1 dB | 0.0661 | 0.0838 | 0.0544 | 0.0223 | model |
-| rej_2g44_mc, 10 samples | rejection at 2.44 GHz under mismatch, codes as trimmed at the corner | ≥ 20 dB | 18.19 |  |  |  | extracted core, schematic periphery |
-| rej_wlan24_mc, 10 samples | least rejection across 2.40 to 2.48 GHz under mismatch | ≥ 10 dB | 15.12 |  |  |  | extracted core, schematic periphery |
-| rej_5g25_mc, 10 samples | rejection at 5.25 GHz under mismatch | ≥ 15 dB | 10.17 |  |  |  | extracted core, schematic periphery |
-| rej_wlan52_mc, 10 samples | least rejection across 5.15 to 5.35 GHz under mismatch | ≥ 8 dB | 9.45 |  |  |  | extracted core, schematic periphery |
-| rej_5g25_stretch (stretch) | rejection at 5.25 GHz after trim | ≥ 40 dB | 10.73 | 9.37 | 9.76 | 10.02 | extracted core, schematic periphery |
-| notch_nf_cost (stretch) | noise figure added by the notch at 4 GHz | ≤ 0.3 dB | 1.16 | 1.16 | 1.09 | 0.889 | extracted core, schematic periphery |
-| startup_state | largest difference between any node's mean over the ramp's last 20 ns and its operating point | ≤ 10 mV | 0.000241 | 0.0137 | 0.000854 | 0.00025 | extracted core, schematic periphery |
-| blocker_2g44 | suppression of a -40 dBm 2.44 GHz blocker relative to the -60 dBm 4 GHz wanted tone, three-tone transient | ≥ 20 dB | 15.76 | 11.56 | 9.82 | 14.11 | extracted core, schematic periphery |
-| blocker_5g25 | suppression of a -40 dBm 5.25 GHz blocker relative to the wanted tone, three-tone transient | ≥ 15 dB | 9.13 | 9.25 | 9.40 | 6.99 | extracted core, schematic periphery |
-| desense | wanted-tone gain under both blockers against the small-signal 4 GHz gain, magnitude | ≤ 1 dB | 1.03 | 0.251 | 0.466 | 1.09 | extracted core, schematic periphery |
-| rej_above | gain at 4 GHz less the largest gain from 5.5 to 6.0 GHz, after trim | ≥ 0 dB | 10.02 | 11.07 | 11.47 | 8.46 | extracted core, schematic periphery |
+| model_gain | model against extracted transistors: gain at 4 GHz, magnitude of the difference | ≤ 1 dB | 0.0662 | 0.0839 | 0.0544 | 0.0224 | model |
+| rej_2g44_mc, 10 samples | rejection at 2.44 GHz under mismatch, codes as trimmed at the corner | ≥ 20 dB | 17.96 |  |  |  | extracted core, schematic periphery |
+| rej_wlan24_mc, 10 samples | least rejection across 2.40 to 2.48 GHz under mismatch | ≥ 10 dB | 14.39 |  |  |  | extracted core, schematic periphery |
+| rej_5g25_mc, 10 samples | rejection at 5.25 GHz under mismatch | ≥ 15 dB | 9.90 |  |  |  | extracted core, schematic periphery |
+| rej_wlan52_mc, 10 samples | least rejection across 5.15 to 5.35 GHz under mismatch | ≥ 8 dB | 9.30 |  |  |  | extracted core, schematic periphery |
+| rej_5g25_stretch (stretch) | rejection at 5.25 GHz after trim | ≥ 40 dB | 10.52 | 9.36 | 9.74 | 9.69 | extracted core, schematic periphery |
+| notch_nf_cost (stretch) | noise figure added by the notch at 4 GHz | ≤ 0.3 dB | 1.16 | 1.16 | 1.09 | 0.89 | extracted core, schematic periphery |
+| startup_state | largest difference between any node's mean over the ramp's last 20 ns and its operating point | ≤ 10 mV | 0.000241 | 0.0136 | 0.000851 | 0.000252 | extracted core, schematic periphery |
+| blocker_2g44 | suppression of a -40 dBm 2.44 GHz blocker relative to the -60 dBm 4 GHz wanted tone, three-tone transient | ≥ 20 dB | 15.66 | 11.53 | 9.82 | 14.14 | extracted core, schematic periphery |
+| blocker_5g25 | suppression of a -40 dBm 5.25 GHz blocker relative to the wanted tone, three-tone transient | ≥ 15 dB | 9.09 | 9.24 | 9.38 | 7.16 | extracted core, schematic periphery |
+| desense | wanted-tone gain under both blockers against the small-signal 4 GHz gain, magnitude | ≤ 1 dB | 1.01 | 0.248 | 0.466 | 1.08 | extracted core, schematic periphery |
+| rej_above | gain at 4 GHz less the largest gain from 5.5 to 6.0 GHz, after trim | ≥ 0 dB | 10.13 | 11.05 | 11.45 | 8.62 | extracted core, schematic periphery |
 | relief_wlan24 | the circuit without its traps: least rejection across 2.40 to 2.48 GHz relative to its own gain at 4 GHz | ≥ 8 dB | 9.32 | 8.66 | 8.75 | 9.45 | extracted core, schematic periphery |
 | relief_wlan52 | the circuit without its traps: least rejection across 5.15 to 5.35 GHz relative to its own gain at 4 GHz | ≥ 5 dB | 7.19 | 8.31 | 8.38 | 5.48 | extracted core, schematic periphery |
 | notch_tolerance | largest offset of both notches of ideal traps (X0 265 / 767 ohm, Q 20, f_self twice f0) at which the rejection rows and the in-band gain row hold, model | ≥ 2.1 % | 0 | 0 | 0 | 0.1 | model |
-| compress_reference | gain of the -50 dBm segment against .ac at 4 GHz, magnitude | ≤ 0.2 dB | 0.00381 | 0.014 | 0.00853 | 0.0113 | extracted core, schematic periphery |
-| midcode_2g44 | rejection at 2.44 GHz with both notches moved half a step by port capacitance, after trim | ≥ 20 dB | 21.03 | 12.02 | 10.37 | 23.83 | extracted core, schematic periphery |
-| midcode_wlan24 | least rejection across 2.40 to 2.48 GHz, notches half a step off, after trim | ≥ 10 dB | 18.84 | 11.44 | 9.96 | 15.09 | extracted core, schematic periphery |
-| midcode_5g25 | rejection at 5.25 GHz, notches half a step off, after trim | ≥ 15 dB | 10.80 | 9.44 | 9.85 | 10.14 | extracted core, schematic periphery |
-| midcode_wlan52 | least rejection across 5.15 to 5.35 GHz, notches half a step off, after trim | ≥ 8 dB | 9.93 | 8.72 | 9.11 | 8.90 | extracted core, schematic periphery |
-| trap24_sigma, 30 samples (sigma/mean) | sigma over mean of trap24's notch frequency at code 8, 30 fixed-seed samples | ≤ 0.003 | 0.00664 |  |  |  | extracted core, schematic periphery |
-| trap52_sigma, 30 samples (sigma/mean) | sigma over mean of trap52's notch frequency at code 8, 30 fixed-seed samples | ≤ 0.003 | 0.00755 |  |  |  | extracted core, schematic periphery |
-| trap24_step | largest notch frequency step between adjacent codes of trap24 | ≤ 2.4 % | 2.22 | 1.95 | 2.28 | 2.35 | extracted core, schematic periphery |
-| trap24_monotonic | least notch frequency step between adjacent codes of trap24, negative where the notch turns back | ≥ 0 % | 1.16 | 0.83 | 1.35 | 1.34 | extracted core, schematic periphery |
+| compress_reference | gain of the -50 dBm segment against .ac at 4 GHz, magnitude | ≤ 0.2 dB | 0.00354 | 0.0139 | 0.00799 | 0.0115 | extracted core, schematic periphery |
+| midcode_2g44 | rejection at 2.44 GHz with both notches moved half a step by port capacitance, after trim | ≥ 20 dB | 20.34 | 11.96 | 10.37 | 22.26 | extracted core, schematic periphery |
+| midcode_wlan24 | least rejection across 2.40 to 2.48 GHz, notches half a step off, after trim | ≥ 10 dB | 18.60 | 11.39 | 9.97 | 14.87 | extracted core, schematic periphery |
+| midcode_5g25 | rejection at 5.25 GHz, notches half a step off, after trim | ≥ 15 dB | 10.58 | 9.40 | 9.82 | 9.75 | extracted core, schematic periphery |
+| midcode_wlan52 | least rejection across 5.15 to 5.35 GHz, notches half a step off, after trim | ≥ 8 dB | 9.80 | 8.68 | 9.09 | 8.74 | extracted core, schematic periphery |
+| trap24_sigma, 30 samples (sigma/mean) | sigma over mean of trap24's notch frequency at code 8, 30 fixed-seed samples | ≤ 0.003 | 0.0071 |  |  |  | extracted core, schematic periphery |
+| trap52_sigma, 30 samples (sigma/mean) | sigma over mean of trap52's notch frequency at code 8, 30 fixed-seed samples | ≤ 0.003 | 0.00805 |  |  |  | extracted core, schematic periphery |
+| trap24_step | largest notch frequency step between adjacent codes of trap24 | ≤ 2.4 % | 2.21 | 1.94 | 2.28 | 2.35 | extracted core, schematic periphery |
+| trap24_monotonic | least notch frequency step between adjacent codes of trap24, negative where the notch turns back | ≥ 0 % | 1.16 | 0.833 | 1.35 | 1.34 | extracted core, schematic periphery |
 | ref_startup_state | largest difference between any trap reference or DAC bias node's mean over the last microsecond of a 20 us supply ramp and its operating point | ≤ 10 mV | 0.0005 | 0.0005 | 0.0004 | 0.0005 | extracted core, schematic periphery |
-| ref_chain_24, 30 samples (sigma/mean) | sigma over mean of the trap24 DAC output at code 8, reference to output, 30 samples | ≤ 0.006 | 0.004 |  |  |  | extracted core, schematic periphery |
-| ref_chain_52, 30 samples (sigma/mean) | sigma over mean of the trap52 DAC output at code 8, reference to output, 30 samples | ≤ 0.006 | 0.00528 |  |  |  | extracted core, schematic periphery |
+| ref_chain_24, 30 samples (sigma/mean) | sigma over mean of the trap24 DAC output at code 8, reference to output, 30 samples | ≤ 0.006 | 0.00496 |  |  |  | extracted core, schematic periphery |
+| ref_chain_52, 30 samples (sigma/mean) | sigma over mean of the trap52 DAC output at code 8, reference to output, 30 samples | ≤ 0.006 | 0.00345 |  |  |  | extracted core, schematic periphery |
 
 ## Trimming
 
@@ -89,7 +89,7 @@ The notch frequencies move with process and temperature, so you must set both co
 | noise | 8/9 | 15/15 | 15/0 | 4/4 |
 | sp | 8/9 | 15/15 | 15/0 | 4/4 |
 | compress | 8/9 | 15/15 | 15/0 | 4/4 |
-| midcode | 8/9 | 15/15 | 15/0 | 5/4 |
+| midcode | 8/9 | 15/14 | 15/0 | 5/4 |
 
 ## The model against the transistors
 
@@ -97,10 +97,10 @@ The model bench builds the model from block simulations at each corner, picks th
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| gain at 4 GHz (dB) | 19.49 / 19.55 | 17.96 / 18.04 | 19.47 / 19.52 | 19.89 / 19.91 |
-| NF at 4 GHz (dB) | 3.48 / 3.47 | 3.93 / 3.92 | 2.89 / 2.88 | 2.73 / 2.72 |
-| trap24 notch (GHz) | 2.452 / 2.452 | 2.300 / 2.299 | 2.105 / 2.105 | 2.431 / 2.431 |
-| trap52 notch (GHz) | 5.305 / 5.304 | no notch / no notch | no notch / no notch | 5.291 / 5.291 |
+| gain at 4 GHz (dB) | 19.46 / 19.52 | 17.94 / 18.03 | 19.44 / 19.50 | 19.87 / 19.89 |
+| NF at 4 GHz (dB) | 3.48 / 3.47 | 3.93 / 3.92 | 2.88 / 2.88 | 2.73 / 2.72 |
+| trap24 notch (GHz) | 2.455 / 2.455 | 2.302 / 2.302 | 2.105 / 2.105 | 2.434 / 2.434 |
+| trap52 notch (GHz) | 5.309 / 5.309 | no notch / no notch | no notch / no notch | 5.290 / 5.290 |
 
 ## Curves
 
@@ -139,22 +139,21 @@ These items are open on the pending list of the sign-off.
 
 | key | reason |
 |---|---|
-| tafnotch:spec:rej_2g44 | 10.6 dB at ss_cold, 12.4 ss_hot (21.3 tt, 24.5 ff_cold) after the trim pick, drawn leaves: trap24's f0 spreads beyond the DAC's reach at the slow corners (code 15 leaves its notch at 2.10 GHz at ss_cold), so the peaked node D's own relief carries these corners (doc/notes: ref-f0-spread-over-corners, node-d-peaked-load) |
-| tafnotch:spec:rej_5g25 | 9.4 dB at ss_hot, 10.7 tt, 10.0 ff_cold: trap52 forms no notch inside 4.5 to 6 GHz at the slow corners and has Q near 5 at tt, so node D's relief carries most of the row (doc/notes: ai52-loss-near-self-resonance, node-d-peaked-load) |
-| tafnotch:spec:compression | 1.50 dB at tt, 1.26 ff_cold, 1.24 ss_cold: the traps set it, trap24 most, whose transconductor takes the port's 0.2 V swing on its gate; without traps the same circuit drops 0.13 dB (doc/notes: compression-peaked-node, ai24-linear-range) |
-| tafnotch:spec:rej_2g44_mc | 18.2 dB in the worst of 10 samples at tt: as rej_2g44, and trap mismatch near 0.7 % (doc/notes: trap24-sigma-short-devices) |
-| tafnotch:spec:rej_5g25_mc | 10.2 dB in the worst of 10 samples at tt: as rej_5g25 |
+| tafnotch:spec:rej_2g44 | 10.6 dB at ss_cold, 12.4 ss_hot (20.4 tt, 23.2 ff_cold) after the trim pick, drawn leaves: trap24's f0 spreads beyond the DAC's reach at the slow corners (code 15 leaves its notch at 2.10 GHz at ss_cold), so the peaked node D's own relief carries these corners (doc/notes: ref-f0-spread-over-corners, node-d-peaked-load) |
+| tafnotch:spec:rej_5g25 | 9.4 dB at ss_hot, 10.5 tt, 9.7 ff_cold: trap52 forms no notch inside 4.5 to 6 GHz at the slow corners and has Q near 5 at tt, so node D's relief carries most of the row (doc/notes: ai52-loss-near-self-resonance, node-d-peaked-load) |
+| tafnotch:spec:compression | 1.48 dB at tt, 1.22 ff_cold, 1.23 ss_cold: the traps set it, trap24 most, whose transconductor takes the port's 0.2 V swing on its gate; without traps the same circuit drops 0.13 dB (doc/notes: compression-peaked-node, ai24-linear-range) |
+| tafnotch:spec:rej_2g44_mc | 18.0 dB in the worst of 10 samples at tt: as rej_2g44, and trap mismatch near 0.7 % (doc/notes: trap24-sigma-short-devices) |
+| tafnotch:spec:rej_5g25_mc | 9.9 dB in the worst of 10 samples at tt: as rej_5g25 |
 | tafnotch:spec:blocker_2g44 | 9.8 dB at ss_cold, 15.8 tt: as rej_2g44, and the notch fills under a -40 dBm blocker (doc/notes: ai24-linear-range, trap-collapse-under-blockers) |
-| tafnotch:spec:blocker_5g25 | 7.0 dB at ff_cold, 9.1 tt: as rej_5g25, and the notch fills under a -40 dBm blocker |
-| tafnotch:spec:desense | 1.09 dB at ff_cold, 1.03 tt: the traps compress under both blockers (doc/notes: trap-collapse-under-blockers, compression-peaked-node) |
+| tafnotch:spec:blocker_5g25 | 7.2 dB at ff_cold, 9.1 tt: as rej_5g25, and the notch fills under a -40 dBm blocker |
+| tafnotch:spec:desense | 1.08 dB at ff_cold, 1.01 tt: the traps compress under both blockers (doc/notes: trap-collapse-under-blockers, compression-peaked-node) |
 | tafnotch:spec:midcode_2g44 | 10.4 dB at ss_cold, 12.0 ss_hot: as rej_2g44 |
 | tafnotch:spec:midcode_wlan24 | 9.96 dB at ss_cold: as rej_2g44, 0.04 dB short |
-| tafnotch:spec:midcode_5g25 | 9.4 dB at ss_hot, 10.8 tt: as rej_5g25 |
-| tafnotch:spec:trap24_sigma | 0.66 % sigma/mean of f0 at code 8 (30 samples, tt, drawn leaves); three attempts on the inductor's short devices reached 0.82 % at best (doc/notes: trap24-sigma-short-devices) |
-| tafnotch:spec:trap52_sigma | 0.76 % (drawn leaves): the same form and cause as trap24_sigma |
-| tafnotch:spec:notch_tolerance | 0 at tt, ss_hot and ss_cold, 0.10 % at ff_cold: with ideal traps of X0 265 / 767 ohm the peaked node D misses the in-band gain row with both notches on target (8.3 dB at ss_hot); under the 0.3 V swing budget no load found leaves those traps more than 1.45 % (doc/notes: node-d-peaked-load) |
+| tafnotch:spec:midcode_5g25 | 9.4 dB at ss_hot, 10.6 tt: as rej_5g25 |
+| tafnotch:spec:trap24_sigma | 0.71 % sigma/mean of f0 at code 8 (30 samples, tt, drawn leaves); three attempts on the inductor's short devices reached 0.82 % at best (doc/notes: trap24-sigma-short-devices) |
+| tafnotch:spec:trap52_sigma | 0.80 % (drawn leaves): the same form and cause as trap24_sigma |
+| tafnotch:spec:notch_tolerance | 0 at tt, ss_hot and ss_cold, 0.10 % at ff_cold: with ideal traps of X0 265 / 767 ohm the peaked node D misses the in-band gain row with both notches on target (8.3 dB at ss_hot); under the 0.3 V swing budget no load found leaves those traps more than 1.45 % (doc/notes: node-d-peaked-load, trap-budget-on-built-node) |
 | layout_rest | inmatch, gainstage's load and bias feed, bias, trapref and sfdrv are not drawn; they run from their schematics with estimated wire loads |
-| tdac_array | the drawn DAC is one row 883 um long; the two-dimensional common-centroid array with dummies is not drawn yet |
-| trap_budgets | the trap benches miss the plan's budgets: loss window (trap52 Re Z at its notch 273 ohm against node D's 253 ohm at tt, no notch at ss_hot), f_self at 1.17 f0 for trap52 against 2 f0, the target outside codes 1 to 14 at the slow corners, linear range, notch NF cost 0.89 to 1.16 dB against 0.8 dB, no current line, device margins of the reference 32 to 127 mV short at four crossings; three or more attempts each are in doc/notes |
+| trap_budgets | the trap sweeps miss the budgets: loss window (trap52 Re Z at its notch 375 ohm against node D's 117 ohm at tt on the drawn leaves, no notch at ss_hot), f_self at 1.15 f0 for trap52, the target outside codes 1 to 14 at the slow corners, linear range, notch NF cost 0.89 to 1.16 dB against 0.8 dB, no current line, device margins of the reference 32 to 127 mV short at four crossings; on node D as built no ideal trap point reaches the d_max that half a 2.4 % step needs (doc/trap_budget.md); nineteen ai52 port forms and a drawn push-pull ai24 are recorded, none kept (doc/notes: trap-budget-on-built-node, ai52-port-conductance-and-self-resonance, ai24-push-pull-port) |
 | crossings | doc/crossings.md (make sweep, peaked node D): rej_5g25 is missed at every crossing, rej_2g44 and rej_wlan52 at four of five, rej_wlan24 at one (9.1 dB at ff, 85 C, wcs passives), and the least in-band gain falls to 11.1 dB there; the reference devices fall 32 to 127 mV short of their margin at four crossings and the traps' devices at most |
 | test_resistor_temp | listed miss in tests/test_measure.py: ngspice 45 evaluates a resistor given temp=16.85 at 317 K, so the NF benches use a noiseless source and add the 290 K source noise in the measurement |
