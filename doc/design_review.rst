@@ -530,8 +530,9 @@ the crossings from ``make sweep`` (``doc/crossings.md``).
        on the extracted leaves.
    * - crossings, 31
      - ``make sweep``
-     - With the peaked node D, rej_5g25 is missed at every crossing, rej_2g44 and
-       rej_wlan52 at four of five and rej_wlan24 at one. At ff, -40 C with wcs
+     - With the peaked node D and the two-dimensional DAC, rej_5g25 is missed at
+       every crossing, rej_2g44 at four of five, rej_wlan52 at three of five and
+       rej_wlan24 at one. At ff, -40 C with wcs
        passives the pick once chose codes 15/5, which left the least in-band gain
        at -2.9 dB; with the gain ranked first it keeps at least 11.1 dB at every
        crossing (``doc/crossings.md``).

@@ -8,26 +8,26 @@ wanted tone. Do not edit by hand.
 
 | corner | source | level_dbm | depth24_db | depth52_db | desense_db | gain_4g_db | codes |
 |---|---|---|---|---|---|---|---|
-| ff_cold | extracted core | -60 | 23.89 | 10.14 | 0.01 | 19.93 | 4/4 |
-| ff_cold | extracted core | -50 | 21.46 | 9.83 | 0.14 | 19.78 | 4/4 |
-| ff_cold | extracted core | -40 | 14.11 | 6.99 | 1.09 | 18.82 | 4/4 |
-| ff_cold | extracted core | -30 | 6.85 | 3.13 | 4.60 | 15.31 | 4/4 |
-| ff_cold | extracted core | -20 | 8.30 | 6.78 | 1.79 | 18.12 | 4/4 |
-| ss_cold | extracted core | -60 | 10.53 | 9.84 | 0.01 | 19.52 | 15/0 |
-| ss_cold | extracted core | -50 | 10.46 | 9.80 | 0.05 | 19.47 | 15/0 |
-| ss_cold | extracted core | -40 | 9.82 | 9.40 | 0.47 | 19.06 | 15/0 |
-| ss_cold | extracted core | -30 | 5.88 | 6.41 | 3.64 | 15.88 | 15/0 |
-| ss_cold | extracted core | -20 | 11.09 | 12.83 | 2.21 | 21.74 | 15/0 |
-| ss_hot | extracted core | -60 | 12.35 | 9.45 | 0.01 | 18.03 | 15/15 |
-| ss_hot | extracted core | -50 | 12.26 | 9.43 | 0.04 | 18.00 | 15/15 |
-| ss_hot | extracted core | -40 | 11.56 | 9.25 | 0.25 | 17.79 | 15/15 |
-| ss_hot | extracted core | -30 | 9.08 | 8.51 | 1.17 | 16.87 | 15/15 |
-| ss_hot | extracted core | -20 | 7.07 | 8.39 | 1.84 | 16.20 | 15/15 |
-| tt | extracted core | -60 | 21.35 | 10.80 | 0.00 | 19.55 | 8/9 |
-| tt | extracted core | -50 | 20.91 | 10.61 | 0.14 | 19.41 | 8/9 |
-| tt | extracted core | -40 | 15.76 | 9.13 | 1.03 | 18.52 | 8/9 |
-| tt | extracted core | -30 | 8.31 | 5.38 | 3.72 | 15.83 | 8/9 |
-| tt | extracted core | -20 | 8.41 | 7.92 | 1.71 | 17.84 | 8/9 |
+| ff_cold | extracted core | -60 | 22.90 | 9.77 | 0.01 | 19.90 | 4/4 |
+| ff_cold | extracted core | -50 | 21.08 | 9.49 | 0.13 | 19.75 | 4/4 |
+| ff_cold | extracted core | -40 | 14.14 | 7.16 | 1.08 | 18.81 | 4/4 |
+| ff_cold | extracted core | -30 | 6.80 | 3.13 | 4.62 | 15.27 | 4/4 |
+| ff_cold | extracted core | -20 | 6.23 | 4.73 | 3.84 | 16.05 | 4/4 |
+| ss_cold | extracted core | -60 | 10.54 | 9.82 | 0.01 | 19.49 | 15/0 |
+| ss_cold | extracted core | -50 | 10.47 | 9.77 | 0.05 | 19.45 | 15/0 |
+| ss_cold | extracted core | -40 | 9.82 | 9.38 | 0.47 | 19.03 | 15/0 |
+| ss_cold | extracted core | -30 | 5.97 | 6.49 | 3.53 | 15.97 | 15/0 |
+| ss_cold | extracted core | -20 | 10.80 | 12.53 | 1.94 | 21.44 | 15/0 |
+| ss_hot | extracted core | -60 | 12.30 | 9.43 | 0.01 | 18.02 | 15/15 |
+| ss_hot | extracted core | -50 | 12.22 | 9.41 | 0.04 | 17.99 | 15/15 |
+| ss_hot | extracted core | -40 | 11.53 | 9.24 | 0.25 | 17.78 | 15/15 |
+| ss_hot | extracted core | -30 | 9.07 | 8.51 | 1.17 | 16.86 | 15/15 |
+| ss_hot | extracted core | -20 | 7.06 | 8.39 | 1.83 | 16.19 | 15/15 |
+| tt | extracted core | -60 | 20.51 | 10.59 | 0.00 | 19.52 | 8/9 |
+| tt | extracted core | -50 | 20.19 | 10.41 | 0.14 | 19.39 | 8/9 |
+| tt | extracted core | -40 | 15.66 | 9.09 | 1.01 | 18.51 | 8/9 |
+| tt | extracted core | -30 | 8.31 | 5.43 | 3.69 | 15.84 | 8/9 |
+| tt | extracted core | -20 | 8.77 | 8.30 | 1.32 | 18.20 | 8/9 |
 
 ## Runs that failed
 

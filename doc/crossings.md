@@ -6,7 +6,7 @@ the drawn leaves extracted. Do not edit by hand.
 
 ## trap24
 
-| figure | x_ff_cold_wcs_margins_1.0 | x_ff_hot_low_margins_1.0 | x_ff_hot_wcs_margins_1.0 | x_ss_cold_bcs_margins_1.0 | x_ss_hot_bcs_margins_1.0 |
+| figure | x_ff_cold_wcs | x_ff_hot_low | x_ff_hot_wcs | x_ss_cold_bcs | x_ss_hot_bcs |
 |---|---|---|---|---|---|
 | f0_c8_ghz | 2.301 | 2.95 | 2.377 | 2.638 | 2.694 |
 | f_self_ratio | 2.01 | 1.835 | 2.015 | 1.869 | 1.865 |
@@ -27,18 +27,24 @@ the drawn leaves extracted. Do not edit by hand.
 | notch_found_c8 | 1 | 1 | 1 | 1 | 1 |
 | notch_found_c9 | 1 | 1 | 1 | 1 | 1 |
 | q_c8 | 198.1 | 1.91 | 2.162 | 41.68 | 5.692 |
-| r0_c8_ohm | 1.643 | 162.1 | 145.7 | 8.314 | 59.57 |
+| r0_c8_ohm | 1.643 | 162.1 | 145.7 | 8.313 | 59.57 |
 | range_hi_pct | 4.817 | 31.3 | 5.09 | 18.5 | 16.78 |
 | range_lo_pct | -19.69 | 8.17 | -12.88 | -6.632 | -1.107 |
 | rd_f0_ohm | 30.81 | 44.92 | 32.81 | 33.33 | 34.66 |
 | red_min_ohm | -1.36 | 2.765 | 2.394 | 2.268 | 2.622 |
 | slope_ratio | 1.321 | 1.331 | 1.286 | 1.403 | 1.392 |
 | step_max_pct | 2.325 | 1.649 | 1.699 | 2.155 | 1.746 |
+
+## trap24_margins
+
+| figure | x_ff_cold_wcs | x_ff_hot_low | x_ff_hot_wcs | x_ss_cold_bcs | x_ss_hot_bcs |
+|---|---|---|---|---|---|
+| idd_c8_ma | 0.7172 | 1.39 | 1.086 | 0.8417 | 1.199 |
 | vm_min_mv | 109.6 | -99.78 | -96.11 | -2.423 | -14.31 |
 
 ## trap52
 
-| figure | x_ff_cold_wcs_margins_1.0 | x_ff_hot_low_margins_1.0 | x_ff_hot_wcs_margins_1.0 | x_ss_cold_bcs_margins_1.0 | x_ss_hot_bcs_margins_1.0 |
+| figure | x_ff_cold_wcs | x_ff_hot_low | x_ff_hot_wcs | x_ss_cold_bcs | x_ss_hot_bcs |
 |---|---|---|---|---|---|
 | f0_ghz_c8 | 5.53 | not printed | 5.82 | not printed | not printed |
 | f_self_ratio | 1.18 | not printed | 1.166 | not printed | not printed |
@@ -62,10 +68,16 @@ the drawn leaves extracted. Do not edit by hand.
 | range_hi_pct | 10.27 | not printed | 7.582 | not printed | not printed |
 | range_lo_pct | -13.81 | not printed | -9.868 | not printed | not printed |
 | rd_f0_ohm | 28.68 | not printed | 21.49 | not printed | not printed |
-| re_d_min_c8 | -32.77 | 2.744 | 2.355 | 2.647 | 2.642 |
+| re_d_min_c8 | -32.76 | 2.744 | 2.355 | 2.647 | 2.642 |
 | rz_ohm_c8 | -144.8 | not printed | 500.5 | not printed | not printed |
 | slope_ratio | 3.418 | not printed | 3.191 | not printed | not printed |
 | step_max_pct | 2.186 | not printed | 1.569 | not printed | not printed |
+
+## trap52_margins
+
+| figure | x_ff_cold_wcs | x_ff_hot_low | x_ff_hot_wcs | x_ss_cold_bcs | x_ss_hot_bcs |
+|---|---|---|---|---|---|
+| idd_ma_c8 | 0.911 | 1.741 | 1.372 | 1.05 | 1.427 |
 | vm_min_mv | -20.98 | -307.4 | -266.8 | -163 | -296.2 |
 
 ## ref
@@ -97,14 +109,14 @@ the drawn leaves extracted. Do not edit by hand.
 | figure | x_ff_cold_wcs | x_ff_hot_low | x_ff_hot_wcs | x_ss_cold_bcs | x_ss_hot_bcs |
 |---|---|---|---|---|---|
 | code24 | 15 | 0 | 6 | 10 | 7 |
-| code52 | 11 | 2 | 13 | 12 | 12 |
-| gain_min_db | 11.4 | 11.4 | 11.08 | 12.46 | 11.46 |
-| rej_2g44_db | 14.9 | 11.02 | 9.404 | 21.58 | 13.01 |
-| rej_5g25_db | 8.501 | 7.315 | 9.195 | 7.506 | 7.392 |
-| rej_above_db | 11.09 | 8.901 | 10.41 | 9.381 | 9.246 |
-| rej_wlan24_db | 13.64 | 10.91 | 9.107 | 18.31 | 12.72 |
-| rej_wlan52_db | 6.533 | 6.646 | 8.703 | 6.703 | 6.593 |
-| tilt_db | 8.738 | 6.674 | 6.477 | 7.6 | 7.22 |
+| code52 | 2 | 2 | 14 | 15 | 8 |
+| gain_min_db | 11.75 | 11.39 | 11.13 | 12.43 | 11.44 |
+| rej_2g44_db | 14.2 | 10.91 | 9.374 | 20.79 | 12.82 |
+| rej_5g25_db | 8.956 | 7.287 | 9.222 | 7.555 | 7.313 |
+| rej_above_db | 10.77 | 8.884 | 10.47 | 9.424 | 9.166 |
+| rej_wlan24_db | 12.92 | 10.81 | 9.081 | 18.17 | 12.57 |
+| rej_wlan52_db | 8.161 | 6.611 | 8.688 | 6.752 | 6.516 |
+| tilt_db | 8.121 | 6.659 | 6.406 | 7.686 | 7.17 |
 
 ## Runs that failed
 

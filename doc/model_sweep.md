@@ -13,30 +13,30 @@ Codes picked: 4/4; model gain error at 4 GHz 0.022 dB.
 
 | code | trap24 f0, model (GHz) | trap24 f0, trap bench (GHz) | trap24 depth, model (dB) | trap52 f0, model (GHz) | trap52 f0, trap bench (GHz) | trap52 depth, model (dB) |
 |---|---|---|---|---|---|---|
-| 0 | 2.233 | 2.224 | 20.1 | 4.891 | 4.949 | 6.7 |
-| 1 | 2.284 | 2.276 | 21.2 | 4.992 | 5.05 | 7.7 |
-| 2 | 2.334 | 2.327 | 22.4 | 5.093 | 5.149 | 8.66 |
-| 3 | 2.383 | 2.378 | 23.6 | 5.193 | 5.246 | 9.56 |
-| 4 | 2.431 | 2.427 | 25 | 5.291 | 5.343 | 10.4 |
-| 5 | 2.478 | 2.475 | 26.5 | 5.388 | 5.437 | 11.2 |
-| 6 | 2.525 | 2.522 | 28.1 | 5.483 | 5.53 | 12 |
-| 7 | 2.571 | 2.569 | 29.7 | 5.577 | 5.621 | 12.8 |
-| 8 | 2.616 | 2.614 | 31.3 | 5.669 | 5.711 | 13.5 |
-| 9 | 2.66 | 2.658 | 32.9 | 5.76 | 5.799 | 14.3 |
-| 10 | 2.703 | 2.702 | 34.2 | 5.85 | 5.885 | 15 |
-| 11 | 2.745 | 2.744 | 35.3 | 5.938 | 5.971 | 15.7 |
-| 12 | 2.787 | 2.786 | 36 | no notch | 6.055 | no notch |
-| 13 | 2.827 | 2.826 | 36 | no notch | 6.137 | no notch |
-| 14 | 2.866 | 2.865 | 35.5 | no notch | 6.217 | no notch |
-| 15 | 2.905 | 2.904 | 34.5 | no notch | 6.297 | no notch |
+| 0 | 2.237 | 2.225 | 19.4 | 4.898 | 4.961 | 6.45 |
+| 1 | 2.287 | 2.278 | 20.3 | 4.997 | 5.06 | 7.41 |
+| 2 | 2.337 | 2.329 | 21.3 | 5.096 | 5.158 | 8.33 |
+| 3 | 2.386 | 2.379 | 22.3 | 5.194 | 5.255 | 9.2 |
+| 4 | 2.434 | 2.428 | 23.4 | 5.29 | 5.35 | 10 |
+| 5 | 2.481 | 2.477 | 24.6 | 5.385 | 5.444 | 10.8 |
+| 6 | 2.527 | 2.524 | 25.8 | 5.479 | 5.536 | 11.5 |
+| 7 | 2.573 | 2.57 | 27 | 5.572 | 5.626 | 12.2 |
+| 8 | 2.618 | 2.615 | 28.1 | 5.662 | 5.716 | 12.9 |
+| 9 | 2.662 | 2.659 | 29.1 | 5.752 | 5.803 | 13.6 |
+| 10 | 2.705 | 2.703 | 30 | 5.84 | 5.889 | 14.2 |
+| 11 | 2.747 | 2.745 | 30.6 | 5.927 | 5.974 | 14.8 |
+| 12 | 2.788 | 2.786 | 31 | no notch | 6.057 | no notch |
+| 13 | 2.829 | 2.827 | 31 | no notch | 6.138 | no notch |
+| 14 | 2.868 | 2.866 | 30.7 | no notch | 6.218 | no notch |
+| 15 | 2.907 | 2.905 | 30.1 | no notch | 6.297 | no notch |
 
 | coil Q | gain at 4 GHz (dB) | least gain 3.1-4.8 GHz (dB) | NF at 4 GHz (dB) |
 |---|---|---|---|
-| 8 | 19.73 | 12.24 | 2.86 |
-| 9 | 19.82 | 12.33 | 2.79 |
-| 10 | 19.89 | 12.39 | 2.73 |
-| 11 | 19.95 | 12.45 | 2.68 |
-| 12 | 20.00 | 12.49 | 2.64 |
+| 8 | 19.70 | 12.22 | 2.86 |
+| 9 | 19.79 | 12.30 | 2.79 |
+| 10 | 19.87 | 12.37 | 2.73 |
+| 11 | 19.93 | 12.43 | 2.68 |
+| 12 | 19.98 | 12.47 | 2.64 |
 
 ## ss_cold
 
@@ -44,30 +44,30 @@ Codes picked: 15/0; model gain error at 4 GHz 0.054 dB.
 
 | code | trap24 f0, model (GHz) | trap24 f0, trap bench (GHz) | trap24 depth, model (dB) | trap52 f0, model (GHz) | trap52 f0, trap bench (GHz) | trap52 depth, model (dB) |
 |---|---|---|---|---|---|---|
-| 0 | no notch | 1.619 | no notch | no notch | 3.765 | no notch |
-| 1 | no notch | 1.656 | no notch | no notch | 3.777 | no notch |
-| 2 | no notch | 1.692 | no notch | no notch | 3.821 | no notch |
-| 3 | no notch | 1.728 | no notch | no notch | 3.872 | no notch |
-| 4 | no notch | 1.763 | no notch | no notch | 3.925 | no notch |
-| 5 | no notch | 1.797 | no notch | no notch | 3.979 | no notch |
-| 6 | no notch | 1.83 | no notch | no notch | 4.032 | no notch |
-| 7 | no notch | 1.863 | no notch | no notch | 4.085 | no notch |
-| 8 | no notch | 1.896 | no notch | no notch | 4.138 | no notch |
-| 9 | no notch | 1.927 | no notch | no notch | 4.189 | no notch |
-| 10 | no notch | 1.958 | no notch | no notch | 4.24 | no notch |
-| 11 | no notch | 1.989 | no notch | no notch | 4.291 | no notch |
-| 12 | 2.019 | 2.019 | 45.9 | no notch | 4.343 | no notch |
-| 13 | 2.048 | 2.048 | 47.1 | no notch | 4.396 | no notch |
-| 14 | 2.076 | 2.076 | 39.7 | no notch | 4.451 | no notch |
-| 15 | 2.105 | 2.105 | 35.3 | no notch | 4.512 | no notch |
+| 0 | no notch | 1.62 | no notch | no notch | no notch | no notch |
+| 1 | no notch | 1.657 | no notch | no notch | 3.812 | no notch |
+| 2 | no notch | 1.693 | no notch | no notch | 3.846 | no notch |
+| 3 | no notch | 1.729 | no notch | no notch | 3.893 | no notch |
+| 4 | no notch | 1.764 | no notch | no notch | 3.944 | no notch |
+| 5 | no notch | 1.798 | no notch | no notch | 3.997 | no notch |
+| 6 | no notch | 1.831 | no notch | no notch | 4.05 | no notch |
+| 7 | no notch | 1.864 | no notch | no notch | 4.103 | no notch |
+| 8 | no notch | 1.896 | no notch | no notch | 4.155 | no notch |
+| 9 | no notch | 1.928 | no notch | no notch | 4.207 | no notch |
+| 10 | no notch | 1.959 | no notch | no notch | 4.259 | no notch |
+| 11 | no notch | 1.989 | no notch | no notch | 4.312 | no notch |
+| 12 | 2.02 | 2.019 | 35.1 | no notch | 4.365 | no notch |
+| 13 | 2.049 | 2.048 | 40 | no notch | 4.421 | no notch |
+| 14 | 2.075 | 2.077 | 43 | no notch | 4.481 | no notch |
+| 15 | 2.105 | 2.105 | 48.6 | no notch | 4.55 | no notch |
 
 | coil Q | gain at 4 GHz (dB) | least gain 3.1-4.8 GHz (dB) | NF at 4 GHz (dB) |
 |---|---|---|---|
-| 8 | 19.31 | 13.15 | 3.02 |
-| 9 | 19.40 | 13.23 | 2.95 |
-| 10 | 19.47 | 13.29 | 2.89 |
-| 11 | 19.52 | 13.34 | 2.84 |
-| 12 | 19.57 | 13.39 | 2.80 |
+| 8 | 19.29 | 13.15 | 3.02 |
+| 9 | 19.38 | 13.23 | 2.94 |
+| 10 | 19.44 | 13.29 | 2.88 |
+| 11 | 19.50 | 13.34 | 2.84 |
+| 12 | 19.55 | 13.39 | 2.80 |
 
 ## ss_hot
 
@@ -75,30 +75,30 @@ Codes picked: 15/15; model gain error at 4 GHz 0.084 dB.
 
 | code | trap24 f0, model (GHz) | trap24 f0, trap bench (GHz) | trap24 depth, model (dB) | trap52 f0, model (GHz) | trap52 f0, trap bench (GHz) | trap52 depth, model (dB) |
 |---|---|---|---|---|---|---|
-| 0 | no notch | 1.862 | no notch | no notch | no notch | no notch |
-| 1 | no notch | 1.898 | no notch | no notch | no notch | no notch |
-| 2 | no notch | 1.933 | no notch | no notch | no notch | no notch |
-| 3 | no notch | 1.966 | no notch | no notch | no notch | no notch |
-| 4 | 2.018 | 1.998 | 16.1 | no notch | no notch | no notch |
-| 5 | 2.05 | 2.029 | 16.1 | no notch | no notch | no notch |
-| 6 | 2.08 | 2.058 | 16.1 | no notch | no notch | no notch |
-| 7 | 2.109 | 2.087 | 16 | no notch | no notch | no notch |
-| 8 | 2.136 | 2.114 | 15.8 | no notch | no notch | no notch |
-| 9 | 2.163 | 2.139 | 15.6 | no notch | no notch | no notch |
-| 10 | 2.188 | 2.164 | 15.4 | no notch | no notch | no notch |
-| 11 | 2.213 | 2.187 | 15.2 | no notch | no notch | no notch |
-| 12 | 2.236 | 2.209 | 15 | no notch | no notch | no notch |
-| 13 | 2.258 | 2.23 | 14.7 | no notch | no notch | no notch |
-| 14 | 2.28 | 2.249 | 14.4 | no notch | no notch | no notch |
-| 15 | 2.3 | 2.268 | 14.1 | no notch | no notch | no notch |
+| 0 | no notch | 1.863 | no notch | no notch | no notch | no notch |
+| 1 | no notch | 1.899 | no notch | no notch | no notch | no notch |
+| 2 | no notch | 1.934 | no notch | no notch | no notch | no notch |
+| 3 | no notch | 1.967 | no notch | no notch | no notch | no notch |
+| 4 | 2.021 | 2 | 15.9 | no notch | no notch | no notch |
+| 5 | 2.052 | 2.03 | 15.9 | no notch | no notch | no notch |
+| 6 | 2.082 | 2.06 | 15.8 | no notch | no notch | no notch |
+| 7 | 2.111 | 2.088 | 15.7 | no notch | no notch | no notch |
+| 8 | 2.139 | 2.115 | 15.6 | no notch | no notch | no notch |
+| 9 | 2.166 | 2.141 | 15.4 | no notch | no notch | no notch |
+| 10 | 2.191 | 2.165 | 15.2 | no notch | no notch | no notch |
+| 11 | 2.216 | 2.188 | 15 | no notch | no notch | no notch |
+| 12 | 2.239 | 2.21 | 14.7 | no notch | no notch | no notch |
+| 13 | 2.261 | 2.231 | 14.5 | no notch | no notch | no notch |
+| 14 | 2.282 | 2.251 | 14.2 | no notch | no notch | no notch |
+| 15 | 2.302 | 2.27 | 13.9 | no notch | no notch | no notch |
 
 | coil Q | gain at 4 GHz (dB) | least gain 3.1-4.8 GHz (dB) | NF at 4 GHz (dB) |
 |---|---|---|---|
-| 8 | 17.80 | 11.92 | 4.09 |
-| 9 | 17.89 | 12.00 | 4.00 |
-| 10 | 17.96 | 12.06 | 3.93 |
-| 11 | 18.01 | 12.11 | 3.87 |
-| 12 | 18.06 | 12.16 | 3.82 |
+| 8 | 17.79 | 11.92 | 4.09 |
+| 9 | 17.87 | 12.00 | 4.00 |
+| 10 | 17.94 | 12.06 | 3.93 |
+| 11 | 18.00 | 12.11 | 3.87 |
+| 12 | 18.05 | 12.15 | 3.82 |
 
 ## tt
 
@@ -106,31 +106,32 @@ Codes picked: 8/9; model gain error at 4 GHz 0.066 dB.
 
 | code | trap24 f0, model (GHz) | trap24 f0, trap bench (GHz) | trap24 depth, model (dB) | trap52 f0, model (GHz) | trap52 f0, trap bench (GHz) | trap52 depth, model (dB) |
 |---|---|---|---|---|---|---|
-| 0 | 2.117 | 2.103 | 18.6 | 4.664 | 4.721 | 5.9 |
-| 1 | 2.162 | 2.149 | 19.1 | 4.746 | 4.804 | 6.69 |
-| 2 | 2.207 | 2.195 | 19.6 | 4.825 | 4.884 | 7.42 |
-| 3 | 2.25 | 2.239 | 20.1 | 4.902 | 4.962 | 8.1 |
-| 4 | 2.292 | 2.282 | 20.5 | 4.976 | 5.038 | 8.72 |
-| 5 | 2.334 | 2.324 | 20.9 | 5.047 | 5.11 | 9.28 |
-| 6 | 2.374 | 2.365 | 21.2 | 5.116 | 5.179 | 9.79 |
-| 7 | 2.414 | 2.404 | 21.4 | 5.181 | 5.247 | 10.2 |
-| 8 | 2.452 | 2.443 | 21.6 | 5.244 | 5.312 | 10.7 |
-| 9 | 2.49 | 2.48 | 21.6 | 5.305 | 5.374 | 11 |
-| 10 | 2.526 | 2.516 | 21.5 | 5.362 | 5.435 | 11.3 |
-| 11 | 2.562 | 2.552 | 21.3 | 5.418 | 5.492 | 11.6 |
-| 12 | 2.597 | 2.586 | 21.1 | 5.471 | 5.548 | 11.9 |
-| 13 | 2.63 | 2.618 | 20.7 | 5.523 | 5.602 | 12.1 |
-| 14 | 2.663 | 2.65 | 20.3 | 5.574 | 5.655 | 12.4 |
-| 15 | 2.695 | 2.681 | 19.8 | 5.624 | 5.705 | 12.5 |
+| 0 | 2.12 | 2.104 | 18.1 | 4.671 | 4.731 | 5.69 |
+| 1 | 2.165 | 2.151 | 18.6 | 4.752 | 4.814 | 6.47 |
+| 2 | 2.209 | 2.196 | 19 | 4.831 | 4.893 | 7.19 |
+| 3 | 2.253 | 2.24 | 19.5 | 4.907 | 4.971 | 7.86 |
+| 4 | 2.295 | 2.283 | 19.9 | 4.98 | 5.045 | 8.47 |
+| 5 | 2.337 | 2.325 | 20.2 | 5.051 | 5.117 | 9.03 |
+| 6 | 2.377 | 2.366 | 20.5 | 5.119 | 5.187 | 9.54 |
+| 7 | 2.417 | 2.406 | 20.7 | 5.185 | 5.255 | 10 |
+| 8 | 2.455 | 2.444 | 20.8 | 5.248 | 5.32 | 10.4 |
+| 9 | 2.492 | 2.481 | 20.8 | 5.309 | 5.383 | 10.8 |
+| 10 | 2.529 | 2.517 | 20.7 | 5.367 | 5.443 | 11.1 |
+| 11 | 2.565 | 2.553 | 20.6 | 5.424 | 5.501 | 11.4 |
+| 12 | 2.599 | 2.587 | 20.3 | 5.479 | 5.557 | 11.7 |
+| 13 | 2.633 | 2.619 | 20 | 5.533 | 5.612 | 12 |
+| 14 | 2.666 | 2.651 | 19.6 | 5.587 | 5.665 | 12.2 |
+| 15 | 2.698 | 2.682 | 19.2 | 5.643 | 5.717 | 12.4 |
 
 | coil Q | gain at 4 GHz (dB) | least gain 3.1-4.8 GHz (dB) | NF at 4 GHz (dB) |
 |---|---|---|---|
-| 8 | 19.32 | 11.86 | 3.63 |
-| 9 | 19.41 | 11.94 | 3.54 |
-| 10 | 19.49 | 12.01 | 3.48 |
-| 11 | 19.54 | 12.06 | 3.42 |
-| 12 | 19.59 | 12.11 | 3.38 |
+| 8 | 19.30 | 11.83 | 3.63 |
+| 9 | 19.39 | 11.91 | 3.55 |
+| 10 | 19.46 | 11.98 | 3.48 |
+| 11 | 19.52 | 12.04 | 3.42 |
+| 12 | 19.57 | 12.08 | 3.38 |
 
 ## Runs that failed
 
 - trap52 ss_hot: the measure fz found nothing, and other figures rest on it; see build/sweep-model/spec/trap52/ss_hot/run.log
+- trap52 ss_cold: the measure fz found nothing, and other figures rest on it; see build/sweep-model/spec/trap52/ss_cold/run.log
