@@ -62,6 +62,13 @@ while k < 16
   let zai = v(xt.a) / i(vm)
   let xt = imag(z)
 
+  * current line: the trap's peak current at 4 GHz for node D's 0.3 V swing budget
+  let zmag = mag(z)
+  let zm4 = 0
+  meas ac zm4 find zmag at=4e9
+  let ipk = 1e6 * 0.3 / zm4
+  echo "ipk4g_c{$kk}_ua = $&ipk"
+
   * trap cap reactance, reactance slope (w/2)dX/dw and the port susceptance
   let xcv = imag(z - zai)
   let slv = fr / 2 * deriv(xt)

@@ -40,6 +40,9 @@ setplot const
 echo "trap24 margins bench: supply $vsup V, nominal code $cnom"
 let vmin = vector(30) * 0 + 1e6
 
+* current line (plan, budget rows): the inductor's most draw over its output current
+let draw_max = 0
+
 * least margin of each device over codes 0, nominal and 15
 foreach kk 0 $cnom 15
   setplot const
@@ -91,6 +94,14 @@ foreach kk 0 $cnom 15
     let const.vmin[j] = min(const.vmin[j], mg)
     let j = j + 1
   end
+  * current line: the port sink's DC, which the trap's 4 GHz peak current at node
+  * D's swing budget (ipk4g in the trap sweep) must not outgrow, and the inductor's
+  * draw against it
+  let iout = 1e6 * abs(@n.xt.xai.xm7.nsg13_lv_nmos[ids])
+  let draw = 1e3 * idd / iout
+  echo "iout_c{$kk}_ua = $&iout"
+  echo "draw_c{$kk} = $&draw"
+  let const.draw_max = max(const.draw_max, draw)
   setplot const
   destroy all
 end
@@ -110,5 +121,6 @@ foreach d $ddevs
   let j = j + 1
 end
 echo "vm_min_mv = $&vall"
+echo "draw_max = $&draw_max"
 .endc
 .end

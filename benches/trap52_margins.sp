@@ -27,6 +27,9 @@ echo "trap52 margins bench: supply $vsup V"
 setplot const
 let vmin = 1000
 
+* current line (plan, budget rows): the inductor's most draw over its output current
+let draw_max = 0
+
 * currents and margins at codes 0, 8 and 15
 foreach kk 0 8 15
   setplot const
@@ -62,9 +65,18 @@ foreach kk 0 8 15
       let const.vmin = mg
     end
   end
+  * current line: the port sink's DC, which the trap's 4 GHz peak current at node
+  * D's swing budget (ipk4g in the trap sweep) must not outgrow, and the inductor's
+  * draw against it
+  let iout = 1e6 * abs(@n.xt.xai.xm7.nsg13_lv_nmos[ids])
+  let draw = 1e3 * idd / iout
+  echo "iout_ua_c$kk = $&iout"
+  echo "draw_c$kk = $&draw"
+  let const.draw_max = max(const.draw_max, draw)
   setplot const
   destroy all
 end
 echo "vm_min_mv = $&vmin"
+echo "draw_max = $&draw_max"
 .endc
 .end

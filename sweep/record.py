@@ -9,11 +9,11 @@ FIGURE = re.compile(r"^([A-Za-z]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)
 # the figures a reader of the record needs, by bench; a pattern may match several
 SELECTED = {
     "trap24": [r"f0_c8_ghz", r"notch_found_c\d+", r"step_max_pct", r"range_(lo|hi)_pct", r"r0_c8_ohm",
-               r"q_c8", r"rd_f0_ohm", r"slope_ratio", r"f_self_ratio", r"red_min_ohm"],
-    "trap24_margins": [r"idd_c8_ma", r"vm_min_mv"],
+               r"q_c8", r"rd_f0_ohm", r"slope_ratio", r"f_self_ratio", r"red_min_ohm", r"ipk4g_c(0|8|15)_ua"],
+    "trap24_margins": [r"idd_c8_ma", r"vm_min_mv", r"iout_c\d+_ua", r"draw_max"],
     "trap52": [r"f0_ghz_c8", r"notch_found_c\d+", r"step_max_pct", r"range_(lo|hi)_pct", r"rz_ohm_c8",
-               r"q_c8", r"rd_f0_ohm", r"slope_ratio", r"f_self_ratio", r"re_d_min_c8"],
-    "trap52_margins": [r"idd_ma_c8", r"vm_min_mv"],
+               r"q_c8", r"rd_f0_ohm", r"slope_ratio", r"f_self_ratio", r"re_d_min_c8", r"ipk4g_ua_c(0|8|15)"],
+    "trap52_margins": [r"idd_ma_c8", r"vm_min_mv", r"iout_ua_c\d+", r"draw_max"],
     "ref": [r".*_ua$", r"ref_op_dev_mv", r"vmargin_min_mv"],
     "stage": [r"gain_4g_db", r"nf_4g_db", r"s11_max_db"],
     "ac": [r"code24", r"code52", r"gain_min_db", r"rej_\w+_db", r"tilt_db"],

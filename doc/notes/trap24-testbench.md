@@ -6,7 +6,7 @@ Three testbenches hold trap24 alone at node D, with node D built as the gain sta
 |---|---|---|
 | benches/trap24.sp | small-signal sweep over the 16 codes | about 10 s |
 | benches/trap24_swing.sp | swing transients on an inductor copy at the nominal code | about 5 minutes |
-| benches/trap24_margins.sp | operating point, currents and device margins at codes 0, nominal and 15 (schematic only) | a few seconds |
+| benches/trap24_margins.sp | operating point, currents, device margins and the current line at codes 0, nominal and 15 (schematic only; note "Trap current line") | a few seconds |
 
 Run them from the project root:
 

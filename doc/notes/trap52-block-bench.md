@@ -6,7 +6,7 @@ Three testbenches simulate trap52 alone at node D, with node D built from the re
 |---|---|
 | benches/trap52.sp | .ac sweep over the 16 codes (about 25 s) |
 | benches/trap52_swing.sp | linear range at code 8 from sine transients (10 to 30 minutes with the committed ai52, because its port collapses under swing and the large levels then need many small steps) |
-| benches/trap52_margins.sp | operating point, currents and device margins at codes 0, 8 and 15 (schematic only) |
+| benches/trap52_margins.sp | operating point, currents, device margins and the current line at codes 0, 8 and 15 (schematic only; note "Trap current line") |
 
 Run them from the project root:
 
