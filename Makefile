@@ -76,8 +76,9 @@ traps: deps
 # records too long for CI: each block's shortest bench at the corner crossings
 # (doc/crossings.md), the model's notch against code and gain against coil Q
 # (doc/model_sweep.md), the notch depth against blocker level (doc/blocker_sweep.md)
-# the notch tolerance against a shunt at node D (doc/tolerance_scan.md) and each
-# trap's budget on node D as built (doc/trap_budget.md)
+# the notch tolerance against a shunt at node D (doc/tolerance_scan.md), each
+# trap's budget on node D as built (doc/trap_budget.md) and the reference currents
+# that keep each target inside the DAC's codes (doc/ref_window.md)
 sweep: deps layout
 	-signoff sim sweep/crossings.toml $(SWEEP_BLOCKS) --corner $(CROSSINGS) --schematic --samples 0 -j $(JOBS) --out build/sweep-blocks > build/sweep-blocks.log 2>&1
 	-signoff sim sweep/crossings.toml ref --corner $(CROSSINGS) --schematic --samples 0 --at margins=1 -j $(JOBS) --out build/sweep-ref > build/sweep-ref.log 2>&1
@@ -91,6 +92,8 @@ sweep: deps layout
 	-signoff sim signoff/tafnotch.toml tolerance --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/sweep-tolerance > build/sweep-tolerance.log 2>&1
 	$(PYTHON) -m sweep.tolerance_scan doc/tolerance_scan.md build/sweep-tolerance
 	$(PYTHON) -m sweep.trap_budget doc/trap_budget.md build/sweep-tolerance
+	-signoff sim sweep/crossings.toml trap_ref_window --corner $(CORNERS),$(CROSSINGS) --samples 0 -j $(JOBS) --out build/sweep-refwindow > build/sweep-refwindow.log 2>&1
+	$(PYTHON) -m sweep.ref_window doc/ref_window.md build/sweep-refwindow
 
 # the README's results table, from the last signoff run
 results:

@@ -305,17 +305,26 @@ budget.
        square-root tuning, and the slow corners sit on its compressed upper codes.
      - every rejection row at the slow corners
      - The target must lie between codes 1 and 14 at every corner and crossing.
-       Not met yet.
-     - Trap benches (``spare_lo_pct``, ``spare_hi_pct``); ``trap_budgets`` on
-       the pending list.
+       Not met yet: with ideal reference currents on the drawn traps, every hot
+       corner needs more current than every cold one, a PTAT current free of the
+       resistor corner, which no DC law of the kit's resistors gives (note "Trap
+       reference: the current each corner needs").
+     - Trap benches (``spare_lo_pct``, ``spare_hi_pct``); ``trap_ref_window``
+       bench in ``make sweep`` (``doc/ref_window.md``, tested by
+       ``tests/test_ref_window.py``); ``trap_budgets`` on the pending list.
    * - 37
      - The linear range asks for class-A current that the power row cannot hold.
      - power, or compression
      - A current line from the swing. The ``tolerance`` bench prints each ideal
        trap's peak current at 4 GHz for node D's swing at -23 dBm, so the line
-       follows the built node. Not built yet.
-     - ``tolerance`` bench (``trap24_peak_ma``, ``trap52_peak_ma``);
-       ``trap_budgets`` on the pending list.
+       follows the built node; the trap sweeps print each drawn trap's 4 GHz
+       current at node D's 0.3 V budget and the margins benches the port sink's DC
+       and the draw. The line holds at the on-target codes; the draw of at most
+       twice the output current is missed (3.5 to 4.1 times; note "Trap current
+       line").
+     - ``tolerance`` bench (``trap24_peak_ma``, ``trap52_peak_ma``); ``trap24``
+       and ``trap52`` (``ipk4g``), ``trap24_margins`` and ``trap52_margins``
+       (``iout``, ``draw_max``); ``trap_budgets`` on the pending list.
    * - 38
      - The relief was booked at no cost to the gain and S11 rows.
      - gain, s11
@@ -573,6 +582,21 @@ the crossings from ``make sweep`` (``doc/crossings.md``).
      - No sweep point falls back on a transient operating point. dc_op_dev_mv and
        the reference currents did not move; ref_chain_24 0.0040 and ref_chain_52
        0.0053.
+   * - 36
+     - ``trap_ref_window`` at the four corners and five crossings
+     - trap24's target lies inside codes 1 to 14 for 44 to 64 uA at tt, at least
+       71.5 uA at ss_hot, 44 to 64 uA at ss_cold and 35 to 50.5 uA at ff_cold; the
+       trap reference gives 51.2 / 51.1 / 32.0 / 45.5 uA, 9.8 % short at ss_hot and
+       18.1 % at ss_cold. A fixed current or any mix of it with the reference leaves
+       ss_hot 9.7 % short. trap52 forms no notch at the slow corners at any current
+       from 25 to 90 uA (``doc/ref_window.md``).
+   * - 37
+     - ``trap24``, ``trap52`` (drawn) and the margins benches (schematic) at the
+       four corners
+     - Port sink DC over the 4 GHz peak current at node D's 0.3 V: trap24 1.30 at
+       tt (code 8) and 0.91 to 4.5 at ff_cold around its code 4; trap52 1.82 at tt
+       and 1.36 to 2.04 at ff_cold. Draw over output current 4.0 to 4.1 (trap24)
+       and 3.6 to 3.7 (trap52) against 2.
    * - 41
      - ``compress`` bench, and copies of it with traps taken out (tt)
      - Without traps the gain drops 0.13 dB at -23 dBm; with trap24 alone 1.04 dB,

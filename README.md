@@ -52,6 +52,8 @@ Every figure is the model's, with the drawn leaves extracted: before, from the b
 
 The record `doc/trap_budget.md` (`make sweep`, `sweep/trap_budget.py`) scans each trap's X0, self-resonance and Q on the built node, the other trap held, with the worst of the four corners in each cell (model, drawn leaves extracted, blocks of the `tolerance` bench). trap24 at 265 Ω, f_self 2·f0 and Q 20 to 30 holds both 2.4 GHz rows on target, with the in-band gain row only 0.15 to 0.18 dB above its limit and d_max 0.80 to 0.95 %. No trap52 point of X0 600 to 2800 Ω, f_self 1.3 to 3·f0 and Q 10 to 40 meets the two 5.2 GHz rows and the gain row together. The nearest (1250 to 1400 Ω, f_self 1.5 to 1.7·f0, Q 20) misses each by less than 1 dB. The gain row is the short link of the chain on this node (note "Trap budget on node D as built").
 
+The record `doc/ref_window.md` (`make sweep`, `sweep/ref_window.py`, drawn leaves extracted, schematic periphery) feeds each DAC an ideal reference current and reads the currents that keep each target inside codes 1 to 14. For trap24 they are 44 to 64 uA at tt, at least 71.5 uA at ss_hot, 44 to 64 uA at ss_cold and 35 to 50.5 uA at ff_cold, where the trap reference gives 51.2, 51.1, 32.0 and 45.5 uA: the DAC's reach is short by 9.8 % at ss_hot and 18.1 % at ss_cold. The windows ask for a current in proportion to absolute temperature that does not follow the resistor corner; trap52 forms no notch at the slow corners at any current (note "Trap reference: the current each corner needs").
+
 ## Results
 
 The table gives every row of the specification's locked limits and of the project's own rows at each corner. The figures come from `signoff run signoff/tafnotch.toml`, with the drawn leaves extracted and every other block from its schematic. Rows that are not met at every corner stand in `signoff/pending`, a row each with its worst figure and reason; `.ci/run` prints that list first.
@@ -133,7 +135,7 @@ signoff sim signoff/tafnotch.toml trap24 --corner tt --samples 0
 | `make layout-png` | redraws the snapshots `doc/layout_*.png` |
 | `make blocks` | the block benches (stage, the trap sweeps and margins, ref) at tt on the schematic |
 | `make traps` | the trap sweeps, swing transients and device margins at every corner (outside CI) |
-| `make sweep` | records outside CI: each block's shortest bench at the corner crossings (`doc/crossings.md`), the model's notch against code and gain and NF against coil Q beside the trap benches (`doc/model_sweep.md`), the notch depth against blocker level from -60 to -20 dBm (`doc/blocker_sweep.md`), the notch tolerance with ideal shunts added at node D (`doc/tolerance_scan.md`), and each trap's rows against its reactance, self-resonance and Q on node D as built (`doc/trap_budget.md`) |
+| `make sweep` | records outside CI: each block's shortest bench at the corner crossings (`doc/crossings.md`), the model's notch against code and gain and NF against coil Q beside the trap benches (`doc/model_sweep.md`), the notch depth against blocker level from -60 to -20 dBm (`doc/blocker_sweep.md`), the notch tolerance with ideal shunts added at node D (`doc/tolerance_scan.md`), each trap's rows against its reactance, self-resonance and Q on node D as built (`doc/trap_budget.md`), and the DAC reference currents that keep each target inside codes 1 to 14 at the corners and crossings, with the reach of candidate reference laws (`doc/ref_window.md`) |
 | `make results` | writes the results table above from the last `signoff run` |
 | `make datasheet` | writes the [datasheet](doc/datasheet.md) and its plots from the last `signoff run`, which it starts first when there is none |
 
@@ -164,9 +166,10 @@ signoff sim signoff/tafnotch.toml trap24 --corner tt --samples 0
 | relief | .ac 1 to 8 GHz of the circuit without its traps (the noise bench's copy), so node D's own load is judged against the WLAN bands | gain_4g_db, gain_min_db, relief_* |
 | model | block simulations, the model, the pick, then .ac and .noise of the whole circuit at the picked codes | gain_err_db, nf_err_db, model and transistor gain, NF and notch positions |
 | stage, ref | block benches | operating points and device margins of the gain stage; reference currents and start-up |
-| trap24, trap52 | trap sweeps | trap f0, Re Z beside node D's impedance, X0 = 1/(ω0·C), Q = X0/Re Z, reactance slope and self-resonance at all 16 codes |
+| trap24, trap52 | trap sweeps | trap f0, Re Z beside node D's impedance, X0 = 1/(ω0·C), Q = X0/Re Z, reactance slope, self-resonance and the trap's 4 GHz current at node D's 0.3 V swing budget at all 16 codes |
 | trap24_swing, trap52_swing | trap swing transients | f0 and L against the port swing at the nominal code |
-| trap24_margins, trap52_margins | trap operating points | supply current and each device's margin above vdsat at codes 0, nominal and 15 (schematic only) |
+| trap24_margins, trap52_margins | trap operating points | supply current, each device's margin above vdsat, the port sink's DC and the inductor's draw over it at codes 0, nominal and 15 (schematic only) |
+| trap_ref_window (sweep/crossings.toml, `make sweep`) | both traps on node D, each DAC on an ideal reference current of 25 to 90 uA | notch at codes 1, 8 and 14 against the current; the trap reference's own current at the corner |
 | pair, ai24, ai52, dac | drawn leaves alone | transconductance, inductance, DAC steps |
 
 Every whole-circuit bench drives RFIN from 50 ohm, loads OUT with the mixer-input model, feeds IREF from a current source with 200 kohm in parallel, and sets the code pins through 1 kohm. Noise figure is referred to a 290 K source at every corner: the source resistor is noiseless and its 290 K noise is added in the measurement (`measure/measure.py`). Gain is the voltage at OUT over the source's available voltage. func, kick and ramp integrate trapezoidally, which keeps a trap's ring where Gear would damp it; kick sets the method again after every `reset`, because a reset restores the header's Gear. compress keeps Gear at a 1 ps step. The steps and settling times were checked by halving and doubling them (`doc/design_review.rst`).
