@@ -121,7 +121,7 @@ make demo    # every whole-circuit bench at the typical corner, side by side, th
 make test    # what CI runs: pytest, the block benches at tt, then signoff run on every configuration
 ```
 
-`.ci/run` is the CI entry point. It checks the tools, prints `signoff/pending`, runs `make test` and prints its wall time, the time of each step and the core-seconds of each whole-circuit bench. On 8 cores, from a clean clone with an empty HOME, it took 2102 s, of which 2007 s were the whole-circuit `signoff run`, so CI runs past its 30-minute aim. The kick bench sets that time: 64 transients of 25 ns at a 3 ps step take about 26 minutes a corner on one core (6317 core-seconds over the four corners, against 1087 for func, the next). The transient grew from 15 ns with the peaked node D, whose trap loop modes ring longer (note "The kick rings longer on the peaked node D").
+`.ci/run` is the CI entry point. It checks the tools, prints `signoff/pending`, runs `make test` and prints its wall time, the time of each step and the core-seconds of each whole-circuit bench. On 8 cores, from a clean clone with an empty HOME, it took 3098 s, of which 2948 s were the whole-circuit `signoff run`, so CI runs past its 30-minute aim. The kick bench sets that time: 64 transients of 25 ns at a 3 ps step take about 40 minutes a corner on one core (9722 core-seconds over the four corners, against 1289 for func, the next). The transient grew from 15 ns with the peaked node D, whose trap loop modes ring longer (note "The kick rings longer on the peaked node D").
 
 While you design, run one bench at one corner:
 

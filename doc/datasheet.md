@@ -139,9 +139,9 @@ These items are open on the pending list of the sign-off.
 
 | key | reason |
 |---|---|
-| tafnotch:spec:rej_2g44 | 10.6 dB at ss_cold, 12.4 ss_hot (20.4 tt, 23.2 ff_cold) after the trim pick, drawn leaves: trap24's f0 spreads beyond the DAC's reach at the slow corners (code 15 leaves its notch at 2.10 GHz at ss_cold), so the peaked node D's own relief carries these corners (doc/notes: ref-f0-spread-over-corners, node-d-peaked-load) |
-| tafnotch:spec:rej_5g25 | 9.4 dB at ss_hot, 10.5 tt, 9.7 ff_cold: trap52 forms no notch inside 4.5 to 6 GHz at the slow corners and has Q near 5 at tt, so node D's relief carries most of the row (doc/notes: ai52-loss-near-self-resonance, node-d-peaked-load) |
-| tafnotch:spec:compression | 1.48 dB at tt, 1.22 ff_cold, 1.23 ss_cold: the traps set it, trap24 most, whose transconductor takes the port's 0.2 V swing on its gate; without traps the same circuit drops 0.13 dB (doc/notes: compression-peaked-node, ai24-linear-range) |
+| tafnotch:spec:rej_2g44 | 10.6 dB at ss_cold, 12.4 ss_hot (20.4 tt, 23.2 ff_cold) after the trim pick, drawn leaves. Short link: the DAC's reach; with the trap reference as built trap24's target lies 9.8 % above code 14 at ss_hot and 18.1 % at ss_cold, and no fixed current or mix with it reaches ss_hot (9.7 % short; doc/ref_window.md). Four attempts on the reference law are recorded, none closing it; the law the windows ask for is a PTAT current free of the resistor corner (doc/notes: trap-reference-windows, ref-f0-spread-over-corners, node-d-peaked-load) |
+| tafnotch:spec:rej_5g25 | 9.4 dB at ss_hot, 10.5 tt, 9.7 ff_cold. Short links: trap52 forms no notch at the slow corners at any DAC reference current from 25 to 90 uA (doc/ref_window.md), and on node D as built no ideal trap52 point meets this row, the 5.15-5.35 GHz row and the gain row together, the nearest missing each by under 1 dB (doc/trap_budget.md). Nineteen ai52 port forms are recorded, none kept (doc/notes: ai52-port-conductance-and-self-resonance, ai52-loss-near-self-resonance, trap-budget-on-built-node) |
+| tafnotch:spec:compression | 1.48 dB at tt, 1.22 ff_cold, 1.23 ss_cold: the traps set it, trap24 most, whose transconductor takes the port's 0.2 V swing on its gate; without traps the same circuit drops 0.13 dB. Short link: trap24's linear range, not its class-A current (the port sink carries 1.30 times the 4 GHz peak at tt). The push-pull ai24 reached 0.63 dB but broke the nf, rej_wlan52 and power rows (doc/notes: compression-peaked-node, ai24-linear-range, ai24-push-pull-port, trap-current-line) |
 | tafnotch:spec:rej_2g44_mc | 18.0 dB in the worst of 10 samples at tt: as rej_2g44, and trap mismatch near 0.7 % (doc/notes: trap24-sigma-short-devices) |
 | tafnotch:spec:rej_5g25_mc | 9.9 dB in the worst of 10 samples at tt: as rej_5g25 |
 | tafnotch:spec:blocker_2g44 | 9.8 dB at ss_cold, 15.8 tt: as rej_2g44, and the notch fills under a -40 dBm blocker (doc/notes: ai24-linear-range, trap-collapse-under-blockers) |
@@ -154,6 +154,6 @@ These items are open on the pending list of the sign-off.
 | tafnotch:spec:trap52_sigma | 0.80 % (drawn leaves): the same form and cause as trap24_sigma |
 | tafnotch:spec:notch_tolerance | 0 at tt, ss_hot and ss_cold, 0.10 % at ff_cold: with ideal traps of X0 265 / 767 ohm the peaked node D misses the in-band gain row with both notches on target (8.3 dB at ss_hot); under the 0.3 V swing budget no load found leaves those traps more than 1.45 % (doc/notes: node-d-peaked-load, trap-budget-on-built-node) |
 | layout_rest | inmatch, gainstage's load and bias feed, bias, trapref and sfdrv are not drawn; they run from their schematics with estimated wire loads |
-| trap_budgets | the trap sweeps miss the budgets: loss window (trap52 Re Z at its notch 375 ohm against node D's 117 ohm at tt on the drawn leaves, no notch at ss_hot), f_self at 1.15 f0 for trap52, the target outside codes 1 to 14 at the slow corners, linear range, notch NF cost 0.89 to 1.16 dB against 0.8 dB, no current line, device margins of the reference 32 to 127 mV short at four crossings; on node D as built no ideal trap point reaches the d_max that half a 2.4 % step needs (doc/trap_budget.md); nineteen ai52 port forms and a drawn push-pull ai24 are recorded, none kept (doc/notes: trap-budget-on-built-node, ai52-port-conductance-and-self-resonance, ai24-push-pull-port) |
-| crossings | doc/crossings.md (make sweep, peaked node D): rej_5g25 is missed at every crossing, rej_2g44 and rej_wlan52 at four of five, rej_wlan24 at one (9.1 dB at ff, 85 C, wcs passives), and the least in-band gain falls to 11.1 dB there; the reference devices fall 32 to 127 mV short of their margin at four crossings and the traps' devices at most |
+| trap_budgets | the trap sweeps miss the budgets: loss window (trap52 Re Z at its notch 375 ohm against node D's 117 ohm at tt on the drawn leaves, no notch at ss_hot), f_self at 1.15 f0 for trap52, the target outside codes 1 to 14 at the slow corners (trap24 9.8 % short at ss_hot, 18.1 % at ss_cold; doc/ref_window.md), linear range, notch NF cost 0.89 to 1.16 dB against 0.8 dB, each inductor drawing 3.5 to 4.1 times its output current against 2 (the current line itself holds at the on-target codes), trap52's cascode-bias copy xpc 80 to 280 mV below vdsat at codes 8 and 15, device margins of the reference 32 to 127 mV short at four crossings; on node D as built no ideal trap point reaches the d_max that half a 2.4 % step needs (doc/trap_budget.md); nineteen ai52 port forms and a drawn push-pull ai24 are recorded, none kept (doc/notes: trap-budget-on-built-node, trap-reference-windows, trap-current-line, ai52-port-conductance-and-self-resonance, ai24-push-pull-port) |
+| crossings | doc/crossings.md (make sweep, peaked node D): rej_5g25 is missed at every crossing, rej_2g44 at four of five, rej_wlan52 at three of five, rej_wlan24 at one (9.1 dB at ff, 85 C, wcs passives), and the least in-band gain falls to 11.1 dB there; the reference devices fall 32 to 127 mV short of their margin at four crossings and the traps' devices at most |
 | test_resistor_temp | listed miss in tests/test_measure.py: ngspice 45 evaluates a resistor given temp=16.85 at 317 K, so the NF benches use a noiseless source and add the 290 K source noise in the measurement |
