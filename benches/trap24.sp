@@ -64,7 +64,6 @@ while k < 16
 
   * current line: the trap's peak current at 4 GHz for node D's 0.3 V swing budget
   let zmag = mag(z)
-  let zm4 = 0
   meas ac zm4 find zmag at=4e9
   let ipk = 1e6 * 0.3 / zm4
   echo "ipk4g_c{$kk}_ua = $&ipk"

@@ -66,13 +66,6 @@ while k < 16
   meas ac rdm min rd from=0.5e9 to=15e9
   let md4 = 0
   meas ac md4 find md at=4e9
-
-  * current line: the trap's peak current at 4 GHz for node D's 0.3 V swing budget
-  let mt = mag(zt)
-  let zm4 = 0
-  meas ac zm4 find mt at=4e9
-  let ipk = 1e6 * 0.3 / zm4
-  echo "ipk4g_ua_c$kk = $&ipk"
   let mdpk = 0
   meas ac mdpk max md from=5.5e9 to=6e9
   let pk = 20 * log10(mdpk / md4)
@@ -81,6 +74,13 @@ while k < 16
   echo "re_d_min_c$kk = $&rdm"
   echo "re_n_min_c$kk = $&rnm"
   echo "peak_db_c$kk = $&pk"
+
+  * current line: the trap's peak current at 4 GHz for node D's 0.3 V swing budget
+  let mt = mag(zt)
+  meas ac zm4 find mt at=4e9
+  let ipk = 1e6 * 0.3 / zm4
+  echo "ipk4g_ua_c$kk = $&ipk"
+
   if rdm < const.rdmin
     let const.rdmin = rdm
   end

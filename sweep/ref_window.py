@@ -14,8 +14,10 @@ CODES = (1, 8, 14)
 
 
 def curves(figures, trap):
-    """Notch frequency against reference current at codes 1, 8 and 14: {code: (I_ua, f_ghz)}.
-    A current at which any of the three codes forms no notch is left out of all three."""
+    """Notch frequency against reference current at codes 1, 8 and 14: the currents
+    kept (uA) and {code: notch frequencies (GHz) at those currents}. A current at
+    which any of the three codes forms no notch is left out of all three; a figure
+    the run did not print is an error."""
     currents = sorted({int(name.split("_")[1][1:]) for name in figures
                        if name.startswith(trap + "_i") and name.endswith("_ghz")})
     if not currents:
@@ -81,8 +83,9 @@ def main(argv):
              "A window is the range of reference current at which code 1 sits at or below the",
              "target and code 14 at or above it, with the trap caps as built. Reach is how far",
              "the target sits inside codes 1 to 14 at a given current, in percent of the",
-             "target: positive inside, negative outside by that much; 'no notch' where a code",
-             "forms none at that current.", ""]
+             "target: positive inside, negative outside by that much; 'no notch found there'",
+             "where a code forms none at that current, and a window of 'none' where no current",
+             "of the sweep keeps the target inside.", ""]
     try:
         lines += tables(figures, corners, tt)
     except ValueError as error:

@@ -8,8 +8,9 @@ reference. Do not edit by hand.
 A window is the range of reference current at which code 1 sits at or below the
 target and code 14 at or above it, with the trap caps as built. Reach is how far
 the target sits inside codes 1 to 14 at a given current, in percent of the
-target: positive inside, negative outside by that much; 'no notch' where a code
-forms none at that current.
+target: positive inside, negative outside by that much; 'no notch found there'
+where a code forms none at that current, and a window of 'none' where no current
+of the sweep keeps the target inside.
 
 ## trap24, target 2.44 GHz
 
