@@ -661,7 +661,9 @@ def write_datasheet(args, run, config, data):
         "## Trimming",
         "",
         "The notch frequencies move with process and temperature, so you must set both codes for the "
-        "part in hand. Each trimmed bench first picks, from the trap block simulations at the corner, "
+        "part in hand. The codes hold only at the temperature and supply at which they were picked. "
+        "Pick them again when either moves, because codes held from another temperature or supply can "
+        "miss the in-band gain row and the rejection rows. Each trimmed bench first picks, from the trap block simulations at the corner, "
         "the code pair that keeps the least in-band gain at 11 dB or more and then maximises the least "
         "margin of the four rejection rows, and runs at those codes. The table gives the codes "
         "(code24/code52) that each bench picked and used.",

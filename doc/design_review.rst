@@ -370,6 +370,13 @@ budget.
        the port shunts cost the relief or a rejection row (note "The kick rings
        longer on the peaked node D").
      - ``kick`` bench, ``stability_kick`` row; the step check below.
+   * - 43
+     - Codes picked once at one temperature and supply, then held while either
+       moves, can miss the in-band gain row and the rejection rows.
+     - gain, rejection rows
+     - The README and the datasheet say that the codes hold only where they were
+       picked, and must be picked again.
+     - No run: a statement of use.
 
 Transient step checks
 ---------------------
@@ -541,10 +548,13 @@ the crossings from ``make sweep`` (``doc/crossings.md``).
      - ``make sweep``
      - With the peaked node D and the two-dimensional DAC, rej_5g25 is missed at
        every crossing, rej_2g44 at four of five, rej_wlan52 at three of five and
-       rej_wlan24 at one. At ff, -40 C with wcs
+       rej_wlan24 at two crossings. At ff, -40 C with wcs
        passives the pick once chose codes 15/5, which left the least in-band gain
        at -2.9 dB; with the gain ranked first it keeps at least 11.1 dB at every
-       crossing (``doc/crossings.md``).
+       crossing (``doc/crossings.md``). At ff, 1.32 V, 85 C, which the record
+       does not run, rej_wlan24 and rej_wlan52 are missed as well, and by more:
+       trap24's notch at code 0 lies above 2.48 GHz and trap52 forms no notch at
+       any code.
    * - faults
      - ``signoff run`` faults check
      - Both planted circuit faults are caught: ``startup_device_open`` on

@@ -27,7 +27,7 @@ Every block is hand-written SPICE in `ip/`, one subcircuit a file, with the reas
 
 ## Trimming the notches
 
-The notch frequencies move with process and temperature, so the codes are set for the part in hand. `model/pick.py` picks them: from the trap block simulations at the corner it finds the code pair that maximises the least margin of the four rejection rows and of the least in-band gain (at least 11 dB from 3.1 to 4.8 GHz, so that rejection is never bought with gain), and every bench that needs trimmed codes (func, ac, noise, sp, compress, midcode) runs that pick first through `model/trim.py` and prints the codes it used. The pick runs on the corner's nominal models, and every mismatch sample keeps the corner's codes, as a part trimmed once at test would.
+The notch frequencies move with process and temperature, so the codes are set for the part in hand. The codes hold only at the temperature and supply at which they were picked. Pick them again when either moves, because codes held from another temperature or supply can miss the in-band gain row and the rejection rows. `model/pick.py` picks them: from the trap block simulations at the corner it finds the code pair that maximises the least margin of the four rejection rows and of the least in-band gain (at least 11 dB from 3.1 to 4.8 GHz, so that rejection is never bought with gain), and every bench that needs trimmed codes (func, ac, noise, sp, compress, midcode) runs that pick first through `model/trim.py` and prints the codes it used. The pick runs on the corner's nominal models, and every mismatch sample keeps the corner's codes, as a part trimmed at that temperature and supply would.
 
 ## The model
 

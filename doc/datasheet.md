@@ -80,7 +80,7 @@ The source column names the netlists behind a figure. The drawn leaves (ai24, ai
 
 ## Trimming
 
-The notch frequencies move with process and temperature, so you must set both codes for the part in hand. Each trimmed bench first picks, from the trap block simulations at the corner, the code pair that keeps the least in-band gain at 11 dB or more and then maximises the least margin of the four rejection rows, and runs at those codes. The table gives the codes (code24/code52) that each bench picked and used.
+The notch frequencies move with process and temperature, so you must set both codes for the part in hand. The codes hold only at the temperature and supply at which they were picked. Pick them again when either moves, because codes held from another temperature or supply can miss the in-band gain row and the rejection rows. Each trimmed bench first picks, from the trap block simulations at the corner, the code pair that keeps the least in-band gain at 11 dB or more and then maximises the least margin of the four rejection rows, and runs at those codes. The table gives the codes (code24/code52) that each bench picked and used.
 
 | bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -155,5 +155,5 @@ These items are open on the pending list of the sign-off.
 | tafnotch:spec:notch_tolerance | 0 at tt, ss_hot and ss_cold, 0.10 % at ff_cold: with ideal traps of X0 265 / 767 ohm the peaked node D misses the in-band gain row with both notches on target (8.3 dB at ss_hot); under the 0.3 V swing budget no load found leaves those traps more than 1.45 % (doc/notes: node-d-peaked-load, trap-budget-on-built-node) |
 | layout_rest | inmatch, gainstage's load and bias feed, bias, trapref and sfdrv are not drawn; they run from their schematics with estimated wire loads |
 | trap_budgets | the trap sweeps miss the budgets: loss window (trap52 Re Z at its notch 375 ohm against node D's 117 ohm at tt on the drawn leaves, no notch at ss_hot), f_self at 1.15 f0 for trap52, the target outside codes 1 to 14 at the slow corners (trap24 9.8 % short at ss_hot, 18.1 % at ss_cold; doc/ref_window.md), linear range, notch NF cost 0.89 to 1.16 dB against 0.8 dB, each inductor drawing 3.5 to 4.1 times its output current against 2 (the current line itself holds at the on-target codes), trap52's cascode-bias copy xpc 80 to 280 mV below vdsat at codes 8 and 15, device margins of the reference 32 to 127 mV short at four crossings; on node D as built no ideal trap point reaches the d_max that half a 2.4 % step needs (doc/trap_budget.md); nineteen ai52 port forms and a drawn push-pull ai24 are recorded, none kept (doc/notes: trap-budget-on-built-node, trap-reference-windows, trap-current-line, ai52-port-conductance-and-self-resonance, ai24-push-pull-port) |
-| crossings | doc/crossings.md (make sweep, peaked node D): rej_5g25 is missed at every crossing, rej_2g44 at four of five, rej_wlan52 at three of five, rej_wlan24 at one (9.1 dB at ff, 85 C, wcs passives), and the least in-band gain falls to 11.1 dB there; the reference devices fall 32 to 127 mV short of their margin at four crossings and the traps' devices at most |
+| crossings | doc/crossings.md (make sweep, peaked node D): rej_5g25 is missed at every crossing, rej_2g44 at four of five, rej_wlan52 at three of five, rej_wlan24 at two crossings (9.1 dB at ff, 1.08 V, 85 C, wcs passives, and the crossing named last), and the least in-band gain falls to 11.1 dB there; the reference devices fall 32 to 127 mV short of their margin at four crossings and the traps' devices at most. At ff, 1.32 V, 85 C, which the record does not run, rej_wlan24 and rej_wlan52 are missed as well, and by more: trap24's notch at code 0 lies above 2.48 GHz and trap52 forms no notch at any code. |
 | test_resistor_temp | listed miss in tests/test_measure.py: ngspice 45 evaluates a resistor given temp=16.85 at 317 K, so the NF benches use a noiseless source and add the 290 K source noise in the measurement |
