@@ -13,8 +13,9 @@ CROSSINGS := x_ss_cold_bcs,x_ss_hot_bcs,x_ff_hot_low,x_ff_cold_wcs,x_ff_hot_wcs
 SWEEP_BLOCKS := trap24 trap24_margins trap52 trap52_margins
 CORNERS := tt,ss_hot,ss_cold,ff_cold
 BLOCKER_LEVELS := -60,-50,-40,-30,-20
+STABILITY_CROSSINGS := s_tt_lo_cold,s_tt_lo_hot,s_tt_hi_cold,s_tt_hi_hot,s_ss_lo_cold,s_ss_lo_hot,s_ss_hi_cold,s_ss_hi_hot,s_ff_lo_cold,s_ff_lo_hot,s_ff_hi_cold,s_ff_hi_hot
 
-.PHONY: deps test pytest blocks traps signoff demo layout layout-png sweep results datasheet clean
+.PHONY: deps test pytest blocks traps signoff demo layout layout-png sweep stability results datasheet clean
 
 # Python packages that the measurements import
 deps:
@@ -94,6 +95,12 @@ sweep: deps layout
 	$(PYTHON) -m sweep.trap_budget doc/trap_budget.md build/sweep-tolerance
 	-signoff sim sweep/crossings.toml trap_ref_window --corner $(CORNERS),$(CROSSINGS) --samples 0 -j $(JOBS) --out build/sweep-refwindow > build/sweep-refwindow.log 2>&1
 	$(PYTHON) -m sweep.ref_window doc/ref_window.md build/sweep-refwindow
+
+# stab, kick, ramp and both trap sweeps at every crossing of 1.08 and 1.32 V with
+# -40 and 85 C at each process (doc/stability_crossings.md); about two hours on 8 cores
+stability: deps layout
+	-signoff sim sweep/stability.toml stab kick ramp trap24 trap52 --corner $(STABILITY_CROSSINGS) --samples 0 -j $(JOBS) --out build/stability > build/stability.log 2>&1
+	$(PYTHON) sweep/stability_record.py doc/stability_crossings.md build/stability build/stability.log
 
 # the README's results table, from the last signoff run
 results:

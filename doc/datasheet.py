@@ -80,11 +80,30 @@ class Run:
         self.label = f"run {folder}, report.json of {self.date}"
         self.logs = {}
 
-    def folder_of(self, bench, corner):
+    def folder_of(self, bench, corner, at=None):
+        if at:
+            return self.at_folder(bench, corner, at)
         path = self.spec / bench / corner
         if not path.is_dir():
             raise MeasureError(f"no bench folder {path}")
         return path
+
+    def at_folder(self, bench, corner, at):
+        """The one folder of a bench run at a corner with a row's 'at' settings
+        (named CORNER_KEY_VALUE_..., such as tt_temp_-40.0_vdd_1.32)."""
+        found = []
+        folders = (self.spec / bench).iterdir() if (self.spec / bench).is_dir() else []
+        for path in folders:
+            if not path.is_dir() or not path.name.startswith(corner + "_") or "_sample_" in path.name:
+                continue
+            settings = dict(re.findall(r"_([a-z]\w*?)_(-?\d+(?:\.\d+)?)(?=_|$)", path.name[len(corner):]))
+            if set(settings) == set(at) and all(math.isclose(float(settings[key]), float(value))
+                                                for key, value in at.items()):
+                found.append(path)
+        if len(found) != 1:
+            settings = ", ".join(f"{key}={value}" for key, value in at.items())
+            raise MeasureError(f"{len(found)} folders of {bench} at {corner} with {settings} in {self.spec}")
+        return found[0]
 
     def samples_of(self, bench, corner):
         pattern = re.compile(rf"^{re.escape(corner)}_sample_(\d+)$")
@@ -193,7 +212,7 @@ def bench_corners(config, bench):
     names = [corner["name"] for corner in config["corners"]]
     used = set()
     for row in config["rows"]:
-        if row["figure"].split(".", 1)[0] == bench and not row.get("samples"):
+        if row["figure"].split(".", 1)[0] == bench and not row.get("samples") and not row.get("at"):
             used |= set(judged_corners(row, config["corners"]))
     if not used:
         raise MeasureError(f"no row of the configuration runs the {bench} bench nominal")
@@ -227,7 +246,7 @@ def row_entry(run, row, corners):
             folder = run.spec / bench / corner
             values[corner] = run.figure(folder, name) if folder.is_dir() else None
         else:
-            folder = run.folder_of(bench, corner)
+            folder = run.folder_of(bench, corner, row.get("at"))
             values[corner] = run.figure(folder, name)
             sources.append(netlist_source(folder))
     return values, joined(sources)

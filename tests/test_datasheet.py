@@ -344,3 +344,61 @@ def test_model_codes_without_a_notch_read_as_gaps(project):
     generate(arguments)
     print("a model table with no notch above code 12 gives a datasheet")
     assert (out / "datasheet_notch.png").exists()
+
+
+# rows run at a corner with other supply and temperature settings
+AT_ROW = """
+[[bench]]
+name = "stab"
+deck = "benches/stab.sp"
+
+[[spec]]
+name = "stability"
+figure = "stab.k_min"
+min = 1
+
+[[spec]]
+name = "stability_hv_cold"
+figure = "stab.k_min"
+min = 1
+corners = ["tt"]
+at = {vdd = 1.32, temp = -40}
+"""
+
+
+def stab_folder(run, name, k_min):
+    folder = run / "spec" / "stab" / name
+    folder.mkdir(parents=True)
+    folder.joinpath("post.log").write_text(f"k_min = {k_min}\n")
+    folder.joinpath("cells.spice").write_text(EXTRACTED + PERIPHERY)
+    return folder
+
+
+@pytest.fixture
+def at_project(project, tmp_path):
+    run, out, arguments = project
+    (tmp_path / "config.toml").write_text(CONFIG + AT_ROW)
+    stab_folder(run, "tt", 19.4)
+    stab_folder(run, "ss_hot", 28.6)
+    stab_folder(run, "tt_temp_-40.0_vdd_1.32", 0.88)
+    return run, out, arguments
+
+
+def test_at_row_reads_its_own_folder(at_project):
+    _, out, arguments = at_project
+    generate(arguments)
+    rows = table((out / "datasheet.md").read_text(), "row")
+    assert rows["stability"]["tt"] == "19.40" and rows["stability"]["ss_hot"] == "28.60"
+    assert rows["stability_hv_cold"]["tt"] == "0.88" and rows["stability_hv_cold"]["ss_hot"] == ""
+
+
+def test_at_row_with_other_settings_only_fails(at_project, capsys):
+    run, _, arguments = at_project
+    (run / "spec" / "stab" / "tt_temp_-40.0_vdd_1.32").rename(run / "spec" / "stab" / "tt_temp_-40.0_vdd_1.08")
+    assert "0 folders of stab at tt with vdd=1.32, temp=-40" in failure(arguments, capsys)
+
+
+def test_at_row_with_two_matching_folders_fails(at_project, capsys):
+    run, _, arguments = at_project
+    stab_folder(run, "tt_vdd_1.320_temp_-40", 0.95)
+    assert "2 folders of stab at tt" in failure(arguments, capsys)

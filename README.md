@@ -136,6 +136,7 @@ signoff sim signoff/tafnotch.toml trap24 --corner tt --samples 0
 | `make blocks` | the block benches (stage, the trap sweeps and margins, ref) at tt on the schematic |
 | `make traps` | the trap sweeps, swing transients and device margins at every corner (outside CI) |
 | `make sweep` | records outside CI: each block's shortest bench at the corner crossings (`doc/crossings.md`), the model's notch against code and gain and NF against coil Q beside the trap benches (`doc/model_sweep.md`), the notch depth against blocker level from -60 to -20 dBm (`doc/blocker_sweep.md`), the notch tolerance with ideal shunts added at node D (`doc/tolerance_scan.md`), each trap's rows against its reactance, self-resonance and Q on node D as built (`doc/trap_budget.md`), and the DAC reference currents that keep each target inside codes 1 to 14 at the corners and crossings, with the reach of candidate reference laws (`doc/ref_window.md`) |
+| `make stability` | stab, kick, ramp and both trap sweeps once at every crossing of 1.08 and 1.32 V with −40 and 85 °C at tt, ss and ff, passives following the process (`doc/stability_crossings.md`, outside CI) |
 | `make results` | writes the results table above from the last `signoff run` |
 | `make datasheet` | writes the [datasheet](doc/datasheet.md) and its plots from the last `signoff run`, which it starts first when there is none |
 
@@ -143,7 +144,7 @@ signoff sim signoff/tafnotch.toml trap24 --corner tt --samples 0
 
 | configuration | judges |
 |---|---|
-| `signoff/tafnotch.toml` | the whole circuit and the model at the four corners of the specification, the mismatch rows, the project's rows, and two planted circuit faults: the trap reference's start-up device left open, and trap24's upper code bits swapped |
+| `signoff/tafnotch.toml` | the whole circuit and the model at the four corners of the specification, the mismatch rows, the project's rows, and two planted circuit faults: the trap reference's start-up device left open, and trap24's upper code bits swapped. The rows ending in `_hv_cold` run stab, kick and ramp at 1.32 V and −40 °C with the process and passives of tt and of ss_cold; the table gives them under those two corners |
 | `signoff/gm_pair.toml` | the drawn gain pair: DRC, LVS and its transconductance, with a planted layout fault |
 | `signoff/ai24.toml`, `signoff/ai52.toml` | the drawn active inductors: DRC, LVS and the inductance at 2 GHz, each with a planted layout fault |
 | `signoff/tdac.toml` | the drawn DAC: DRC, LVS and its least code step |
