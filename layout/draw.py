@@ -770,15 +770,15 @@ AI24_PLAN = {
 
 AI52_PLAN = {
     "ground": "vss",
-    "lower": [("xmc", 0), ("xm6", None), ("xm4", None), ("xm7", None), ("xmd", None), ("xms", None)],
-    "upper": [("xpc", -8.45), ("xp0", None), ("xp4", 1.3), ("xpa", None), ("xm5", 26)],
-    "lying": [("xrf", 3.32, 0, False), ("xrs", 20.2, 4.5, False)],
+    "lower": [("xmc", 0), ("xm6", None), ("xm4", None), ("xm7", None), ("xmd", None), ("xms", 36), ("xmm", None), ("xmn", None)],
+    "upper": [("xpc", -8.45), ("xp0", None), ("xp4", 1.3), ("xpa", None), ("xm5", 30), ("xpm", 40)],
+    "lying": [("xrf", 3.32, 0, False), ("xrg", 28, 3, False)],
     "band": [("xrc", -20, 0, False, None), ("xdc", -44, 0, False, None), ("xcc", -30, 0, False, None),
              ("xcf", 14, 1.5, True, (29.52, 8.72)), ("xcs", 36, 0, True, None)],
-    "rows": [["x", "g5"], [], ["s6", "y"], [], ["a"], ["sh"]],
+    "rows": [["x", "g5"], ["vm"], ["s6", "y"], ["yg"], ["a"], ["sh"]],
     "under": [["vss"], ["vcd"], ["vc"]],
     "over": [["it"], ["vdd"]],
-    "flipped": {"xpc", "xp0", "xp4", "xpa", "xm7"},
+    "flipped": {"xpc", "xp0", "xp4", "xpa", "xm7", "xpm"},
 }
 
 
