@@ -377,6 +377,12 @@ budget.
      - The README and the datasheet say that the codes hold only where they were
        picked, and must be picked again.
      - No run: a statement of use.
+   * - 44
+     - At 1.32 V, -40 C, tt and ss, trap52's notch loss went negative.
+     - stability
+     - ai52's port loss follows supply and temperature. trap24's kick ring at
+       ss stays open.
+     - ``*_hv_cold`` rows; ``make stability``.
 
 Transient step checks
 ---------------------

@@ -20,6 +20,13 @@ SELECTED = {
 }
 
 
+def failed_runs(logs):
+    """The record's closing section: every line of the sim logs that reports a failed run."""
+    failures = [line.strip() for log in logs for line in log.splitlines()
+                if any(word in line for word in ("Error", "failed", "exited with", "no value", "not finished"))]
+    return ["## Runs that failed", ""] + ([f"- {line[:300]}" for line in failures] or ["None."])
+
+
 def figures_of(log):
     found = {}
     for line in log.read_text(errors="replace").splitlines():
@@ -64,10 +71,7 @@ def main(argv):
             cells = [f"{tables[c][name]:.4g}" if name in tables[c] else "not printed" for c in corners]
             lines.append(f"| {name} | " + " | ".join(cells) + " |")
         lines.append("")
-    failures = [line for _, log in runs for line in log.splitlines()
-                if any(word in line for word in ("Error", "failed", "exited with", "no value", "not finished"))]
-    lines += ["## Runs that failed", ""]
-    lines += [f"- {line.strip()[:300]}" for line in failures] or ["None."]
+    lines += failed_runs(log for _, log in runs)
     record.write_text("\n".join(lines) + "\n")
     print(f"record: wrote {record}")
     return 0

@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^([A-Za-z]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+from record import FIGURE, failed_runs
 
 # locked limits of the rows these benches feed
 K_MIN = 1.0
@@ -86,10 +86,7 @@ def main(argv):
         lines.append(f"| {corner} | {verdict(k, lambda v: v > K_MIN)} | {verdict(kick, lambda v: v <= RING_MAX_MV)} | "
                      f"{verdict(ramp, lambda v: v <= RING_MAX_MV)} | {verdict(state, lambda v: v <= STATE_MAX_MV)} | "
                      f"{trap24} | {trap52} |")
-    failures = [line.strip() for line in log.read_text(errors="replace").splitlines()
-                if any(word in line for word in ("Error", "failed", "exited with", "no value", "not finished"))]
-    lines += ["", "## Runs that failed", ""]
-    lines += [f"- {line[:300]}" for line in failures] or ["None."]
+    lines += [""] + failed_runs([log.read_text(errors="replace")])
     record.write_text("\n".join(lines) + "\n")
     print(f"stability record: wrote {record}")
     return 0

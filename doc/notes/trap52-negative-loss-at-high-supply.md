@@ -30,7 +30,7 @@ ai52 now gets its damping from a port loss that follows the loop's own conductan
 | xm6 from 10 to 24 µm, xpc 1.5 µm and xrc 50 µm | keeps xm4 out of triode at 1.08 V, where its triode loss had taken the notch away at the low codes |
 | xp0 from 3 to 2.7 µm | 11 % more loop current puts 5.25 GHz back near code 8 at tt and code 4 at ff_cold; trap52 draws 1.46 mA at code 8 at tt |
 
-On the trap52 testbench with the drawn leaves, every code that forms a notch at the twelve crossings and at tt now has a positive series loss at it, at least 167 Ω (ff, 1.32 V, −40 °C, code 15). At 1.08 V and 85 °C, as before, no code forms a notch, and at 1.32 V and 85 °C codes 12 to 15 (tt) and 7 to 15 (ff) form none because the loss is too high. At tt the loss at code 8 is 516 Ω at 5.27 GHz (375 Ω at 5.32 GHz before), and 5.25 GHz now lies inside codes 1 to 14 at tt and ff_cold. At 1.32 V and −40 °C the whole circuit gives K 23.6 (tt) and 18.7 (ss), a ramp ring of 0.0001 and 0.0002 mV, and a kick ring of 0.034 mV at tt. At ss the kick ring is 1.07 mV at codes 10/15: it is trap24's own mode at its notch near 2.05 GHz, whose loss there is −10 to −15 Ω against about 30 Ω from node D, so it decays, but too slowly for the 21.5 ns window.
+On the trap52 testbench with the drawn leaves, every code that forms a notch at the twelve crossings and at tt now has a positive series loss at it, at least 167 Ω (ff, 1.32 V, −40 °C, code 15). At 1.08 V and 85 °C, as before, no code forms a notch, and at 1.32 V and 85 °C codes 12 to 15 (tt) and 7 to 15 (ff) form none because the loss is too high. At tt the loss at code 8 is 516 Ω at 5.27 GHz (375 Ω at 5.32 GHz before), and 5.25 GHz now lies inside codes 1 to 14 at tt and ff_cold. The short xmn and xrg add mismatch: σ(f0)/f0 at code 8 rose from 0.80 to 1.02 % (30 samples at tt), and at 3 of 30 samples code 15 forms no notch, where the loss at tt is 0.8 to 1.5 kΩ. At 1.32 V and −40 °C the whole circuit gives K 23.6 (tt) and 18.7 (ss), a ramp ring of 0.0001 and 0.0002 mV, and a kick ring of 0.034 mV at tt. At ss the kick ring is 1.07 mV at codes 10/15: it is trap24's own mode at its notch near 2.05 GHz, whose loss there is −10 to −15 Ω against about 30 Ω from node D, so it decays, but too slowly for the 21.5 ns window.
 
 ## Attempts
 
