@@ -383,6 +383,12 @@ budget.
      - ai52's port loss follows supply and temperature. trap24's kick ring at
        ss stays open.
      - ``*_hv_cold`` rows; ``make stability``.
+   * - 45
+     - At 1.08 V, -40 C, tt, trap52's codes all lay below 5.15 GHz.
+     - rej_wlan52
+     - A pmos takes a supply-tracking share of trap52's DAC current past ai52's
+       diode, with more reference current.
+     - ``rej_wlan52_lv_cold`` row.
 
 Transient step checks
 ---------------------
