@@ -52,6 +52,25 @@ def verdict(value, ok):
     return f"{value:.3g}" + ("" if ok(value) else " (missed)")
 
 
+def miss_words(corner, k, kick, ramp, state, trap24, trap52):
+    """One sentence for each case at a crossing that misses its limit or gave no figure."""
+    words = []
+    for name, value, limit, ok in (("least K", k, f"at least {K_MIN:g}", lambda v: v > K_MIN),
+                                   ("kick ring", kick, f"at most {RING_MAX_MV:g} mV", lambda v: v <= RING_MAX_MV),
+                                   ("ramp ring", ramp, f"at most {RING_MAX_MV:g} mV", lambda v: v <= RING_MAX_MV),
+                                   ("ramp state", state, f"at most {STATE_MAX_MV:g} mV", lambda v: v <= STATE_MAX_MV)):
+        if value is None:
+            words.append(f"{corner}: {name} not run, so not met.")
+        elif not ok(value):
+            words.append(f"{corner}: {name} {value:.3g} against {limit}, missed.")
+    for name, table, pattern in (("trap24", trap24, r"r0_c(\d+)_ohm"), ("trap52", trap52, r"rz_ohm_c(\d+)")):
+        negative = sorted(code for code, value in per_code(table, pattern).items() if value <= 0)
+        if negative:
+            words.append(f"{corner}: {name}'s series loss at the notch is not positive at codes "
+                         + ", ".join(map(str, negative)) + ".")
+    return words
+
+
 def main(argv):
     if len(argv) != 4:
         print("usage: python3 sweep/stability_record.py RECORD.md OUT_FOLDER SIM_LOG", file=sys.stderr)
@@ -76,6 +95,7 @@ def main(argv):
              "many of the 16 codes do.", "",
              "| crossing | K | kick (mV) | ramp (mV) | ramp state (mV) | trap24 loss | trap52 loss |",
              "|---|---|---|---|---|---|---|"]
+    misses = []
     for corner in corners:
         k = tables["stab", corner].get("k_min")
         kick = tables["kick", corner].get("ring_pp_mv")
@@ -86,6 +106,8 @@ def main(argv):
         lines.append(f"| {corner} | {verdict(k, lambda v: v > K_MIN)} | {verdict(kick, lambda v: v <= RING_MAX_MV)} | "
                      f"{verdict(ramp, lambda v: v <= RING_MAX_MV)} | {verdict(state, lambda v: v <= STATE_MAX_MV)} | "
                      f"{trap24} | {trap52} |")
+        misses += miss_words(corner, k, kick, ramp, state, tables["trap24", corner], tables["trap52", corner])
+    lines += ["", "## Cases that miss", ""] + ([f"- {line}" for line in misses] or ["None: every case meets its limit."])
     lines += [""] + failed_runs([log.read_text(errors="replace")])
     record.write_text("\n".join(lines) + "\n")
     print(f"stability record: wrote {record}")

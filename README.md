@@ -144,7 +144,7 @@ signoff sim signoff/tafnotch.toml trap24 --corner tt --samples 0
 
 | configuration | judges |
 |---|---|
-| `signoff/tafnotch.toml` | the whole circuit and the model at the four corners of the specification, the mismatch rows, the project's rows, and two planted circuit faults: the trap reference's start-up device left open, and trap24's upper code bits swapped. The rows ending in `_hv_cold` run stab, kick and ramp at 1.32 V and −40 °C with the process and passives of tt and of ss_cold; the table gives them under those two corners |
+| `signoff/tafnotch.toml` | the whole circuit and the model at the four corners of the specification, the mismatch rows, the project's rows, and two planted circuit faults: the trap reference's start-up device left open, and trap24's upper code bits swapped. The rows ending in `_hv_cold` run stab, kick and ramp at 1.32 V and −40 °C with the process and passives of tt and of ss_cold, and `rej_wlan52_lv_cold` runs the trimmed ac bench at 1.08 V and −40 °C with those of tt (slow process there is the corner ss_cold); the table gives them under those corners |
 | `signoff/gm_pair.toml` | the drawn gain pair: DRC, LVS and its transconductance, with a planted layout fault |
 | `signoff/ai24.toml`, `signoff/ai52.toml` | the drawn active inductors: DRC, LVS and the inductance at 2 GHz, each with a planted layout fault |
 | `signoff/tdac.toml` | the drawn DAC: DRC, LVS and its least code step |
