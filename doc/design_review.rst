@@ -386,9 +386,9 @@ budget.
    * - 45
      - At 1.08 V, -40 C, tt, trap52's codes all lay below 5.15 GHz.
      - rej_wlan52
-     - A pmos takes a supply-tracking share of trap52's DAC current past ai52's
-       diode, with more reference current.
-     - ``rej_wlan52_lv_cold`` row.
+     - Not fixed: of five recorded forms, each that met it broke a row or worsened
+       a listed miss at another corner by more than 0.1 dB.
+     - ``rej_wlan52_lv_cold`` row, on the pending list.
 
 Transient step checks
 ---------------------

@@ -10,7 +10,7 @@ xp2 p p vdd vdd sg13_lv_pmos w=48u l=6u ng=6             $ diode of the core mir
 
 * trap outputs, one core current each
 xo24 ir24 p vdd vdd sg13_lv_pmos w=48u l=6u ng=6           $ 50 uA into the trap24 DAC
-xo52 ir52 p vdd vdd sg13_lv_pmos w=55u l=6u ng=6           $ 59 uA into the trap52 DAC, of which xpi in trap52 takes a share
+xo52 ir52 p vdd vdd sg13_lv_pmos w=48u l=6u ng=6           $ 50 uA into the trap52 DAC
 
 * start-up
 * xsu holds node su high while the core is off, so xst pulls the mirror gate down
