@@ -136,7 +136,7 @@ signoff sim signoff/tafnotch.toml trap24 --corner tt --samples 0
 | `make blocks` | the block benches (stage, the trap sweeps and margins, ref) at tt on the schematic |
 | `make traps` | the trap sweeps, swing transients and device margins at every corner (outside CI) |
 | `make sweep` | records outside CI: each block's shortest bench at the corner crossings (`doc/crossings.md`), the model's notch against code and gain and NF against coil Q beside the trap benches (`doc/model_sweep.md`), the notch depth against blocker level from -60 to -20 dBm (`doc/blocker_sweep.md`), the notch tolerance with ideal shunts added at node D (`doc/tolerance_scan.md`), each trap's rows against its reactance, self-resonance and Q on node D as built (`doc/trap_budget.md`), and the DAC reference currents that keep each target inside codes 1 to 14 at the corners and crossings, with the reach of candidate reference laws (`doc/ref_window.md`) |
-| `make stability` | stab, kick, ramp and both trap sweeps once at every crossing of 1.08 and 1.32 V with −40 and 85 °C at tt, ss and ff, passives following the process (`doc/stability_crossings.md`, outside CI) |
+| `make stability` | stab, kick, ramp and both trap sweeps once at every crossing of 1.08 and 1.32 V with −40 and 85 °C at tt, ss and ff, passives following the process, into `doc/stability_crossings.md`, outside CI, about two hours on 8 cores; the record, with its misses stated in words, is not committed yet, because no complete run of the circuit as it stands has been made (`signoff/pending`) |
 | `make results` | writes the results table above from the last `signoff run` |
 | `make datasheet` | writes the [datasheet](doc/datasheet.md) and its plots from the last `signoff run`, which it starts first when there is none |
 
