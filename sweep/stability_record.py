@@ -52,19 +52,28 @@ def verdict(value, ok):
     return f"{value:.3g}" + ("" if ok(value) else " (missed)")
 
 
-def miss_words(corner, k, kick, ramp, state, trap24, trap52):
+# each judged case: its name, bench, figure, limit and test
+CASES = (("least K", "stab", "k_min", f"at least {K_MIN:g}", lambda v: v > K_MIN),
+         ("kick ring", "kick", "ring_pp_mv", f"at most {RING_MAX_MV:g} mV", lambda v: v <= RING_MAX_MV),
+         ("ramp ring", "ramp", "ring_pp_mv", f"at most {RING_MAX_MV:g} mV", lambda v: v <= RING_MAX_MV),
+         ("ramp state", "ramp", "op_dev_mv", f"at most {STATE_MAX_MV:g} mV", lambda v: v <= STATE_MAX_MV))
+
+# each trap's loss at the notch and notch flag, by code
+TRAPS = (("trap24", r"r0_c(\d+)_ohm", r"notch_found_c(\d+)"),
+         ("trap52", r"rz_ohm_c(\d+)", r"notch_found_c(\d+)"))
+
+
+def miss_words(corner, tables):
     """One sentence for each case at a crossing that misses its limit or gave no figure."""
     words = []
-    for name, value, limit, ok in (("least K", k, f"at least {K_MIN:g}", lambda v: v > K_MIN),
-                                   ("kick ring", kick, f"at most {RING_MAX_MV:g} mV", lambda v: v <= RING_MAX_MV),
-                                   ("ramp ring", ramp, f"at most {RING_MAX_MV:g} mV", lambda v: v <= RING_MAX_MV),
-                                   ("ramp state", state, f"at most {STATE_MAX_MV:g} mV", lambda v: v <= STATE_MAX_MV)):
+    for name, bench, figure, limit, ok in CASES:
+        value = tables[bench, corner].get(figure)
         if value is None:
             words.append(f"{corner}: {name} not run, so not met.")
         elif not ok(value):
             words.append(f"{corner}: {name} {value:.3g} against {limit}, missed.")
-    for name, table, pattern in (("trap24", trap24, r"r0_c(\d+)_ohm"), ("trap52", trap52, r"rz_ohm_c(\d+)")):
-        negative = sorted(code for code, value in per_code(table, pattern).items() if value <= 0)
+    for name, loss_pattern, _ in TRAPS:
+        negative = sorted(code for code, value in per_code(tables[name, corner], loss_pattern).items() if value <= 0)
         if negative:
             words.append(f"{corner}: {name}'s series loss at the notch is not positive at codes "
                          + ", ".join(map(str, negative)) + ".")
@@ -97,16 +106,10 @@ def main(argv):
              "|---|---|---|---|---|---|---|"]
     misses = []
     for corner in corners:
-        k = tables["stab", corner].get("k_min")
-        kick = tables["kick", corner].get("ring_pp_mv")
-        ramp = tables["ramp", corner].get("ring_pp_mv")
-        state = tables["ramp", corner].get("op_dev_mv")
-        trap24 = trap_cell(tables["trap24", corner], r"r0_c(\d+)_ohm", r"notch_found_c(\d+)")
-        trap52 = trap_cell(tables["trap52", corner], r"rz_ohm_c(\d+)", r"notch_found_c(\d+)")
-        lines.append(f"| {corner} | {verdict(k, lambda v: v > K_MIN)} | {verdict(kick, lambda v: v <= RING_MAX_MV)} | "
-                     f"{verdict(ramp, lambda v: v <= RING_MAX_MV)} | {verdict(state, lambda v: v <= STATE_MAX_MV)} | "
-                     f"{trap24} | {trap52} |")
-        misses += miss_words(corner, k, kick, ramp, state, tables["trap24", corner], tables["trap52", corner])
+        cells = [verdict(tables[bench, corner].get(figure), ok) for _, bench, figure, _, ok in CASES]
+        cells += [trap_cell(tables[name, corner], loss, found) for name, loss, found in TRAPS]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+        misses += miss_words(corner, tables)
     lines += ["", "## Cases that miss", ""] + ([f"- {line}" for line in misses] or ["None: every case meets its limit."])
     lines += [""] + failed_runs([log.read_text(errors="replace")])
     record.write_text("\n".join(lines) + "\n")
